@@ -1,0 +1,14 @@
+cutlna noise figure, 3.1 to 10.6 GHz
+.include cells/cutlna_core.sp
+.include cells/cutlna.sp
+.include cells/cutlna_ind.sp
+.include cells/cutlna_tcoil.sp
+.include cells/cutlna_wires.sp
+.include benches/bench_iref.sp
+.include benches/fixture.inc
+.include benches/noise_chain.inc
+
+Venable enable 0 {vdd}
+Renable enable en 1k
+Xdut rfin rfout vdd 0 ibias en cutlna
+.end

@@ -1,0 +1,25 @@
+cutlna power-down: supply ramp with the enable pin held low
+.include cells/cutlna_core.sp
+.include cells/cutlna.sp
+.include cells/cutlna_ind.sp
+.include cells/cutlna_tcoil.sp
+.include cells/cutlna_wires.sp
+.include benches/bench_iref.sp
+.include benches/fixture.inc
+
+Venable enable 0 0
+Renable enable en 1k
+Rin rfin 0 50
+Rout rfout 0 50
+Xdut rfin rfout vdd 0 ibias en cutlna
+
+.options method=gear reltol=1e-4
+.save i(Vsupply) v(vsupply)
+.control
+tran 50p 400n
+let supply_power = -v(vsupply) * i(Vsupply)
+meas tran power_avg avg supply_power from=300n to=400n
+let power_uw = power_avg * 1e6
+echo "power_uw = $&power_uw"
+.endc
+.end

@@ -1,0 +1,165 @@
+import math
+import sys
+
+import numpy as np
+import skrf
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+BAND_HZ = (3.1e9, 10.6e9)
+STABILITY_HZ = (0.1e9, 20e9)
+
+# Frequencies are printed with seven digits, so a band edge may sit a few hertz off its nominal value
+EDGE_TOLERANCE_HZ = 1e3
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_touchstone(path):
+    try:
+        network = skrf.Network(str(path))
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such Touchstone file")
+    except Exception as error:
+        raise MeasureError(f"{path}: not a readable Touchstone file ({error})")
+    if network.nports != 2:
+        raise MeasureError(f"{path}: {network.nports} ports, a two-port is needed")
+    if len(network.f) < 2:
+        raise MeasureError(f"{path}: {len(network.f)} frequency points")
+    if not np.all(np.isfinite(network.s)):
+        raise MeasureError(f"{path}: S-parameters hold NaN or infinity")
+    return network
+
+
+def band_mask(frequency, band):
+    low, high = band
+    mask = (frequency >= low - EDGE_TOLERANCE_HZ) & (frequency <= high + EDGE_TOLERANCE_HZ)
+    if not mask.any():
+        raise MeasureError(f"no frequency point between {low:g} and {high:g} Hz")
+    covered_low = frequency[mask].min() <= low + EDGE_TOLERANCE_HZ
+    covered_high = frequency[mask].max() >= high - EDGE_TOLERANCE_HZ
+    if not (covered_low and covered_high):
+        raise MeasureError(
+            f"the sweep covers {frequency.min():g} to {frequency.max():g} Hz, "
+            f"not the whole of {low:g} to {high:g} Hz")
+    return mask
+
+
+def worst(frequency, values, band, kind):
+    """Worst value over a band and the frequency where it falls: kind is 'min' or 'max'."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if frequency.shape != values.shape:
+        raise MeasureError("frequency and values differ in length")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("values hold NaN or infinity")
+    mask = band_mask(frequency, band)
+    picked = values[mask]
+    index = {"min": np.argmin, "max": np.argmax}[kind](picked)
+    return float(picked[index]), float(frequency[mask][index])
+
+
+def db20(values):
+    return 20.0 * np.log10(np.abs(values))
+
+
+def rollett(s):
+    """Rollett K and |delta| at each frequency of an (n, 2, 2) S-matrix."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    loop = np.abs(s12 * s21)
+    with np.errstate(divide="ignore"):
+        k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
+    # A unilateral point has no loop to oscillate in
+    k = np.where(loop > 0, k, np.inf)
+    return k, np.abs(delta)
+
+
+def input_impedance(s11, z0=50.0):
+    return z0 * (1 + s11) / (1 - s11)
+
+
+def two_port_figures(network):
+    frequency = network.f
+    s = network.s
+    s21_db = db20(s[:, 1, 0])
+    s11_db = db20(s[:, 0, 0])
+    k, delta = rollett(s)
+    s21_min, s21_min_hz = worst(frequency, s21_db, BAND_HZ, "min")
+    s21_max, _ = worst(frequency, s21_db, BAND_HZ, "max")
+    s11_max, s11_max_hz = worst(frequency, s11_db, BAND_HZ, "max")
+    k_min, k_min_hz = worst(frequency, k, STABILITY_HZ, "min")
+    delta_max, delta_max_hz = worst(frequency, delta, STABILITY_HZ, "max")
+    zin_real_min, zin_real_min_hz = worst(
+        frequency, input_impedance(s[:, 0, 0]).real, STABILITY_HZ, "min")
+    return {
+        "s21_min_db": s21_min,
+        "s21_min_ghz": s21_min_hz / 1e9,
+        "s21_ripple_db": s21_max - s21_min,
+        "s11_max_db": s11_max,
+        "s11_max_ghz": s11_max_hz / 1e9,
+        "k_min": k_min,
+        "k_min_ghz": k_min_hz / 1e9,
+        "delta_max": delta_max,
+        "delta_max_ghz": delta_max_hz / 1e9,
+        "zin_real_min_ohm": zin_real_min,
+        "zin_real_min_ghz": zin_real_min_hz / 1e9,
+    }
+
+
+def read_columns(path, columns):
+    """A whitespace table from ngspice's wrdata, checked for its column count and numbers."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip()]
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such data file")
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, {columns} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: NaN or infinity")
+    return table
+
+
+def noise_figure_db(input_noise, source_ohm=50.0):
+    """NF from the input-referred noise density (V/sqrt(Hz)) of a noiseless source resistor."""
+    input_noise = np.asarray(input_noise, dtype=float)
+    if np.any(input_noise < 0):
+        raise MeasureError("negative noise density")
+    factor = 1.0 + input_noise ** 2 / (4.0 * BOLTZMANN * T0 * source_ohm)
+    return 10.0 * np.log10(factor)
+
+
+def value_at(frequency, values, target_hz):
+    index = int(np.argmin(np.abs(np.asarray(frequency) - target_hz)))
+    if abs(frequency[index] - target_hz) > EDGE_TOLERANCE_HZ:
+        raise MeasureError(f"no frequency point at {target_hz:g} Hz")
+    return float(values[index])
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def run(main):
+    """Runs a post script's main, turning a measurement error into a message and exit 1."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

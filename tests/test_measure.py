@@ -1,0 +1,168 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import rfmeasure
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def run_post(script, folder):
+    return subprocess.run(
+        [sys.executable, str(ROOT / "benches" / script), str(folder)],
+        capture_output=True, text=True)
+
+
+def figures(output):
+    parsed = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        parsed[name] = float(value)
+    return parsed
+
+
+# NOISE FIGURE
+
+def simulate_noise(deck, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n")
+    result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    post = run_post("noise_post.py", folder)
+    assert post.returncode == 0, post.stderr
+    return figures(post.stdout)
+
+
+@pytest.mark.parametrize("deck, loss_db", [("attenuator_6db.sp", 6.0), ("attenuator_3db.sp", 3.0)])
+def test_matched_attenuator_reads_its_loss(tmp_path, deck, loss_db):
+    measured = simulate_noise(deck, tmp_path)
+    assert measured["nf_max_db"] == pytest.approx(loss_db, abs=0.02)
+    assert measured["nf_6g_db"] == pytest.approx(loss_db, abs=0.02)
+
+
+def test_noise_figure_of_known_density():
+    # 4kT0R of the source again at the input doubles the noise power: 3.01 dB
+    density = np.sqrt(4 * rfmeasure.BOLTZMANN * 290 * 50)
+    assert rfmeasure.noise_figure_db([density])[0] == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_noise_without_6ghz_point_fails(tmp_path):
+    (tmp_path / "noise.dat").write_text("3.1e9 1e-9\n10.6e9 1e-9\n")
+    result = run_post("noise_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "6e+09" in result.stderr
+
+
+def test_missing_noise_file_fails(tmp_path):
+    result = run_post("noise_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "no such data file" in result.stderr
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    (tmp_path / "noise.dat").write_text("3.1e9 1e-9\n6e9 nan?\n10.6e9 1e-9\n")
+    result = run_post("noise_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+# STABILITY
+
+def test_unstable_fet_fails_rollett():
+    network = rfmeasure.read_touchstone(CASES / "unstable_fet.s2p")
+    k, delta = rfmeasure.rollett(network.s)
+    # The book's figures at 1.9 GHz
+    assert k[1] == pytest.approx(0.383, abs=0.002)
+    assert delta[1] == pytest.approx(0.336, abs=0.002)
+    k_min, k_min_hz = rfmeasure.worst(network.f, k, (1.8e9, 2.0e9), "min")
+    assert k_min < 1
+    assert k_min_hz == pytest.approx(1.9e9)
+
+
+def test_matched_attenuator_is_stable():
+    network = rfmeasure.read_touchstone(CASES / "attenuator_6db.s2p")
+    figures = rfmeasure.two_port_figures(network)
+    assert figures["k_min"] == pytest.approx(2.125, abs=1e-4)
+    assert figures["delta_max"] == pytest.approx(0.25, abs=1e-4)
+    assert figures["s11_max_db"] == pytest.approx(-60.0)
+    assert figures["s21_min_db"] == pytest.approx(-6.0206, abs=1e-4)
+    assert figures["s21_ripple_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+# WORST CASE OVER THE BAND
+
+GHZ = 1e9
+FREQUENCY = np.array([2.0, 3.1, 5.0, 8.0, 10.6, 12.0]) * GHZ
+
+
+def test_minimum_placed_first():
+    values = [0.5, 1.0, 5.0, 3.0, 7.0, 0.2]
+    assert rfmeasure.worst(FREQUENCY, values, rfmeasure.BAND_HZ, "min") == (1.0, 3.1 * GHZ)
+
+
+def test_minimum_placed_last():
+    values = [0.5, 7.0, 3.0, 5.0, 1.0, 0.2]
+    assert rfmeasure.worst(FREQUENCY, values, rfmeasure.BAND_HZ, "min") == (1.0, 10.6 * GHZ)
+
+
+def test_maximum_in_both_orders():
+    rising = [9.0, -9.0, -7.0, -5.0, -3.0, 9.0]
+    assert rfmeasure.worst(FREQUENCY, rising, rfmeasure.BAND_HZ, "max") == (-3.0, 10.6 * GHZ)
+    falling = [9.0, -3.0, -5.0, -7.0, -9.0, 9.0]
+    assert rfmeasure.worst(FREQUENCY, falling, rfmeasure.BAND_HZ, "max") == (-3.0, 3.1 * GHZ)
+
+
+def test_sweep_short_of_band_fails():
+    with pytest.raises(rfmeasure.MeasureError, match="not the whole"):
+        rfmeasure.worst(FREQUENCY[:4], [1.0, 2.0, 3.0, 4.0], rfmeasure.BAND_HZ, "min")
+
+
+# TOUCHSTONE INPUT
+
+def write_sweep(path, rows):
+    lines = ["# GHz S RI R 50"]
+    for frequency in np.arange(0.1, 20.05, 0.1):
+        lines.append(f"{frequency:.1f} 0.1 0 2.0 0 0.01 0 0.1 0")
+    path.write_text("\n".join(lines[:rows]) + "\n")
+
+
+def test_truncated_touchstone_fails(tmp_path):
+    write_sweep(tmp_path / "cutlna.s2p", 60)
+    (tmp_path / "gate_d1.dat").write_text("3.1e9 1.0\n10.6e9 1.0\n")
+    result = run_post("sp_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "not the whole" in result.stderr
+
+
+def test_touchstone_cut_inside_a_line_fails(tmp_path):
+    text = (CASES / "unstable_fet.s2p").read_text()
+    (tmp_path / "cutlna.s2p").write_text(text[:-30])
+    (tmp_path / "gate_d1.dat").write_text("3.1e9 1.0\n10.6e9 1.0\n")
+    result = run_post("sp_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "not a readable Touchstone file" in result.stderr
+
+
+def test_missing_touchstone_fails(tmp_path):
+    result = run_post("sp_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "no such Touchstone file" in result.stderr
+
+
+def test_whole_sweep_reads(tmp_path):
+    write_sweep(tmp_path / "cutlna.s2p", 201)
+    (tmp_path / "gate_d1.dat").write_text("3.1e9 1.2\n6e9 1.4\n10.6e9 0.9\n")
+    result = run_post("sp_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    measured = figures(result.stdout)
+    assert measured["s21_min_db"] == pytest.approx(6.0206, abs=1e-4)
+    assert measured["s11_max_db"] == pytest.approx(-20.0, abs=1e-6)
+    assert measured["d1_gain_max"] == pytest.approx(1.4)
+    assert measured["zin_real_min_ohm"] == pytest.approx(50 * 1.1 / 0.9)
