@@ -1,24 +1,36 @@
 CORNER ?= tt
 CONFIG := signoff/cutlna.toml
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise op off
+BENCHES := sp noise noise_terms op off
+VENV := build/venv
 
-.PHONY: all sim $(BENCHES) test signoff check pending
+# Post scripts run as python3, so the environment's interpreter comes first
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+# The machine points PDK at another kit
+export PDK := ihp-sg13g2
+
+.PHONY: all sim $(BENCHES) test signoff pending check
 
 all: check
 
-# One bench at one corner, while designing
-$(BENCHES):
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# One bench at one corner
+$(BENCHES): $(VENV)/installed
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Every bench at one corner
-sim:
+sim: $(VENV)/installed
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-test:
+test: $(VENV)/installed
 	python3 -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/installed
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:

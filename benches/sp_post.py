@@ -15,6 +15,11 @@ def main():
     figures["d1_gain_max"], hertz = rfmeasure.worst(
         table[:, 0], table[:, 1], rfmeasure.BAND_HZ, "max")
     figures["d1_gain_max_ghz"] = hertz / 1e9
+
+    # The two staggered gain peaks, as the two highest local maxima in band
+    peaks = rfmeasure.band_peaks(network.f, rfmeasure.db20(network.s[:, 1, 0]), rfmeasure.BAND_HZ, 2)
+    for number, hertz in enumerate(peaks, 1):
+        figures[f"s21_peak{number}_ghz"] = hertz / 1e9
     rfmeasure.print_figures(figures)
 
 

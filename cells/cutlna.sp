@@ -3,14 +3,16 @@
 Xcore RFIN RFOUT VDD VSS IBIAS EN gl g1 s1 d1 s2 d2 te cutlna_core
 
 * INPUT MATCH
-Xlg gl g1 cutlna_ind l=0.6n
-Xls s1 VSS cutlna_ind l=0.45n
+* Sized on the whole cascode, because Cgd1 is nearly half of the gate capacitance
+Xlg gl g1 cutlna_ind l=0.97n
+Xls s1 VSS cutlna_ind l=0.57n
 
 * CASCODE NODE
-Xlm d1 s2 cutlna_ind l=0.3n
+Xlm d1 s2 cutlna_ind l=0.48n
 
 * T-COIL LOAD
-Xtcoil VDD d2 te cutlna_tcoil la=2.5n lb=2.7n k=-0.43
+* Counter-wound halves, so the tap sees +|M| in series ahead of the split
+Xtcoil VDD d2 te cutlna_tcoil la=2.5n lb=2.3n k=-0.42
 
 * WIRE ESTIMATE
 Xwires RFIN RFOUT VDD VSS IBIAS EN gl g1 s1 d1 s2 d2 te cutlna_wires

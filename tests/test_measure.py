@@ -166,3 +166,44 @@ def test_whole_sweep_reads(tmp_path):
     assert measured["s11_max_db"] == pytest.approx(-20.0, abs=1e-6)
     assert measured["d1_gain_max"] == pytest.approx(1.4)
     assert measured["zin_real_min_ohm"] == pytest.approx(50 * 1.1 / 0.9)
+
+
+# GAIN PEAKS AND NOISE TERMS
+
+def test_two_peaks_found_in_order():
+    frequency = np.array([2, 3.1, 4, 5, 6, 7, 8, 9, 10, 10.6, 12]) * GHZ
+    values = [0, 1, 5, 3, 2, 2.5, 4, 9, 6, 1, 0]
+    assert rfmeasure.band_peaks(frequency, values, rfmeasure.BAND_HZ, 2) == [4 * GHZ, 9 * GHZ]
+    assert rfmeasure.band_peaks(frequency, values, rfmeasure.BAND_HZ, 1) == [9 * GHZ]
+
+
+def test_noise_terms_share(tmp_path):
+    # Two devices of 3 and 4 nV/sqrt(Hz) in 5 nV/sqrt(Hz): 36% and 64% of the power
+    (tmp_path / "terms.txt").write_text(
+        "frequency = 1.06e10\n"
+        "onoise_spectrum = 5e-9\n"
+        "onoise_n.xdut.xcore.xm2.nsg13_lv_nmos = 4e-9\n"
+        "onoise_n.xdut.xcore.xm2.nsg13_lv_nmos_idid = 3.9e-9\n"
+        "onoise_r.xdut.xlm.r1 = 3e-9\n"
+        "onoise_r.xdut.xlm.r1_thermal = 3e-9\n"
+        "onoise_n.xdut.xcore.xrb.nr1_body thermal noise = 1e-12\n")
+    result = run_post("noise_terms_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    measured = figures(result.stdout)
+    assert measured["share_core_m2_pct"] == pytest.approx(64.0)
+    assert measured["share_lm_pct"] == pytest.approx(36.0)
+
+
+def test_noise_terms_that_do_not_add_up_fail(tmp_path):
+    (tmp_path / "terms.txt").write_text(
+        "onoise_spectrum = 5e-9\nonoise_n.xdut.xcore.xm2.nsg13_lv_nmos = 4e-9\n")
+    result = run_post("noise_terms_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "add up" in result.stderr
+
+
+def test_garbled_noise_terms_fail(tmp_path):
+    (tmp_path / "terms.txt").write_text("onoise_spectrum = 5e-9\nonoise_n.xdut.xcore.xm2 4e-9\n")
+    result = run_post("noise_terms_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "not a 'name = value' line" in result.stderr
