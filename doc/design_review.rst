@@ -32,7 +32,8 @@ specification row, bench figure or run that now covers the finding.
      - D1 is padded with cmim to 0.5 to 1 pF, so Lm is 0.3 to 0.7 nH and its peak is low-Q. The
        gate-to-D1 gain stays at most 1.5 in band. Lg and Ls are sized on the whole cascode.
      - s11_max and k_min at every corner. The sp bench prints d1_gain_max and
-       zin_real_min_ohm as design figures.
+       zin_real_min_ohm as design figures. The built cascode holds S11 and K, but its
+       gate-to-D1 gain is 1.69 to 2.00, above the 1.5 aimed at (design notes).
    * - R3
      - With EN low the 100 uA reference still flows from VDD into MB or the pull-down, which is
        108 to 132 uW against a 20 uW limit.
@@ -79,14 +80,17 @@ specification row, bench figure or run that now covers the finding.
        to 20 the M1 and M4 currents fall 20 to 40% there.
      - medium
      - Branch currents are budgeted from simulation at every corner with a target of at least
-       80% of typical at the slow corners.
+       80% of typical at the slow corners. MB and M4 carry rsil source resistors that copy the
+       DC drop of Ls, and M1 keeps 85% at ss_cold.
      - The op bench prints m1_ma and buffer_ma at every corner. s21_min at ss_cold.
    * - R9
      - A 5 mA buffer puts the largest of 20 mismatch samples at 17.2 to 20.3 mW, and the power
        sum in the plan was wrong.
      - medium
-     - The buffer runs at about 3 mA, for about 13.1 mA and 15.7 mW at typical.
-     - power and power_mismatch (op bench, 20 seeds)
+     - The total current is held near 13 to 14 mA. The built amplifier moved current from M1
+       to the follower (9.3 mA and 4.8 mA) for gain at ss_hot.
+     - power and power_mismatch (op bench, 20 seeds), 17.0 mW at typical and 18.6 mW at the
+       largest seed
    * - R10
      - The plan claimed M1's gm3 zero at its bias point. It lies near 0.69 V, about 42 uA/um.
      - low

@@ -53,26 +53,6 @@ def test_noise_figure_of_known_density():
     assert rfmeasure.noise_figure_db([density])[0] == pytest.approx(3.0103, abs=1e-3)
 
 
-def test_noise_without_6ghz_point_fails(tmp_path):
-    (tmp_path / "noise.dat").write_text("3.1e9 1e-9\n10.6e9 1e-9\n")
-    result = run_post("noise_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "6e+09" in result.stderr
-
-
-def test_missing_noise_file_fails(tmp_path):
-    result = run_post("noise_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "no such data file" in result.stderr
-
-
-def test_garbled_noise_file_fails(tmp_path):
-    (tmp_path / "noise.dat").write_text("3.1e9 1e-9\n6e9 nan?\n10.6e9 1e-9\n")
-    result = run_post("noise_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "not a number" in result.stderr
-
-
 # STABILITY
 
 def test_unstable_fet_fails_rollett():
@@ -150,12 +130,6 @@ def test_touchstone_cut_inside_a_line_fails(tmp_path):
     assert "not a readable Touchstone file" in result.stderr
 
 
-def test_missing_touchstone_fails(tmp_path):
-    result = run_post("sp_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "no such Touchstone file" in result.stderr
-
-
 def test_whole_sweep_reads(tmp_path):
     write_sweep(tmp_path / "cutlna.s2p", 201)
     (tmp_path / "gate_d1.dat").write_text("3.1e9 1.2\n6e9 1.4\n10.6e9 0.9\n")
@@ -194,16 +168,25 @@ def test_noise_terms_share(tmp_path):
     assert measured["share_lm_pct"] == pytest.approx(36.0)
 
 
-def test_noise_terms_that_do_not_add_up_fail(tmp_path):
-    (tmp_path / "terms.txt").write_text(
-        "onoise_spectrum = 5e-9\nonoise_n.xdut.xcore.xm2.nsg13_lv_nmos = 4e-9\n")
-    result = run_post("noise_terms_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "add up" in result.stderr
+# BAD INPUT
+
+BAD_INPUTS = [
+    ("noise_post.py", None, None, "no such data file"),
+    ("noise_post.py", "noise.dat", "3.1e9 1e-9\n10.6e9 1e-9\n", "6e+09"),
+    ("noise_post.py", "noise.dat", "3.1e9 1e-9\n6e9 nan?\n10.6e9 1e-9\n", "not a number"),
+    ("noise_terms_post.py", None, None, "no such file"),
+    ("noise_terms_post.py", "terms.txt",
+     "onoise_spectrum = 5e-9\nonoise_n.xdut.xcore.xm2.nsg13_lv_nmos = 4e-9\n", "add up"),
+    ("noise_terms_post.py", "terms.txt",
+     "onoise_spectrum = 5e-9\nonoise_n.xdut.xcore.xm2 4e-9\n", "not a 'name = value' line"),
+    ("sp_post.py", None, None, "no such Touchstone file"),
+]
 
 
-def test_garbled_noise_terms_fail(tmp_path):
-    (tmp_path / "terms.txt").write_text("onoise_spectrum = 5e-9\nonoise_n.xdut.xcore.xm2 4e-9\n")
-    result = run_post("noise_terms_post.py", tmp_path)
+@pytest.mark.parametrize("script, name, text, message", BAD_INPUTS)
+def test_bad_input_fails(tmp_path, script, name, text, message):
+    if name:
+        (tmp_path / name).write_text(text)
+    result = run_post(script, tmp_path)
     assert result.returncode != 0
-    assert "not a 'name = value' line" in result.stderr
+    assert message in result.stderr
