@@ -4,11 +4,11 @@ Xcore RFIN RFOUT VDD VSS IBIAS EN gl g1 s1 d1 s2 d2 te cutlna_core
 
 * INPUT MATCH
 * Sized on the whole cascode, because Cgd1 is nearly half of the gate capacitance
-Xlg gl g1 cutlna_ind l=0.97n
-Xls s1 VSS cutlna_ind l=0.57n
+Xlg gl g1 cutlna_ind l=1.03n
+Xls s1 VSS cutlna_ind l=0.6n
 
 * CASCODE NODE
-Xlm d1 s2 cutlna_ind l=0.48n
+Xlm d1 s2 cutlna_ind l=0.51n
 
 * T-COIL LOAD
 * Counter-wound halves, so the tap sees +|M| in series ahead of the split

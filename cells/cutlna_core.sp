@@ -2,24 +2,24 @@
 .subckt cutlna_core RFIN RFOUT VDD VSS IBIAS EN GL G1 S1 D1 S2 D2 TE
 
 * BIAS MIRROR
-* MB is one M1 finger, and its source resistor copies the Ls drop at 1/105 of the current
+* MB is one M1 finger, and its source resistor copies the Ls drop at 1/98 of the current
 XMB nbias nbias mb_source VSS sg13_lv_nmos w=6.5u l=0.13u ng=1     ; one 6.5 um finger of M1
-XRMB mb_source VSS VSS rsil w=1u l=31.36u                          ; 224 Ohm, 105 x the series R of Ls
+XRMB mb_source VSS VSS rsil w=1u l=30.69u                          ; 222 Ohm, 98 x the series R of Ls
 XCBIAS nbias VSS cap_cmim w=36.5u l=36.5u                          ; 2 pF, AC ground behind R_B
 
 * ENABLE
 XINVN en_b EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1               ; drives gates only
 XINVP en_b EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1               ; twice the NMOS for even edges
 XTGN IBIAS EN nbias VSS sg13_lv_nmos w=4u l=0.13u ng=1             ; passes the low end of the IBIAS swing
-XTGP IBIAS en_b nbias VDD sg13_lv_pmos w=16u l=0.13u ng=2          ; about 860 Ohm at ss_cold, leaves the reference 180 mV
+XTGP IBIAS en_b nbias VDD sg13_lv_pmos w=16u l=0.13u ng=2          ; carries IBIAS where the pin sits highest, at ss_cold
 XPDBIAS nbias en_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1          ; holds M1 and MB off
 XPDSINK nsink en_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1          ; holds M4 off
 
 * INPUT DEVICE
 XCIN1 RFIN GL cap_cmim w=70u l=70u                                 ; 7.4 pF each, near the largest single cmim
 XCIN2 RFIN GL cap_cmim w=70u l=70u                                 ; 14.7 pF in all, 3.5 Ohm at 3.1 GHz
-XRB nbias G1 VSS rppd w=1u l=20u                                   ; 5.2 kOhm, the least allowed, for a short wake-up
-XM1 D1 G1 S1 VSS sg13_lv_nmos w=682.5u l=0.13u ng=105              ; about 9.8 mA, 105 MB fingers
+XRB nbias G1 VSS rppd w=1u l=22u                                   ; 5.7 kOhm, above 5 kOhm at bcs, for a short wake-up
+XM1 D1 G1 S1 VSS sg13_lv_nmos w=637u l=0.13u ng=98                 ; 98 MB fingers, about 9.3 mA
 
 * CASCODE NODE PADDING
 XCD1 D1 VSS cap_cmim w=18.72u l=18.72u                             ; 0.53 pF, holds the Lm peak low-Q
@@ -36,13 +36,13 @@ XCT tcap VSS cap_cmim w=17.84u l=17.84u                            ; 0.48 pF, it
 * BUFFER
 XCC D2 g3 cap_cmim w=51.47u l=51.47u                               ; 4 pF, bottom plate on g3 to spare the tap
 XRG3 VDD g3 VSS rppd w=1u l=19.1u                                  ; 5 kOhm, gate at VDD so the La drop costs no headroom
-XM3 VDD g3 buf VSS sg13_lv_nmos w=71.5u l=0.13u ng=11               ; about 5 mA, wider adds tap capacitance faster than gain
+XM3 VDD g3 buf VSS sg13_lv_nmos w=71.5u l=0.13u ng=11               ; wider adds tap capacitance faster than gain
 XCOUT1 buf RFOUT cap_cmim w=70u l=70u                              ; 14.7 pF in all, holds |delta| down at 0.1 GHz
 XCOUT2 buf RFOUT cap_cmim w=70u l=70u
 
 * BUFFER SINK
-XM4 buf nsink m4_source VSS sg13_lv_nmos w=357.5u l=0.13u ng=55    ; 55 MB fingers, about 5 mA
-XRM4 m4_source VSS VSS rsil w=10u l=4.66u                          ; 4.1 Ohm, the MB source drop at 55 x the current
+XM4 buf nsink m4_source VSS sg13_lv_nmos w=331.5u l=0.13u ng=51    ; 51 MB fingers, about 4.8 mA
+XRM4 m4_source VSS VSS rsil w=10u l=4.98u                          ; 4.35 Ohm, the MB source drop at 51 x the current
 XRSINK nbias nsink VSS rppd w=1u l=38.4u                           ; 10 kOhm, keeps the buffer signal off nbias
 XCSINK1 nsink VSS cap_cmim w=36.5u l=36.5u                         ; 2 pF each, shorts the feedback through the M4 Cgd
 XCSINK2 nsink VSS cap_cmim w=36.5u l=36.5u

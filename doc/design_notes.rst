@@ -19,13 +19,13 @@ Sizes
      - Size
      - Reason
    * - M1
-     - 682.5 um, L 0.13 um, 105 fingers of 6.5 um
-     - about 9.3 mA at typical from the 100 uA reference, 0.8 pF of gate for a low-Q match
+     - 637 um, L 0.13 um, 98 fingers of 6.5 um
+     - about 9.3 mA at typical from the 100 uA reference, near 0.77 pF of gate for a low-Q match
    * - Lg, Ls
-     - 0.97 nH, 0.57 nH
+     - 1.03 nH, 0.60 nH
      - sized on the whole cascode, with Cgd1 and Lm in place
    * - C_d1, Lm
-     - 0.53 pF, 0.48 nH
+     - 0.53 pF, 0.51 nH
      - D1 padded so that the Lm section stays low-Q
    * - M2
      - 227.5 um, 35 fingers
@@ -40,14 +40,14 @@ Sizes
      - 4 pF, 5 kOhm rppd
      - buffer gate at VDD, so the La drop costs no headroom
    * - M3, M4
-     - 71.5 um, 357.5 um (55 fingers)
+     - 71.5 um, 331.5 um (51 fingers)
      - about 4.8 mA in the follower at typical
    * - C_out
      - 14.7 pF
      - keeps |delta| under 0.87 at 0.1 GHz
    * - MB
-     - one 6.5 um finger, 224 Ohm rsil in its source
-     - the source resistor is 105 times the series R of Ls, so MB sees the M1 source drop
+     - one 6.5 um finger, 222 Ohm rsil in its source
+     - the source resistor is 98 times the series R of Ls, so MB sees the M1 source drop
 
 Resonance assignment and T-coil connection
 ------------------------------------------
@@ -61,11 +61,11 @@ is open and the tap sees all of La, which resonates with the tap capacitance at 
 Higher up, the series resonance of Lb with C_T takes over, gives the second peak and lets R_T damp
 both. The padded cascode node keeps the Lm section low-Q, so Lm flattens the fall of the current
 into M2 near 9 GHz rather than making a peak of its own. The sp bench finds the gain peaks at
-3.9 GHz and 8.8 GHz at typical (``s21_peak1_ghz`` and ``s21_peak2_ghz``, signoff run).
+3.9 GHz and 8.9 GHz at typical (``s21_peak1_ghz`` and ``s21_peak2_ghz``, signoff run).
 
 A positive k was tried first during sizing, in a block testbench. Its best solution was 0.5 to 1 dB lower and drifted
 toward k = 0, where a wrongly typed sign would change nothing, so a negative k was kept. With the
-sign reversed, the least in-band S21 at typical falls to -2.2 dB (the ``tcoil_reversed`` fault of
+sign reversed, the least in-band S21 at typical falls to -2.0 dB (the ``tcoil_reversed`` fault of
 signoff run), so the coupling sign is caught by function_tt.
 
 Results at each corner
@@ -83,35 +83,35 @@ From signoff run, schematic. Power and branch currents come from ``make op CORNE
      - ff_cold
      - ff_hot
    * - least S21, dB
-     - 8.65
-     - 7.03
-     - 8.21
-     - 7.75
-     - 8.44
+     - 8.78
+     - 7.09
+     - 8.37
+     - 7.93
+     - 8.60
    * - ripple, dB
-     - 2.66
-     - 2.90
+     - 2.68
+     - 2.94
      - 3.87
      - 4.69
-     - 1.85
+     - 1.83
    * - largest S11, dB
-     - -6.58
+     - -6.59
      - -6.72
      - -7.07
-     - -6.57
-     - -6.25
+     - -6.60
+     - -6.27
    * - largest NF, dB
-     - 4.27
-     - 5.65
-     - 3.83
-     - 3.31
-     - 4.83
+     - 4.23
+     - 5.62
+     - 3.79
+     - 3.26
+     - 4.79
    * - least K
-     - 6.54
-     - 8.79
-     - 6.76
-     - 5.07
-     - 6.38
+     - 6.39
+     - 8.66
+     - 6.61
+     - 4.91
+     - 6.24
    * - largest abs(delta)
      - 0.83
      - 0.78
@@ -119,19 +119,20 @@ From signoff run, schematic. Power and branch currents come from ``make op CORNE
      - 0.86
      - 0.85
    * - supply power, mW
-     - 16.98
-     - 14.75
-     - 13.04
-     - 19.27
-     - 21.93
+     - 16.96
+     - 14.59
+     - 13.06
+     - 19.44
+     - 21.86
    * - power with EN low, uW
      - 1.8
      - 2.1
      - 1.4
      - 1.5
-     - 8.6
+     - 8.1
 
-The ripple and power rows of the specification apply at typical only.
+The ripple and power rows of the specification apply at typical only. Over the 20 mismatch seeds
+at typical the least S21 is 8.54 dB and the largest supply power 18.98 mW (signoff run).
 
 Branch currents
 ---------------
@@ -150,44 +151,44 @@ every corner (``m1_ma`` and ``buffer_ma`` of ``make op CORNER=c``), against a ta
      - Buffer / tt
      - Least Vds - Vdsat, mV
    * - tt
-     - 9.30
+     - 9.31
      - 1.00
-     - 4.75
+     - 4.73
      - 1.00
-     - 254 (M4)
+     - 251 (M4)
    * - ss_hot
-     - 9.21
-     - 0.99
-     - 4.36
-     - 0.92
-     - 108 (M4)
+     - 9.13
+     - 0.98
+     - 4.30
+     - 0.91
+     - 106 (M4)
    * - ss_cold
-     - 7.87
+     - 7.90
      - 0.85
      - 4.12
      - 0.87
-     - 122 (M4)
+     - 118 (M4)
    * - ff_cold
-     - 9.36
-     - 1.01
-     - 5.14
-     - 1.08
-     - 369 (MB)
+     - 9.45
+     - 1.02
+     - 5.18
+     - 1.09
+     - 373 (MB)
    * - ff_hot
-     - 11.01
+     - 10.99
      - 1.18
-     - 5.51
+     - 5.47
      - 1.16
-     - 256 (MB)
+     - 260 (MB)
 
-The saturation row holds at 1.08 V and -40 C at every process corner, with 122 mV at the least
-(M4, ss process, signoff run). The bias settles to 1% of its final current 505 to 754 ns after EN
+The saturation row holds at 1.08 V and -40 C at every process corner, with 118 mV at the least
+(M4, ss process, signoff run). The bias settles to 1% of its final current 557 to 825 ns after EN
 rises (``wake_ns``), set by R_B charging C_in and the M1 gate.
 
 Noise at ss_hot
 ---------------
 
-The largest noise figure is at 10.6 GHz at every corner, and ss_hot is the worst at 5.65 dB.
+The largest noise figure is at 10.6 GHz at every corner, and ss_hot is the worst at 5.62 dB.
 The shares of the output noise at 10.6 GHz (``make noise_terms CORNER=ss_hot``) are:
 
 .. list-table::
@@ -196,23 +197,23 @@ The shares of the output noise at 10.6 GHz (``make noise_terms CORNER=ss_hot``) 
    * - Source
      - Share
    * - M2
-     - 40.1%
+     - 38.1%
    * - M1
-     - 16.3%
+     - 16.7%
    * - Lm series loss
-     - 9.2%
+     - 9.7%
    * - M4
-     - 7.9%
+     - 7.8%
    * - M3
-     - 7.6%
+     - 7.8%
    * - R_T
-     - 5.7%
+     - 6.1%
+   * - Lg series loss
+     - 3.9%
    * - M4 source rsil
      - 3.7%
-   * - Lg series loss
-     - 3.6%
    * - Ls series loss
-     - 2.3%
+     - 2.2%
 
 M2 dominates, because near the top of the band the padded cascode node is a low impedance and
 M2's channel noise reaches the tap with little degeneration. The noise source resistor is
@@ -235,9 +236,13 @@ scratch deck around one block with stand-ins for the rest, and it is not kept.
   impedance returns through M2 and Cgd1 and lowers Re(Zin) at 3.1 GHz. The fix was a retune of the
   whole amplifier at all five corners at once, which raised Lg and Ls and narrowed M2.
 - **Mirror current lost to Ls.** With a plain MB diode, M1 ran at 8.3 mA at typical (block
-  testbench), because the
-  DC drop across the series resistance of Ls takes about 16% of the current. The fix is an rsil
-  in MB's source at 105 times that resistance, and one in M4's source for the same drop.
+  testbench), because the DC drop across the series resistance of Ls takes about 16% of the
+  current. The fix is an rsil in MB's source at 98 times that resistance, and one in M4's source
+  for the same drop.
+- **Bench reference 7% low.** With the output device of the bench reference on the VDD pin and
+  its diode on an ideal rail, the 7 mV drop in the bond wire cut the reference to 93 uA at
+  typical (a scratch operating point of the op bench's circuit). The output device now sits on the bench
+  supply ahead of the bond wire, and M1 and M4 lost 7 fingers and 4 fingers to keep the currents.
 - **Buffer sink fed back through its Cgd.** With nsink undecoupled, the M4 Cgd fed the output
   back into its own gate and cost 1.5 dB of follower gain (block testbench). Two 2 pF cmim on nsink fix it.
 - **|delta| near 1 at 0.1 GHz.** Both ports are DC-blocked, so abs(delta) approaches
@@ -246,8 +251,8 @@ scratch deck around one block with stand-ins for the rest, and it is not kept.
   6.1 dB at ss_hot (block testbench with the planned front end). The M2 drain capacitance caps the tap impedance. M2 is now 227.5 um and the
   follower runs at about 4.8 mA instead of 3 mA.
 - **Slow wake-up.** With a 10 kOhm R_B the M1 current was still moving when the op bench took the
-  supply current. R_B is now 5.2 kOhm, the least the plan allows, and the bench averages from
-  900 to 1100 ns after EN rises.
+  supply current. R_B is now 5.7 kOhm, which stays above the plan's 5 kOhm at the bcs resistor
+  corner, and the bench averages from 900 to 1100 ns after EN rises.
 
 A replica of M2 stacked in MB's diode was also tried, to hold MB at M1's Vds. It kept 94% of the
 M1 current at ss_cold in a block testbench, but it sits in triode at the other corners and the specification asks for
@@ -256,12 +261,15 @@ a plain mirror, so it was left out. The plain mirror keeps 85%.
 Open risks
 ----------
 
-- The least S21 at ss_hot is 7.03 dB against 7 dB. Four whole-circuit retunes on the sp bench
-  were needed to reach it (6.04, 6.92, 7.01 and 7.03 dB at ss_hot, each with S11, ripple, NF and
-  power held, in scratch tuning runs of the same decks). The power budget is spent, since the mismatch samples reach 18.6 mW. Tying M3's
-  bulk to its own source in an isolated p-well gave 0.6 dB more at typical and 0.7 dB at ss_hot
-  in a scratch run, but the isolated well has not been drawn or checked in LVS here, so it is not
-  used. The extracted core will lose some of the 0.03 dB margin.
-- The gate-to-D1 gain is 1.69 to 2.00 in band (``d1_gain_max``, signoff run), above the 1.5 of
+- The least S21 at ss_hot is 7.09 dB against 7 dB. Five whole-circuit retunes on the sp bench
+  were needed to reach it (6.04, 6.92, 7.01, 7.03 and 7.08 dB at ss_hot, each with S11, ripple,
+  NF and power held, in scratch tuning runs of the same decks). The power budget is spent, since
+  the largest mismatch seed reaches 18.98 mW. Tying M3's bulk to its own source in an isolated
+  p-well gave 0.6 dB more at typical and 0.7 dB at ss_hot in a scratch run on an earlier cut, but the isolated well
+  has not been drawn or checked in LVS here, so it is not used. The extracted core will lose some
+  of the 0.09 dB margin.
+- The spread of supply power over mismatch (16.1 to 19.0 mW for 16.96 mW nominal) comes mostly
+  from the single MB finger, whose offset moves M1 and M4 together.
+- The gate-to-D1 gain is 1.69 to 1.97 in band (``d1_gain_max``, signoff run), above the 1.5 of
   the plan. S11 and Rollett K still hold at every corner, and the retune traded this gain for S21.
-- Re(Zin) falls to 10 to 13 Ohm near 18 GHz (``zin_real_min_ohm``), and stays positive.
+- Re(Zin) falls to 11 to 14 Ohm near 17 GHz (``zin_real_min_ohm``), and stays positive.

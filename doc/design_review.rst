@@ -33,7 +33,7 @@ specification row, bench figure or run that now covers the finding.
        gate-to-D1 gain stays at most 1.5 in band. Lg and Ls are sized on the whole cascode.
      - s11_max and k_min at every corner. The sp bench prints d1_gain_max and
        zin_real_min_ohm as design figures. The built cascode holds S11 and K, but its
-       gate-to-D1 gain is 1.69 to 2.00, above the 1.5 aimed at (design notes).
+       gate-to-D1 gain is 1.69 to 1.97, above the 1.5 aimed at (design notes).
    * - R3
      - With EN low the 100 uA reference still flows from VDD into MB or the pull-down, which is
        108 to 132 uW against a 20 uW limit.
@@ -89,7 +89,7 @@ specification row, bench figure or run that now covers the finding.
      - medium
      - The total current is held near 13 to 14 mA. The built amplifier moved current from M1
        to the follower (9.3 mA and 4.8 mA) for gain at ss_hot.
-     - power and power_mismatch (op bench, 20 seeds), 17.0 mW at typical and 18.6 mW at the
+     - power and power_mismatch (op bench, 20 seeds), 17.0 mW at typical and 19.0 mW at the
        largest seed
    * - R10
      - The plan claimed M1's gm3 zero at its bias point. It lies near 0.69 V, about 42 uA/um.

@@ -32,19 +32,19 @@ the noise contributions are in `doc/design_notes.rst`.
 
 | Figure | Limit | Typical | Worst corner | Bench |
 |---|---|---|---|---|
-| least S21, 3.1 to 10.6 GHz | at least 7 dB | 8.65 dB | 7.03 dB (ss_hot) | sp |
-| S21 ripple | at most 3 dB, typical | 2.66 dB | | sp |
-| largest S11 | at most -6 dB | -6.58 dB | -6.25 dB (ff_hot) | sp |
-| largest noise figure | at most 6 dB | 4.27 dB | 5.65 dB (ss_hot) | noise |
-| noise figure at 6 GHz | stretch, under 3.5 dB | 2.98 dB | | noise |
-| least Rollett K, 0.1 to 20 GHz | above 1 | 6.54 | 5.07 (ff_cold) | sp |
+| least S21, 3.1 to 10.6 GHz | at least 7 dB | 8.78 dB | 7.09 dB (ss_hot) | sp |
+| S21 ripple | at most 3 dB, typical | 2.68 dB | | sp |
+| largest S11 | at most -6 dB | -6.59 dB | -6.27 dB (ff_hot) | sp |
+| largest noise figure | at most 6 dB | 4.23 dB | 5.62 dB (ss_hot) | noise |
+| noise figure at 6 GHz | stretch, under 3.5 dB | 2.92 dB | | noise |
+| least Rollett K, 0.1 to 20 GHz | above 1 | 6.39 | 4.91 (ff_cold) | sp |
 | largest abs(delta), 0.1 to 20 GHz | below 1 | 0.83 | 0.86 (ff_cold) | sp |
-| supply power, enabled | at most 20 mW, typical | 16.98 mW | 18.64 mW (largest of 20 mismatch seeds) | op |
-| least Vds - Vdsat at 1.08 V, -40 C | above 0 | | 122 mV (M4, ss) | op |
-| supply power, EN low | at most 20 uW | 1.8 uW | 8.6 uW (ff_hot) | off |
-| least S21 over 20 mismatch seeds | at least 7 dB | 8.38 dB | | sp |
+| supply power, enabled | at most 20 mW, typical | 16.96 mW | 18.98 mW (largest of 20 mismatch seeds) | op |
+| least Vds - Vdsat at 1.08 V, -40 C | above 0 | | 118 mV (M4, ss) | op |
+| supply power, EN low | at most 20 uW | 1.8 uW | 8.1 uW (ff_hot) | off |
+| least S21 over 20 mismatch seeds | at least 7 dB | 8.54 dB | | sp |
 
-The S21 stretch row (above 11 dB at typical) is missed at 8.65 dB. IIP3 and the model's agreement
+The S21 stretch row (above 11 dB at typical) is missed at 8.78 dB. IIP3 and the model's agreement
 with the transistors wait for the model. Everything not met or not built yet is listed in
 `signoff/pending`, which the check prints.
 
