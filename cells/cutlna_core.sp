@@ -30,8 +30,8 @@ XRG2 VDD g2 VSS rppd w=1u l=19u                                    ; 5 kOhm, no 
 XCG2 g2 VSS cap_cmim w=36.5u l=36.5u                               ; 2 pF, 16 MHz corner keeps the bond wire off the gate
 
 * T-COIL TERMINATION
-XRT TE tcap VSS rsil w=4u l=27.96u                                 ; 51 Ohm, damps both tap peaks
-XCT tcap VSS cap_cmim w=17.84u l=17.84u                            ; 0.48 pF, its series resonance with Lb lifts the top
+XRT TE tcap VSS rsil w=4u l=27.96u                                 ; 51 Ohm, damps the La resonance flat
+XCT tcap VSS cap_cmim w=17.84u l=17.84u                            ; 0.48 pF, pulls the upper tap resonance down to 9.3 GHz
 
 * BUFFER
 XCC D2 g3 cap_cmim w=51.47u l=51.47u                               ; 4 pF, bottom plate on g3 to spare the tap

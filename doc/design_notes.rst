@@ -2,8 +2,8 @@ Design notes
 ============
 
 cutlna is an inductively degenerated cascode (M1, M2) whose gain is flattened by two staggered
-peaks, one from the T-coil load near 4 GHz and one near 9 GHz where the far branch of the T-coil
-and the inter-stage inductor Lm both lift the top of the band. A source follower (M3 with the sink
+peaks, near 4 GHz and near 9 GHz. The T-coil load and the inter-stage inductor Lm together lift the
+top of the band, and the La load sets the low peak. A source follower (M3 with the sink
 M4) drives the 50 Ohm output. Every figure below is from the schematic, with the estimated wire
 loads of ``cells/cutlna_wires.sp``, and names the run that made it. ``signoff run`` means
 ``signoff run signoff/cutlna.toml``, and ``make BENCH CORNER=c`` means
@@ -56,15 +56,29 @@ The degenerated stage delivers a current into the cascode that falls roughly as 
 across the band. The load must therefore rise with frequency, and La is the main load at the low
 end. We wind the two halves of the T-coil against each other (k = -0.42 with the dots at the
 supply end and at the tap). In the T equivalent the tap then sees +|M| (1.0 nH) in series, with
-La - |M| to VDD and Lb - |M| into the R_T, C_T branch behind it. Below about 3 GHz the C_T branch
-is open and the tap sees all of La, which resonates with the tap capacitance at the low peak.
-Higher up, the series resonance of Lb with C_T takes over, gives the second peak and lets R_T damp
-both. The padded cascode node keeps the Lm section low-Q, so Lm flattens the fall of the current
-into M2 near 9 GHz rather than making a peak of its own. The sp bench finds the gain peaks at
-3.9 GHz and 8.9 GHz at typical (``s21_peak1_ghz`` and ``s21_peak2_ghz``, signoff run).
+La - |M| to VDD and Lb - |M| into the R_T, C_T branch behind it.
 
-A positive k was tried first during sizing, in a block testbench. Its best solution was 0.5 to 1 dB lower and drifted
-toward k = 0, where a wrongly typed sign would change nothing, so a negative k was kept. With the
+The built amplifier assigns its resonances differently from the plan, which gave the low one to
+the T-coil and the high one to Lm. We measured the tap impedance with an AC current injected at D2
+and the input port terminated (scratch run at typical, not kept):
+
+- With the R_T, C_T branch in place, the tap impedance rises from 61 Ohm at 3.1 GHz to one damped
+  resonance of 182 Ohm at 9.3 GHz. So the T-coil carries the high resonance.
+- With TE shorted to VSS, the tap shows La resonating with the tap capacitance at 4.7 GHz (52 Ohm)
+  and a second peak at 13.4 GHz. The branch therefore damps the low tap resonance flat through R_T
+  and pulls the high one down into the band.
+- The low gain peak (3.9 GHz) is where the rising La load still outruns the falling
+  transconductance of the input stage. Between 5 and 7 GHz the tap impedance flattens, which gives
+  the dip.
+- Lm lifts the same upper region. With Lm cut to 0.05 nH, S21 falls by 2.1 dB at 9 GHz and
+  4.1 dB at 10.6 GHz (scratch sp run at typical). The padded cascode node keeps this section
+  low-Q, so it has no peak of its own.
+
+The sp bench finds the gain peaks at 3.9 GHz and 8.9 GHz at typical (``s21_peak1_ghz`` and
+``s21_peak2_ghz``, signoff run). At ss_hot only the upper peak remains, at 8.3 GHz.
+
+A positive k was tried first during sizing, in a block testbench. Its best solution was 0.5 to
+1 dB lower and drifted toward k = 0, where a wrongly typed sign would change nothing, so a negative k was kept. With the
 sign reversed, the least in-band S21 at typical falls to -2.0 dB (the ``tcoil_reversed`` fault of
 signoff run), so the coupling sign is caught by function_tt.
 
@@ -248,7 +262,8 @@ scratch deck around one block with stand-ins for the rest, and it is not kept.
 - **|delta| near 1 at 0.1 GHz.** Both ports are DC-blocked, so abs(delta) approaches
   abs(S11 S22) at low frequency. With an 8 pF C_out it reached 0.93 at ff_cold (block testbench). C_out is 14.7 pF.
 - **Gain short with a wide M2.** With M2 at 403 um the least S21 was 7.9 dB at typical and
-  6.1 dB at ss_hot (block testbench with the planned front end). The M2 drain capacitance caps the tap impedance. M2 is now 227.5 um and the
+  6.1 dB at ss_hot (block testbench with the planned front end). The M2 drain capacitance caps
+  the tap impedance. M2 is now 227.5 um and the
   follower runs at about 4.8 mA instead of 3 mA.
 - **Slow wake-up.** With a 10 kOhm R_B the M1 current was still moving when the op bench took the
   supply current. R_B is now 5.7 kOhm, which stays above the plan's 5 kOhm at the bcs resistor
