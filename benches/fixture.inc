@@ -8,4 +8,5 @@ Lbond vbond vdd 1n
 * The output device sits on the bench supply ahead of the bond wire, as its diode does on its own
 * rail, so the 7 mV bond-wire drop does not cut the reference by 7%
 Vrail vrail 0 dc {vdd} pwl(0 0 20n {vdd})
-Xreference vsupply vrail ibias bench_iref
+Xreference vsupply vrail reference bench_iref
+Vreference reference ibias dc 0

@@ -11,7 +11,13 @@ Venable enable 0 {vdd}
 Renable enable en 1k
 Vin rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vout rfout 0 dc 0 ac 0 portnum 2 z0 50
-Xdut rfin rfout vdd 0 ibias en cutlna
+
+* The core and its outside parts apart, so the window of added capacitance reaches the tap and TE
+Xcore rfin rfout vdd 0 ibias en gl g1 s1 d1 s2 tap te cutlna_core
+Xoutside rfin rfout vdd 0 gl g1 s1 d1 s2 tap te cutlna_outside
+.param tap_added=0 far_added=0
+Ctap_added tap 0 {tap_added}
+Cfar_added te 0 {far_added}
 
 .csparam Rbase=50
 .control
@@ -20,7 +26,7 @@ wrs2p cutlna.s2p
 
 * Port 1 drives alone here, so the ac run gives the gate-to-D1 gain
 ac lin 200 0.1g 20g
-let gain = mag(v(xdut.d1) / v(xdut.g1))
+let gain = mag(v(d1) / v(g1))
 wrdata gate_d1.dat gain
 .endc
 .end

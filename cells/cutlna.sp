@@ -1,19 +1,25 @@
-* cutlna top cell: the drawn core with its outside inductors
+* cutlna top cell: the drawn core with everything that stays outside it
 .subckt cutlna RFIN RFOUT VDD VSS IBIAS EN
-Xcore RFIN RFOUT VDD VSS IBIAS EN gl g1 s1 d1 s2 d2 te cutlna_core
+Xcore RFIN RFOUT VDD VSS IBIAS EN gl g1 s1 d1 s2 tap te cutlna_core
+Xoutside RFIN RFOUT VDD VSS gl g1 s1 d1 s2 tap te cutlna_outside
+.ends cutlna
+
+* Inductors and the estimated wires on the core's pins
+.subckt cutlna_outside RFIN RFOUT VDD VSS GL G1 S1 D1 S2 TAP TE
 
 * INPUT MATCH
 * Sized on the whole cascode, because Cgd1 is nearly half of the gate capacitance
-Xlg gl g1 cutlna_ind l=1.03n
-Xls s1 VSS cutlna_ind l=0.6n
+Xlg GL G1 cutlna_ind l=1.0n
+Xls S1 VSS cutlna_ind l=0.6n
 
 * CASCODE NODE
-Xlm d1 s2 cutlna_ind l=0.51n
+Xlm D1 S2 cutlna_ind l=0.45n
 
 * T-COIL LOAD
-* Counter-wound halves, so the tap sees +|M| in series ahead of the split
-Xtcoil VDD d2 te cutlna_tcoil la=2.5n lb=2.3n k=-0.42
+* Counter-wound halves: VDD, La, the tap with the buffer's input, Lb, then M2's drain at the far end
+Xtcoil VDD TAP TE cutlna_tcoil la=5.6n lb=3.4n k=-0.52
 
-* WIRE ESTIMATE
-Xwires RFIN RFOUT VDD VSS IBIAS EN gl g1 s1 d1 s2 d2 te cutlna_wires
-.ends cutlna
+* WIRE ESTIMATES
+Xwires RFIN RFOUT VSS GL G1 S1 D1 S2 TAP TE cutlna_wires
+Xcorewires RFIN RFOUT VSS GL G1 D1 TAP TE cutlna_core_wires
+.ends cutlna_outside

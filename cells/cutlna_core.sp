@@ -1,10 +1,10 @@
 * cutlna core: every transistor, resistor and capacitor, with the inductors left outside
-.subckt cutlna_core RFIN RFOUT VDD VSS IBIAS EN GL G1 S1 D1 S2 D2 TE
+.subckt cutlna_core RFIN RFOUT VDD VSS IBIAS EN GL G1 S1 D1 S2 TAP TE
 
 * BIAS MIRROR
-* MB is one M1 finger, and its source resistor copies the Ls drop at 1/98 of the current
+* MB is one M1 finger, and its source resistor copies the Ls drop at 1/107 of the current
 XMB nbias nbias mb_source VSS sg13_lv_nmos w=6.5u l=0.13u ng=1     ; one 6.5 um finger of M1
-XRMB mb_source VSS VSS rsil w=1u l=30.69u                          ; 222 Ohm, 98 x the series R of Ls
+XRMB mb_source VSS VSS rsil w=1u l=50u                             ; 360 Ohm, sets M1 near 107 x IBIAS
 XCBIAS nbias VSS cap_cmim w=36.5u l=36.5u                          ; 2 pF, AC ground behind R_B
 
 * ENABLE
@@ -19,30 +19,31 @@ XPDSINK nsink en_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1          ; holds M4 of
 XCIN1 RFIN GL cap_cmim w=70u l=70u                                 ; 7.4 pF each, near the largest single cmim
 XCIN2 RFIN GL cap_cmim w=70u l=70u                                 ; 14.7 pF in all, 3.5 Ohm at 3.1 GHz
 XRB nbias G1 VSS rppd w=1u l=22u                                   ; 5.7 kOhm, above 5 kOhm at bcs, for a short wake-up
-XM1 D1 G1 S1 VSS sg13_lv_nmos w=637u l=0.13u ng=98                 ; 98 MB fingers, about 9.3 mA
+XM1 D1 G1 S1 VSS sg13_lv_nmos w=676u l=0.13u ng=104                ; 104 MB fingers, about 10.7 mA
 
 * CASCODE NODE PADDING
 XCD1 D1 VSS cap_cmim w=18.72u l=18.72u                             ; 0.53 pF, holds the Lm peak low-Q
 
 * COMMON-GATE DEVICE
-XM2 D2 g2 S2 VSS sg13_lv_nmos w=227.5u l=0.13u ng=35               ; narrow, its drain is most of the tap capacitance
+XM2 TE g2 S2 VSS sg13_lv_nmos w=221u l=0.13u ng=34                 ; its drain loads the far end, not the tap
 XRG2 VDD g2 VSS rppd w=1u l=19u                                    ; 5 kOhm, no DC flows
 XCG2 g2 VSS cap_cmim w=36.5u l=36.5u                               ; 2 pF, 16 MHz corner keeps the bond wire off the gate
 
 * T-COIL TERMINATION
-XRT TE tcap VSS rsil w=4u l=27.96u                                 ; 51 Ohm, damps the La resonance flat
-XCT tcap VSS cap_cmim w=17.84u l=17.84u                            ; 0.48 pF, pulls the upper tap resonance down to 9.3 GHz
+XRT TE tcap VSS rsil w=1u l=90u                                    ; 640 Ohm, narrow to keep its capacitance off the far end
+XCT tcap VSS cap_cmim w=8.1u l=8.1u                                ; 0.1 pF
 
 * BUFFER
-XCC D2 g3 cap_cmim w=51.47u l=51.47u                               ; 4 pF, bottom plate on g3 to spare the tap
+XCC TAP g3 cap_cmim w=25.7u l=25.7u                                ; 1 pF, small plate on the tap side
 XRG3 VDD g3 VSS rppd w=1u l=19.1u                                  ; 5 kOhm, gate at VDD so the La drop costs no headroom
-XM3 VDD g3 buf VSS sg13_lv_nmos w=71.5u l=0.13u ng=11               ; wider adds tap capacitance faster than gain
-XCOUT1 buf RFOUT cap_cmim w=70u l=70u                              ; 14.7 pF in all, holds |delta| down at 0.1 GHz
-XCOUT2 buf RFOUT cap_cmim w=70u l=70u
+XRSTOP g3 g3s VSS rsil w=4u l=4.44u                                ; 10 Ohm gate stopper, damps the Lb and tap mode
+XM3 VDD g3s buf VSS sg13_lv_nmos w=71.5u l=0.13u ng=11             ; wider adds tap capacitance faster than gain
+XCOUT1 buf RFOUT cap_cmim w=57.5u l=57.5u                          ; 10 pF in all, holds |delta| down at 0.1 GHz
+XCOUT2 buf RFOUT cap_cmim w=57.5u l=57.5u
 
 * BUFFER SINK
-XM4 buf nsink m4_source VSS sg13_lv_nmos w=331.5u l=0.13u ng=51    ; 51 MB fingers, about 4.8 mA
-XRM4 m4_source VSS VSS rsil w=10u l=4.98u                          ; 4.35 Ohm, the MB source drop at 51 x the current
+XM4 buf nsink m4_source VSS sg13_lv_nmos w=195u l=0.13u ng=30      ; 30 MB fingers, about 3.7 mA
+XRM4 m4_source VSS VSS rsil w=10u l=16u                            ; 12 Ohm, the MB source drop at 30 x the current
 XRSINK nbias nsink VSS rppd w=1u l=38.4u                           ; 10 kOhm, keeps the buffer signal off nbias
 XCSINK1 nsink VSS cap_cmim w=36.5u l=36.5u                         ; 2 pF each, shorts the feedback through the M4 Cgd
 XCSINK2 nsink VSS cap_cmim w=36.5u l=36.5u

@@ -1,0 +1,140 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import rfmeasure
+
+# The op deck instantiates the amplifier as Xdut, so every core device sits under this path
+CORE_PATH = "n.xdut.xcore."
+LISTED = ("vds", "vdss", "vsat", "ids")
+MOS_MODELS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$")
+SUPPLIES = {"vdd", "vss"}
+
+
+def read_listing(path):
+    """The PSP devices of ngspice's 'show' listing: name -> {vds, vdss, vsat, ids}."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise rfmeasure.MeasureError(f"{path}: no such listing")
+    devices, names, kind = {}, None, None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        header = re.match(r"\s*(\S+): A simulator independent device", line)
+        if header:
+            kind, names = header.group(1), None
+            continue
+        if not fields or kind is None or not kind.startswith("PSP"):
+            names = None if not fields else names
+            continue
+        if fields[0] == "model":
+            continue
+        if fields[0] == "device":
+            names = fields[1:]
+            for name in names:
+                devices.setdefault(name, {})
+            continue
+        if names is None:
+            raise rfmeasure.MeasureError(f"{path}:{number}: a value line outside a device block")
+        if fields[0] not in LISTED:
+            raise rfmeasure.MeasureError(f"{path}:{number}: unexpected parameter '{fields[0]}'")
+        if len(fields) != len(names) + 1:
+            raise rfmeasure.MeasureError(f"{path}:{number}: {len(fields) - 1} values for {len(names)} devices")
+        for name, text in zip(names, fields[1:]):
+            try:
+                devices[name][fields[0]] = float(text)
+            except ValueError:
+                raise rfmeasure.MeasureError(f"{path}:{number}: not a number: {text}")
+    if not devices:
+        raise rfmeasure.MeasureError(f"{path}: no device listed")
+    for name, values in devices.items():
+        missing = [key for key in LISTED if key not in values]
+        if missing:
+            raise rfmeasure.MeasureError(f"{path}: {name} lacks {', '.join(missing)}")
+    return devices
+
+
+def read_core_mos(path, cell="cutlna_core"):
+    """MOS instances of the core: name -> (drain, gate, source, kind), with nets in lower case."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise rfmeasure.MeasureError(f"{path}: no such netlist")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, found, devices = False, False, {}
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
+            inside, found = True, True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            nodes = [field for field in fields[1:] if "=" not in field]
+            model = nodes[-1].lower() if nodes else ""
+            if MOS_MODELS.match(model):
+                if len(nodes) != 5:
+                    raise rfmeasure.MeasureError(f"{path}: MOS {fields[0]} has {len(nodes) - 1} terminals")
+                drain, gate, source = (node.lower() for node in nodes[:3])
+                devices[keyword] = (drain, gate, source, model)
+    if not found:
+        raise rfmeasure.MeasureError(f"{path}: no subcircuit {cell}")
+    if not devices:
+        raise rfmeasure.MeasureError(f"{path}: no MOS in {cell}")
+    return devices
+
+
+def enable_switches(devices):
+    """Devices gated by EN, or by the output of the inverter that EN drives."""
+    on_enable = {name for name, (_, gate, _, _) in devices.items() if gate == "en"}
+    outputs = {}
+    for name in on_enable:
+        drain, _, source, model = devices[name]
+        for net in {drain, source} - SUPPLIES:
+            outputs.setdefault(net, set()).add(model.endswith("pmos"))
+    inverted = {net for net, kinds in outputs.items() if kinds == {True, False}}
+    return on_enable | {name for name, (_, gate, _, _) in devices.items() if gate in inverted}
+
+
+def saturation_margin(listing, devices):
+    """Least Vds - Vdsat (vsat) over the core's devices less the enable switches."""
+    switches = enable_switches(devices)
+    kept = {}
+    for name in devices:
+        if name in switches:
+            continue
+        full = f"{CORE_PATH}{name}."
+        matches = [shown for shown in listing if full.startswith(shown) or shown.startswith(full)]
+        if len(matches) != 1:
+            raise rfmeasure.MeasureError(
+                f"{name}: {len(matches)} devices of the listing match it, one expected")
+        kept[name] = listing[matches[0]]
+    if not kept:
+        raise rfmeasure.MeasureError("every MOS of the core was taken for an enable switch")
+    worst = min(kept, key=lambda name: kept[name]["vsat"])
+    return kept[worst]["vsat"], worst, len(kept), len(switches)
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    netlist = os.environ.get("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    listing = read_listing(folder / "mos_listing.txt")
+    devices = read_core_mos(netlist)
+    margin, _, kept, switches = saturation_margin(listing, devices)
+    rfmeasure.print_figures({
+        "sat_margin_mv": margin * 1e3,
+        "sat_devices": kept,
+        "sat_switches": switches,
+    })
+
+
+if __name__ == "__main__":
+    rfmeasure.run(main)
