@@ -56,11 +56,15 @@ def read_listing(path):
 
 
 def read_core_mos(path, cell="cutlna_core"):
-    """MOS instances of the core: name -> (drain, gate, source, kind), with nets in lower case."""
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
         raise rfmeasure.MeasureError(f"{path}: no such netlist")
+    return read_core_mos_text(text, cell, path)
+
+
+def read_core_mos_text(text, cell="cutlna_core", path="netlist"):
+    """MOS instances of the core: name -> (drain, gate, source, model), with names in lower case."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:

@@ -10,10 +10,10 @@ Xoutside RFIN RFOUT VDD VSS gl g1 s1 d1 s2 tap te cutlna_outside
 * INPUT MATCH
 * Sized on the whole cascode, because Cgd1 is nearly half of the gate capacitance
 Xlg GL G1 cutlna_ind l=1.0n
-Xls S1 VSS cutlna_ind l=0.6n
+Xls S1 VSS cutlna_ind l=0.55n
 
 * CASCODE NODE
-Xlm D1 S2 cutlna_ind l=0.45n
+Xlm D1 S2 cutlna_ind l=0.5n
 
 * T-COIL LOAD
 * Counter-wound halves: VDD, La, the tap with the buffer's input, Lb, then M2's drain at the far end

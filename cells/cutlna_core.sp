@@ -34,7 +34,7 @@ XRT TE tcap VSS rsil w=1u l=90u                                    ; 640 Ohm, na
 XCT tcap VSS cap_cmim w=8.1u l=8.1u                                ; 0.1 pF
 
 * BUFFER
-XCC TAP g3 cap_cmim w=25.7u l=25.7u                                ; 1 pF, small plate on the tap side
+XCC TAP g3 cap_cmim w=30u l=30u                                    ; 1.36 pF, small plate on the tap side
 XRG3 VDD g3 VSS rppd w=1u l=19.1u                                  ; 5 kOhm, gate at VDD so the La drop costs no headroom
 XRSTOP g3 g3s VSS rsil w=4u l=4.44u                                ; 10 Ohm gate stopper, damps the Lb and tap mode
 XM3 VDD g3s buf VSS sg13_lv_nmos w=71.5u l=0.13u ng=11             ; wider adds tap capacitance faster than gain
@@ -42,8 +42,8 @@ XCOUT1 buf RFOUT cap_cmim w=57.5u l=57.5u                          ; 10 pF in al
 XCOUT2 buf RFOUT cap_cmim w=57.5u l=57.5u
 
 * BUFFER SINK
-XM4 buf nsink m4_source VSS sg13_lv_nmos w=195u l=0.13u ng=30      ; 30 MB fingers, about 3.7 mA
-XRM4 m4_source VSS VSS rsil w=10u l=16u                            ; 12 Ohm, the MB source drop at 30 x the current
+XM4 buf nsink m4_source VSS sg13_lv_nmos w=221u l=0.13u ng=34      ; 34 MB fingers, about 3.2 mA
+XRM4 m4_source VSS VSS rsil w=10u l=16u                            ; 12 Ohm, near the MB source drop at 34 x the current
 XRSINK nbias nsink VSS rppd w=1u l=38.4u                           ; 10 kOhm, keeps the buffer signal off nbias
 XCSINK1 nsink VSS cap_cmim w=36.5u l=36.5u                         ; 2 pF each, shorts the feedback through the M4 Cgd
 XCSINK2 nsink VSS cap_cmim w=36.5u l=36.5u

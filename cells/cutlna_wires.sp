@@ -16,7 +16,7 @@ Crfout RFOUT VSS 10f
 Cgl GL VSS 100f
 Cg1 G1 VSS 15f
 Cd1 D1 VSS 10f
-Ctap TAP VSS 22.5f
+Ctap TAP VSS 24.7f
 Cte TE VSS 10f
 Crfout RFOUT VSS 75f
 .ends cutlna_core_wires

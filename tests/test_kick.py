@@ -1,0 +1,116 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+KICK_S = 0.2e-9
+SETTLED_V = (0.97, 0.84)
+
+
+def damped_ring(time, ring_hz, decay_s, amplitude):
+    """A kick at KICK_S followed by a ring that decays (decay_s > 0) or grows (decay_s < 0)."""
+    after = np.clip(time - KICK_S, 0, None)
+    return amplitude * np.exp(-after / decay_s) * np.sin(2 * np.pi * ring_hz * after)
+
+
+def write_record(path, time, tap, far_end):
+    lines = [f" {t:.10e}  {SETTLED_V[0] + a:.10e}  {SETTLED_V[1] + b:.10e} "
+             for t, a, b in zip(time, tap, far_end)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_post(folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "kick_post.py"), str(folder)],
+                          capture_output=True, text=True)
+
+
+def figures(output):
+    parsed = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        parsed[name] = float(value)
+    return parsed
+
+
+# KNOWN RINGS
+
+def test_decaying_ring(tmp_path):
+    time = np.arange(0, 3e-9, 0.5e-12)
+    tap = damped_ring(time, 12.3e9, 0.25e-9, 15e-3)
+    far_end = damped_ring(time, 7.1e9, 0.4e-9, 5e-3)
+    write_record(tmp_path / "kick.dat", time, tap, far_end)
+
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    measured = figures(result.stdout)
+    assert measured["ring_ghz"] == pytest.approx(12.3, rel=0.01)
+    assert measured["decay_ns"] == pytest.approx(0.25, rel=0.01)
+    assert measured["late_ratio"] < 1e-3
+    assert measured["te_ring_ghz"] == pytest.approx(7.1, rel=0.01)
+    assert measured["te_decay_ns"] == pytest.approx(0.4, rel=0.01)
+
+
+def test_growing_ring_reads_above_one(tmp_path):
+    time = np.arange(0, 3e-9, 0.5e-12)
+    tap = damped_ring(time, 11.0e9, -1.5e-9, 1e-3)
+    far_end = damped_ring(time, 11.0e9, 0.3e-9, 1e-3)
+    write_record(tmp_path / "kick.dat", time, tap, far_end)
+
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    measured = figures(result.stdout)
+    assert measured["ring_ghz"] == pytest.approx(11.0, rel=0.01)
+    assert measured["decay_ns"] == pytest.approx(-1.5, rel=0.01)
+    assert measured["late_ratio"] > 1
+    assert measured["te_late_ratio"] < 1
+
+
+# BAD INPUT
+
+def test_short_record_fails(tmp_path):
+    time = np.arange(0, 1.2e-9, 0.5e-12)
+    ring = damped_ring(time, 12e9, 0.25e-9, 15e-3)
+    write_record(tmp_path / "kick.dat", time, ring, ring)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "ns needed" in result.stderr
+    assert result.stdout == ""
+
+
+def test_long_step_fails(tmp_path):
+    time = np.arange(0, 3e-9, 2e-12)
+    ring = damped_ring(time, 12e9, 0.25e-9, 15e-3)
+    write_record(tmp_path / "kick.dat", time, ring, ring)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "at most 1 ps" in result.stderr
+
+
+def test_drifting_bias_fails(tmp_path):
+    time = np.arange(0, 3e-9, 0.5e-12)
+    ring = damped_ring(time, 12e9, 0.25e-9, 15e-3) + 0.1 * time / 3e-9
+    write_record(tmp_path / "kick.dat", time, ring, ring)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "drifts" in result.stderr
+
+
+def test_garbled_file_fails(tmp_path):
+    time = np.arange(0, 3e-9, 0.5e-12)
+    ring = damped_ring(time, 12e9, 0.25e-9, 15e-3)
+    write_record(tmp_path / "kick.dat", time, ring, ring)
+    lines = (tmp_path / "kick.dat").read_text().splitlines()
+    lines[2000] = lines[2000][:20]
+    (tmp_path / "kick.dat").write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "columns, 3 expected" in result.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "no such data file" in result.stderr
