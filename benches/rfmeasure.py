@@ -61,18 +61,6 @@ def worst(frequency, values, band, kind):
     return float(picked[index]), float(frequency[mask][index])
 
 
-def band_peaks(frequency, values, band, count):
-    """Frequencies of the highest local maxima inside a band, lowest frequency first."""
-    frequency = np.asarray(frequency, dtype=float)
-    values = np.asarray(values, dtype=float)
-    mask = band_mask(frequency, band)
-    inner = np.flatnonzero(mask)
-    inner = inner[(inner > 0) & (inner < len(values) - 1)]
-    peaks = [i for i in inner if values[i] > values[i - 1] and values[i] >= values[i + 1]]
-    peaks = sorted(peaks, key=lambda i: -values[i])[:count]
-    return sorted(float(frequency[i]) for i in peaks)
-
-
 def db20(values):
     return 20.0 * np.log10(np.abs(values))
 

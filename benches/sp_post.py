@@ -16,10 +16,10 @@ def main():
         table[:, 0], table[:, 1], rfmeasure.BAND_HZ, "max")
     figures["d1_gain_max_ghz"] = hertz / 1e9
 
-    # The two staggered gain peaks, as the two highest local maxima in band
-    peaks = rfmeasure.band_peaks(network.f, rfmeasure.db20(network.s[:, 1, 0]), rfmeasure.BAND_HZ, 2)
-    for number, hertz in enumerate(peaks, 1):
-        figures[f"s21_peak{number}_ghz"] = hertz / 1e9
+    # The load bench gives the resonances, so only the highest point of the band is kept here
+    figures["s21_max_db"], hertz = rfmeasure.worst(
+        network.f, rfmeasure.db20(network.s[:, 1, 0]), rfmeasure.BAND_HZ, "max")
+    figures["s21_max_ghz"] = hertz / 1e9
     rfmeasure.print_figures(figures)
 
 

@@ -36,7 +36,7 @@ XCT tcap VSS cap_cmim w=8.1u l=8.1u                                ; 0.1 pF
 * BUFFER
 XCC TAP g3 cap_cmim w=30u l=30u                                    ; 1.36 pF, small plate on the tap side
 XRG3 VDD g3 VSS rppd w=1u l=19.1u                                  ; 5 kOhm, gate at VDD so the La drop costs no headroom
-XRSTOP g3 g3s VSS rsil w=4u l=4.44u                                ; 10 Ohm gate stopper, damps the Lb and tap mode
+XRSTOP g3 g3s VSS rsil w=4u l=6.7u                                 ; 15 Ohm gate stopper, damps the Lb and tap mode
 XM3 VDD g3s buf VSS sg13_lv_nmos w=71.5u l=0.13u ng=11             ; wider adds tap capacitance faster than gain
 XCOUT1 buf RFOUT cap_cmim w=57.5u l=57.5u                          ; 10 pF in all, holds |delta| down at 0.1 GHz
 XCOUT2 buf RFOUT cap_cmim w=57.5u l=57.5u

@@ -140,16 +140,10 @@ def test_whole_sweep_reads(tmp_path):
     assert measured["s11_max_db"] == pytest.approx(-20.0, abs=1e-6)
     assert measured["d1_gain_max"] == pytest.approx(1.4)
     assert measured["zin_real_min_ohm"] == pytest.approx(50 * 1.1 / 0.9)
+    assert measured["s21_max_db"] == pytest.approx(6.0206, abs=1e-4)
 
 
-# GAIN PEAKS AND NOISE TERMS
-
-def test_two_peaks_found_in_order():
-    frequency = np.array([2, 3.1, 4, 5, 6, 7, 8, 9, 10, 10.6, 12]) * GHZ
-    values = [0, 1, 5, 3, 2, 2.5, 4, 9, 6, 1, 0]
-    assert rfmeasure.band_peaks(frequency, values, rfmeasure.BAND_HZ, 2) == [4 * GHZ, 9 * GHZ]
-    assert rfmeasure.band_peaks(frequency, values, rfmeasure.BAND_HZ, 1) == [9 * GHZ]
-
+# NOISE TERMS
 
 def test_noise_terms_share(tmp_path):
     # Two devices of 3 and 4 nV/sqrt(Hz) in 5 nV/sqrt(Hz): 36% and 64% of the power
