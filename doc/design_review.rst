@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reading and hand calculation. Each finding
-below shows a concrete failing case in the plan as first written. The fix went into the plan before
-the first cut was sized, and no limit of the specification was eased. The last column names the
-specification row, bench figure or run that now covers the finding.
+The plan was reviewed once before any design work, by reading and hand calculation (R1 to R10).
+The first circuit as built was reviewed again with its signed-off Touchstone files and scratch
+runs (R11 to R15), two scratch studies asked whether the amplifier could hold its rows once drawn
+(R16), and the change of the load connection that followed was reviewed on its own (R17 to R21).
+Each finding shows a concrete failing case. No limit of the specification was eased. The last
+column names the specification row, bench figure or run that now covers the finding.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +98,97 @@ specification row, bench figure or run that now covers the finding.
      - low
      - The claim was dropped. The model carries the D1 swing and the buffer nonlinearity.
      - iip3 (model bench, not built yet) and the two-tone target
+   * - R11
+     - C_c's Metal5 bottom plate sits on the buffer's gate, which at RF is the tap. About 26 fF
+       of it took least S21 at ss_hot from 7.09 to 5.46 dB and the ripple at typical from 2.68 to
+       3.54 dB, because the old tap cost about 0.064 dB/fF at ss_hot.
+     - high
+     - Every capacitance on the tap is carried in the schematic's parasitic estimate until the core
+       is extracted. C_c is 1.36 pF (a 30 um cmim, about 10 fF of plate), and M2's drain left the
+       tap (R16).
+     - s21_min and ripple on the extracted core at every corner (sp bench)
+   * - R12
+     - The kit's cap_cmim carries no bottom plate, so the two 70 um C_in and the C_out plates (about
+       88 fF on GL and on RFOUT) were missing. With all three plates, S21 at ss_hot fell to
+       5.21 dB and S11 at ff_hot to -5.75 dB.
+     - high
+     - The schematic carried each plate (7.1 aF/um2 plus 27.5 aF/um of edge) and the planned wiring
+       in ``cutlna_core_wires`` until the core was drawn. C_out is 10 pF. C_in stays at 14.7 pF,
+       because the match needs its low reactance at 3.1 GHz and its plate sits on the port side.
+     - s11_max, s21_min, ripple and delta_max on the extracted core at every corner (sp bench)
+   * - R13
+     - The op bench probed @n.xdut.xcore.xm1 and the like. The extracted core is flat, renumbered
+       and split finger by finger, so those vectors vanish and power, power_mismatch and saturation
+       cannot be measured on it.
+     - high
+     - Branch currents come from the Ls and La inductors outside the core. Vds - Vdsat comes from
+       ngspice's ``show`` listing of every PSP device, read with the netlist, which drops the
+       enable switches by their terminals (gate on EN or on the EN inverter's output).
+     - power, power_mismatch and saturation on the extracted core (op bench);
+       ``tests/test_operating_point.py`` on schematic and extracted netlists
+   * - R14
+     - The two staggered resonances were not named. The low S21 bump was 2.96 dB at ff_cold and
+       absent at ss_hot, so nothing taken from S21 peaks could follow it.
+     - medium
+     - The resonances are those of the driving-point impedance that M2's drain sees: La with the
+       whole load (parallel) and Lb in series with the tap (series). The design bench ``load``
+       prints the frequency and Q of each at every corner.
+     - the load bench at every corner (design notes)
+   * - R15
+     - The kit's RF MOS mode adds a fixed 40 Ohm of gate resistance per instance, while the
+       schematic model gives M1 0.16 Ohm. Neither is the gate resistance of the drawn M1.
+     - medium
+     - M1 is drawn as plain fingers contacted at both ends. Its gate resistance, 0.5 Ohm from the
+       drawn poly and contacts at their largest sheet and contact values, sits in series with Lg in
+       ``cutlna_outside``, so every bench and the noise run carry it. The RF mode is not used.
+     - nf_max at every corner on the extracted core (noise bench); the estimate in the design notes
+   * - R16
+     - With M2's drain and the buffer's input together on the tap, the layout parasitics took least
+       S21 at ss_hot to 4.22 dB, and about 40 scratch retunes reached at best 6.28 dB there.
+     - high
+     - M2's drain and the R_T, C_T branch moved to the far end (TE) of Lb, and the buffer's input
+       stayed on the tap, so Lb separates the two capacitances. The amplifier was retuned with the
+       parasitic estimate in place.
+     - s21_min, s21_mismatch and function_tt on the extracted core (sp bench)
+   * - R17
+     - The top of the band is the series resonance of Lb with the tap, and the follower's negative
+       input resistance near 12 GHz keeps its Q high. TE nulls on that mode, so R_T cannot damp it,
+       and K fell to 0.72 at typical with 20 fF more on TE.
+     - high
+     - A 15 Ohm rsil gate stopper between C_c and M3, with the band retuned around it (M3 narrowed
+       to 11 fingers, M2 widened to 34). With the stopper at 10 Ohm, K fell to 1.19 at ss_cold
+       with 20 fF more on TE.
+     - k_window at every corner (sp bench with -10 and +20 fF on TE and on the tap); ripple and
+       nf_max
+   * - R18
+     - K moved 0.03 to 0.04 per fF on TE, and the join of M2's drain and R_T, the wires to the coil
+       and the coil's winding capacitance would have been in no netlist once the core was
+       extracted.
+     - high
+     - M2's drain and R_T join inside the core. The estimate of the wires from the core's pins to
+       the inductors stays in the top cell after extraction. K is held over a window of added
+       capacitance. A kick into the tap, simulated with steps of at most 0.5 ps, must decay.
+     - k_window on the extracted core at every corner; the kick bench at tt and ff_cold
+       (design notes)
+   * - R19
+     - The candidate's upper S21 peak sat at 10.8 to 11.6 GHz, above the band, and S21 at 10.6 GHz
+       moved 1.2 dB with a 20 Ohm stopper, close to the model row's 1.5 dB.
+     - medium
+     - The upper resonance is named where it lies, as Lb in series with the tap loaded by M3's input
+       admittance. The load bench prints it at every corner.
+     - the load bench at every corner; model_s21 (not built yet)
+   * - R20
+     - The 0.35 dB of noise-figure margin at ss_hot would go before extraction: G1 and tap
+       wiring, a stopper, and M1's gate and source routing resistance.
+     - medium
+     - Margin was recovered at the input stage with a wider M2 (34 fingers), a smaller Ls
+       (0.55 nH) and a larger Lm (0.5 nH). The noise run carries the stopper, the wiring estimates or
+       the extracted core, and the gate-resistance estimate.
+     - nf_max at every corner on the extracted core (noise bench)
+   * - R21
+     - The plan's budgets no longer described the candidate (gate-to-D1 gain, abs(delta) at
+       0.1 GHz, ripple margin, buffer current and power).
+     - low
+     - The budgets are re-derived from the retuned design in the design notes. The gate-to-D1 gain
+       is a design figure, and S11 and K are the rows that it protects.
+     - d1_gain_max and delta_max of the sp bench, power of the op bench
