@@ -30,7 +30,7 @@ sim: $(VENV)/installed
 test: $(VENV)/installed
 	python3 -m pytest -q tests
 
-signoff: $(VENV)/installed
+signoff: $(VENV)/installed layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
@@ -38,3 +38,37 @@ pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
 check: test signoff pending
+
+# LAYOUT
+# IHP's PCells load only inside KLayout, with the kit's technology folder on KLAYOUT_PATH
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: layout plots-layout
+
+layout: build/gds/cutlna_core.gds
+
+build/gds/cutlna_core.gds: layout/cutlna_core.py
+	$(KLAYOUT) -r layout/cutlna_core.py
+
+plots-layout: build/gds/cutlna_core.gds
+	$(KLAYOUT) -r layout/plot_layout.py
+
+# DESIGN BENCHES
+# No row reads them, so sim and signoff leave them out
+DESIGN_BENCHES := load kick
+
+.PHONY: $(DESIGN_BENCHES) crossings
+
+$(DESIGN_BENCHES): $(VENV)/installed
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# Run by hand, never in CI: each bench once at the crossings that the sign-off corners leave out
+crossings: $(VENV)/installed
+	python3 tools/crossings.py
+
+# LAYOUT RULES
+# Latch-up reach, wide-metal spacing and finger count, which DRC and LVS leave out
+.PHONY: rules
+
+rules: $(VENV)/installed build/gds/cutlna_core.gds
+	python3 layout/check_rules.py build/gds/cutlna_core.gds cells/cutlna_core.sp

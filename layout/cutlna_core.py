@@ -1,0 +1,717 @@
+import math
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path[:0] = [os.path.join(KIT, "python"),
+                os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+OUTPUT = os.environ.get("CUTLNA_CORE_GDS", os.path.join("build", "gds", "cutlna_core.gds"))
+
+# SIZES (from cells/cutlna_core.sp, um)
+LENGTH = 0.13
+MOS = {  # kind, total width, fingers
+    "XMB": ("nmos", 6.5, 1),
+    "XM1": ("nmos", 676, 104),
+    "XM2": ("nmos", 221, 34),
+    "XM3": ("nmos", 71.5, 11),
+    "XM4": ("nmos", 221, 34),
+    "XINVN": ("nmos", 1, 1),
+    "XINVP": ("pmos", 2, 1),
+    "XTGN": ("nmos", 4, 1),
+    "XTGP": ("pmos", 16, 2),
+    "XPDBIAS": ("nmos", 1, 1),
+    "XPDSINK": ("nmos", 1, 1),
+}
+RESISTORS = {  # kind, width, length
+    "XRMB": ("rsil", 1, 50),
+    "XRB": ("rppd", 1, 22),
+    "XRG2": ("rppd", 1, 19),
+    "XRT": ("rsil", 1, 90),
+    "XRG3": ("rppd", 1, 19.1),
+    "XRSTOP": ("rsil", 4, 6.7),
+    "XRM4": ("rsil", 10, 16),
+    "XRSINK": ("rppd", 1, 38.4),
+    "XRDAMP": ("rsil", 20, 15),
+}
+CAPACITORS = {  # width, length
+    "XCBIAS": (36.5, 36.5),
+    "XCIN1": (70, 70),
+    "XCIN2": (70, 70),
+    "XCD1": (18.72, 18.72),
+    "XCG2": (36.5, 36.5),
+    "XCT": (8.1, 8.1),
+    "XCC": (30, 30),
+    "XCOUT1": (57.5, 57.5),
+    "XCOUT2": (57.5, 57.5),
+    "XCSINK1": (36.5, 36.5),
+    "XCSINK2": (36.5, 36.5),
+    "XCVDD1": (70, 70),
+    "XCVDD2": (70, 70),
+    "XCVDD3": (70, 70),
+    "XCDAMP1": (70, 70),
+    "XCDAMP2": (70, 70),
+    "XCDAMP3": (70, 70),
+    "XCDAMP4": (70, 70),
+    "XCDAMP5": (70, 70),
+    "XCDAMP6": (70, 70),
+}
+
+# WIRING (um)
+BUS_S1 = 6.0        # M1 source and drain buses carry about 11 mA
+BUS_M2 = 4.0
+BUS_M34 = 3.0
+BUS_SMALL = 0.6
+RAIL = 3.0          # VSS and VDD tracks, and the substrate tie under the row
+TRACK = 1.0
+TRACK_SPACE = 0.8
+DROP = 1.0          # Metal4 verticals between the row and the channel
+DROP_POWER = 3.0    # for the 4 mA of the buffer and the sink
+GAP = 1.5           # between devices
+CAP_GAP = 3.0       # between cmim Metal5 plates
+SPINE_LINK = 10.0
+
+# LAYERS
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = {  # cut between METALS[i] and METALS[i + 1]: size, space, lower and upper enclosure
+    "Via1": (0.19, 0.29, 0.05, 0.05),
+    "Via2": (0.19, 0.29, 0.05, 0.05),
+    "Via3": (0.19, 0.29, 0.05, 0.05),
+    "Via4": (0.19, 0.29, 0.05, 0.05),
+    "TopVia1": (0.42, 0.42, 0.10, 0.42),
+    "TopVia2": (0.90, 1.06, 0.50, 0.50),
+}
+CUT_ORDER = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+CONTACT = (0.16, 0.20, 0.07)
+
+# FINGER GEOMETRY OF THE KIT'S PCELL
+PITCH = 0.51
+STRIP = 0.15         # centre of the first source/drain strip
+STRAP = 0.105        # half width of the Metal1 pad and Metal2 strip over a Via1 column
+
+
+def grid(value):
+    return int(round(value * 200.0)) * 5
+
+
+def snap(value):
+    return grid(value) / 1000.0
+
+
+class Painter:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def layer(self, name, datatype=None):
+        number, default = LAYERS[name]
+        return self.layout.layer(number, default if datatype is None else datatype)
+
+    def rect(self, name, x0, y0, x1, y1):
+        box = pya.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1)))
+        self.cell.shapes(self.layer(name)).insert(box)
+        return box
+
+    def cuts(self, name, x0, y0, x1, y1, size, space):
+        def positions(low, high):
+            count = max(1, int(math.floor((high - low + space) / (size + space) + 1e-6)))
+            span = count * size + (count - 1) * space
+            start = snap((low + high - span) / 2)
+            return [start + i * (size + space) for i in range(count)]
+        for x in positions(x0, x1):
+            for y in positions(y0, y1):
+                self.rect(name, x, y, x + size, y + size)
+
+    def contacts(self, x0, y0, x1, y1):
+        size, space, enclosure = CONTACT
+        self.cuts("Cont", x0 + enclosure, y0 + enclosure, x1 - enclosure, y1 - enclosure, size, space)
+
+    def stack(self, low, high, x0, y0, x1, y1):
+        first, last = METALS.index(low), METALS.index(high)
+        for index in range(first, last + 1):
+            self.rect(METALS[index], x0, y0, x1, y1)
+        for index in range(first, last):
+            name = CUT_ORDER[index]
+            size, space, below, above = CUTS[name]
+            margin = max(below, above)
+            self.cuts(name, x0 + margin, y0 + margin, x1 - margin, y1 - margin, size, space)
+
+    def label(self, metal, text, x, y):
+        number, _ = LAYERS[metal]
+        self.cell.shapes(self.layout.layer(number, 25)).insert(pya.Text(text, pya.Trans(grid(x), grid(y))))
+        self.cell.shapes(self.layout.layer(number, 2)).insert(
+            pya.Box(grid(x) - 100, grid(y) - 100, grid(x) + 100, grid(y) + 100))
+
+
+def pcell(layout, name, parameters):
+    cell = layout.create_cell(name, "SG13_dev", parameters)
+    if cell is None:
+        raise RuntimeError(f"SG13_dev has no PCell {name}")
+    return cell
+
+
+def um_string(value):
+    return f"{value:g}u"
+
+
+def region_of(layout, cell, name):
+    number, datatype = LAYERS[name]
+    return pya.Region(cell.begin_shapes_rec(layout.layer(number, datatype)))
+
+
+# TRANSISTORS
+
+class Module:
+    """One MOS with gate bars, strap strips and buses, in its own wrapper cell."""
+
+    def __init__(self, layout, name, up="drain", gate_top=False, up_bus=BUS_SMALL, down_bus=BUS_SMALL,
+                 up_reach=0.0, down_reach=0.0):
+        kind, width, fingers = MOS[name]
+        self.finger = snap(width / fingers)
+        self.width = snap(0.30 + PITCH * fingers)
+        self.cell = layout.create_cell(name)
+        paint = Painter(layout, self.cell)
+        device = pcell(layout, kind, {"w": um_string(width), "l": um_string(LENGTH), "ng": fingers})
+        self.cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+
+        w, x_end = self.finger, self.width
+
+        # Gate bars
+        bars = [(-0.50, -0.14, -0.60, -0.19)]
+        if gate_top:
+            bars.append((w + 0.14, w + 0.50, w + 0.19, w + 0.60))
+        for poly_low, poly_high, metal_low, metal_high in bars:
+            paint.rect("GatPoly", 0.15, poly_low, x_end - 0.15, poly_high)
+            paint.contacts(0.15, poly_low, x_end - 0.15, poly_high)
+            paint.rect("Metal1", -1.6, metal_low, x_end - 0.15, metal_high)
+        pickup_top = w + 0.60 if gate_top else 0.60
+        paint.rect("Metal1", -1.6, -0.60, -0.4, pickup_top)
+        paint.stack("Metal1", "Metal4", -1.6, -0.60, -0.4, 0.60)
+
+        # Strap strips
+        self.up_bus = (0.015, w + 1.2, x_end - 0.015 + up_reach, w + 1.2 + up_bus)
+        self.down_bus = (0.015, -1.2 - down_bus, x_end - 0.015 + down_reach, -1.2)
+        # Drains are strapped on the upper half of the finger and sources on the lower half, so no
+        # two Metal2 strips of opposite nets run side by side (that doubled the drain-source coupling).
+        if w >= 3.0:
+            middle = snap(w / 2)
+            spans = {True: (middle + 0.1, w - 0.2), False: (0.2, middle - 0.1)}
+        else:
+            spans = {True: (0.2, w - 0.2), False: (0.2, w - 0.2)}
+        for k in range(fingers + 1):
+            x = STRIP + PITCH * k
+            is_source = k % 2 == 0
+            goes_up = is_source == (up == "source")
+            low, high = spans[goes_up]
+            paint.rect("Metal1", x - STRAP, low, x + STRAP, high)
+            paint.cuts("Via1", x - 0.095, low + 0.05, x + 0.095, high - 0.05, 0.19, 0.29)
+            if goes_up:
+                paint.rect("Metal2", x - STRAP, low, x + STRAP, self.up_bus[3])
+            else:
+                paint.rect("Metal2", x - STRAP, self.down_bus[1], x + STRAP, high)
+
+        # Buses
+        for bus in (self.up_bus, self.down_bus):
+            paint.stack("Metal2", "Metal3", *bus)
+
+    def up_drop(self):
+        return self.up_bus[2] - 0.6
+
+    def down_drop(self):
+        return self.down_bus[2] - 0.6
+
+
+def dummy_finger(layout, name):
+    """One VSS finger whose gate, source and drain are tied on Metal1 to the tap below."""
+    _, width, _ = MOS["XMB"]
+    cell = layout.create_cell(name)
+    paint = Painter(layout, cell)
+    device = pcell(layout, "nmos", {"w": um_string(width), "l": um_string(LENGTH), "ng": 1})
+    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+    paint.rect("GatPoly", 0.15, -0.50, 0.66, -0.14)
+    paint.contacts(0.15, -0.50, 0.66, -0.14)
+    paint.rect("Metal1", 0.07, -0.60, 0.74, -0.19)
+    for x in (STRIP, STRIP + PITCH):
+        paint.rect("Metal1", x - 0.08, -0.60, x + 0.08, 0.2)
+    return cell
+
+
+# PLACEMENT HELPERS
+
+class Floor:
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.paint = Painter(layout, top)
+        self.drops = []       # (net, x0, y0, x1, y1) on Metal4
+
+    def place(self, cell, x, y):
+        self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(grid(x), grid(y))))
+
+    def drop(self, net, x, y_from, y_to, width=DROP):
+        x0, x1 = x - width / 2, x + width / 2
+        self.paint.rect("Metal4", x0, y_from, x1, y_to)
+        self.drops.append((net, x0, min(y_from, y_to), x1, max(y_from, y_to)))
+
+    def check_drops(self):
+        for i, (net_a, *a) in enumerate(self.drops):
+            for net_b, *b in self.drops[i + 1:]:
+                if net_a == net_b:
+                    continue
+                apart = max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
+                if apart < 0.6:
+                    raise RuntimeError(f"Metal4 drops of {net_a} and {net_b} collide near x={a[0]:.2f}")
+
+
+def capacitor(layout, name):
+    width, length = CAPACITORS[name]
+    return pcell(layout, "cmim", {"w": um_string(width), "l": um_string(length)})
+
+
+def resistor(layout, name):
+    kind, width, length = RESISTORS[name]
+    return pcell(layout, kind, {"w": um_string(width), "l": um_string(length)})
+
+
+def cap_span(name):
+    width, length = CAPACITORS[name]
+    return width + 1.2, length + 1.2
+
+
+class Placed:
+    """Footprint of a placed kit cell in core coordinates."""
+
+    def __init__(self, floor, cell, x, y):
+        x, y = snap(x), snap(y)
+        floor.place(cell, x, y)
+        self.x, self.y = x, y
+        self.layout = floor.layout
+        self.cell = cell
+
+    def box(self, name):
+        region = region_of(self.layout, self.cell, name)
+        if region.is_empty():
+            return None
+        box = region.bbox()
+        dbu = self.layout.dbu
+        return (self.x + box.left * dbu, self.y + box.bottom * dbu,
+                self.x + box.right * dbu, self.y + box.top * dbu)
+
+    def pads(self):
+        return [(self.x + x0, self.y + y0, self.x + x1, self.y + y1) for x0, y0, x1, y1 in terminals(self.cell)]
+
+
+def terminals(cell):
+    """Metal1 terminal pads of a resistor PCell, lower one first."""
+    dbu = cell.layout().dbu
+    region = region_of(cell.layout(), cell, "Metal1").merged()
+    boxes = [(p.bbox().left * dbu, p.bbox().bottom * dbu, p.bbox().right * dbu, p.bbox().top * dbu)
+             for p in region.each()]
+    return sorted(boxes, key=lambda box: box[1])
+
+
+def place_cap(floor, name, left, top):
+    """Put a cmim with its Metal5 plate's top-left corner at (left, top)."""
+    width, length = CAPACITORS[name]
+    cap = Placed(floor, capacitor(floor.layout, name), left + 0.6, top - 0.6 - length)
+    cap.metal5 = cap.box("Metal5")
+    cap.plate = cap.box("TopMetal1")
+    return cap
+
+
+def centre(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+# CORE
+
+def build():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("cutlna_core")
+    floor = Floor(layout, top)
+    paint = floor.paint
+    above = []   # (net, x, y from) drops from the transistor row to the channel
+    below = []   # (net, x, y from) drops from the bias devices to the channel
+    pins = []
+
+    # INPUT CAPACITORS
+    y_top = 0.0
+    cin1 = place_cap(floor, "XCIN1", 0.0, y_top)
+    cin2 = place_cap(floor, "XCIN2", cin1.metal5[2] + CAP_GAP, y_top)
+    paint.rect("Metal5", cin1.metal5[2] - 0.5, cin2.metal5[1], cin2.metal5[0] + 0.5, cin2.metal5[3])
+    y_mid = centre(cin1.plate)[1]
+    paint.rect("TopMetal1", cin1.plate[2] - 2, y_mid - 5, cin2.plate[0] + 2, y_mid + 5)
+    pins.append(("TopMetal1", "RFIN", cin1.plate[0] + 1.0, y_mid))
+    pins.append(("Metal5", "GL", cin2.metal5[2] - 0.3, y_mid))
+
+    # TRANSISTOR ROW
+    # The row's Activ bottom sits at y_row, chosen so that M1's drain bus meets the top edge.
+    m1 = Module(layout, "XM1", up="drain", gate_top=True, up_bus=BUS_S1, down_bus=BUS_S1)
+    y_row = snap(y_top - m1.up_bus[3])
+    x_mid = max(cin2.metal5[2], cin1.metal5[0] + cap_span("XCVDD1")[0] + CAP_GAP + cap_span("XCVDD2")[0]) + 4.0
+
+    def put(module, x):
+        x = snap(x)
+        floor.place(module.cell, x, y_row)
+        module.x = x
+        return module
+
+    def shift(box, module):
+        return (box[0] + module.x, box[1] + y_row, box[2] + module.x, box[3] + y_row)
+
+    put(m1, x_mid + 2.6)
+    above.append(("G1", m1.x - 1.0, y_row + 0.6))
+    pins.append(("Metal3", "G1", m1.x - 1.0, y_row))
+    pins.append(("Metal3", "S1", *centre(shift(m1.down_bus, m1))))
+    pins.append(("Metal3", "D1", *centre(shift(m1.up_bus, m1))))
+
+    # Mirror finger between dummies
+    mb = Module(layout, "XMB", up="drain", up_reach=3.1, down_reach=1.0)
+    x_dummy_left = m1.x + m1.width + 2.0
+    put(mb, x_dummy_left + 0.81 + 2.0)
+    x_dummy_right = mb.x + mb.width + 2.0
+    floor.place(dummy_finger(layout, "DUMMY_MB_LEFT"), x_dummy_left, y_row)
+    floor.place(dummy_finger(layout, "DUMMY_MB_RIGHT"), x_dummy_right, y_row)
+    y_rail = y_row + m1.down_bus[1] - 1.0
+    for x in (x_dummy_left, x_dummy_right):
+        paint.rect("Metal1", x + 0.07, y_rail - 0.5, x + 0.74, y_row - 0.6)
+    paint.rect("Metal1", mb.x + 0.58, y_row - 0.60, mb.x + 0.74, y_row + 0.2)
+    above.append(("nbias", mb.x + mb.up_drop(), y_row + mb.up_bus[3]))
+    above.append(("mb_source", mb.x + mb.down_drop(), y_row + mb.down_bus[3]))
+    cursor = mb.x + mb.up_bus[2] + GAP
+
+    # Cascode node padding
+    cd1 = place_cap(floor, "XCD1", cursor, y_top)
+    d1_bus = shift(m1.up_bus, m1)
+    paint.stack("Metal3", "TopMetal1", d1_bus[2] - 2.5, d1_bus[1], d1_bus[2] - 0.5, d1_bus[3])
+    paint.rect("TopMetal1", d1_bus[2] - 2.5, d1_bus[1] + 1, cd1.plate[0] + 2, d1_bus[3] - 1)
+    cursor = cd1.metal5[2] + GAP
+
+    # Common-gate device, with room on its left for a steering device of its size
+    m2 = Module(layout, "XM2", up="source", up_bus=BUS_M2, down_bus=BUS_M2)
+    cursor += 1.6 + m2.width + GAP
+    put(m2, cursor + 1.6)
+    above.append(("g2", m2.x - 1.0, y_row + 0.6))
+    above.append(("TE", m2.x + m2.down_drop(), y_row + m2.down_bus[3]))
+    pins.append(("Metal3", "S2", *centre(shift(m2.up_bus, m2))))
+    pins.append(("Metal3", "TE", *centre(shift(m2.down_bus, m2))))
+    cursor = m2.x + m2.width + GAP
+
+    # Coupling capacitor to the buffer
+    cc = place_cap(floor, "XCC", cursor, y_top)
+    pins.append(("TopMetal1", "TAP", *centre(cc.plate)))
+    x_cc = centre(cc.metal5)[0]
+    paint.rect("Metal5", x_cc - 1.0, cc.metal5[1] - 2.5, x_cc + 1.0, cc.metal5[1] + 0.1)
+    paint.stack("Metal4", "Metal5", x_cc - 1.0, cc.metal5[1] - 2.5, x_cc + 1.0, cc.metal5[1] - 0.3)
+    above.append(("g3", x_cc, cc.metal5[1] - 0.3))
+    cursor = cc.metal5[2] + GAP
+
+    # Buffer and sink share the output bus
+    m3 = Module(layout, "XM3", up="source", up_bus=BUS_M34, down_bus=BUS_M34)
+    m4 = Module(layout, "XM4", up="drain", up_bus=BUS_M34, down_bus=BUS_M34)
+    put(m3, cursor + 1.6)
+    put(m4, m3.x + m3.width + GAP + 1.6)
+    above.append(("g3s", m3.x - 1.0, y_row + 0.6))
+    above.append(("VDD", m3.x + m3.down_drop() + 0.5 - DROP_POWER / 2, y_row + m3.down_bus[3], DROP_POWER))
+    above.append(("nsink", m4.x - 1.0, y_row + 0.6))
+    above.append(("m4_source", m4.x + m4.down_drop() + 0.5 - DROP_POWER / 2, y_row + m4.down_bus[3], DROP_POWER))
+    buf3, buf4 = shift(m3.up_bus, m3), shift(m4.up_bus, m4)
+    for metal in ("Metal2", "Metal3"):
+        paint.rect(metal, buf3[2] - 0.5, buf3[1], buf4[0] + 0.5, buf3[3])
+    paint.cuts("Via2", buf3[2] + 0.05, buf3[1] + 0.05, buf4[0] - 0.05, buf3[3] - 0.05, 0.19, 0.29)
+    paint.stack("Metal3", "TopMetal1", buf4[2] - 2.5, buf4[1], buf4[2] - 0.5, buf4[3])
+    buf_strap = (buf4[2] - 2.5, buf4[1], None, buf4[3])
+    cursor = m4.x + m4.width + GAP
+
+    # Enable and bias switches
+    nets = {  # gate, up, down
+        "XTGN": ("EN", "IBIAS", "nbias"),
+        "XPDBIAS": ("en_b", "nbias", "VSS"),
+        "XINVN": ("EN", "en_b", "VSS"),
+        "XPDSINK": ("en_b", "nsink", "VSS"),
+        "XINVP": ("EN", "en_b", "VDD"),
+        "XTGP": ("en_b", "IBIAS", "nbias"),
+    }
+    switches = {}
+    for name in ("XTGN", "XPDBIAS", "XINVN", "XPDSINK"):
+        switches[name] = put(Module(layout, name, up="drain", up_reach=3.1, down_reach=1.0), cursor + 1.6)
+        cursor = switches[name].x + switches[name].up_bus[2] + GAP
+    x_well = cursor + 1.0
+    switches["XINVP"] = put(Module(layout, "XINVP", up="drain", up_reach=3.1, down_reach=1.0), x_well + 2.6)
+    invp = switches["XINVP"]
+    switches["XTGP"] = put(Module(layout, "XTGP", up="drain", up_reach=3.1, down_reach=1.0),
+                           invp.x + invp.up_bus[2] + GAP + 1.6)
+    tgp = switches["XTGP"]
+    x_well_end = tgp.x + tgp.up_bus[2] + 3.0
+    for name, module in switches.items():
+        gate, up, down = nets[name]
+        above.append((gate, module.x - 1.0, y_row + 0.6))
+        above.append((up, module.x + module.up_drop(), y_row + module.up_bus[3]))
+        if down != "VSS":
+            above.append((down, module.x + module.down_drop(), y_row + module.down_bus[3]))
+
+    # N-well and its tie
+    y_ntap = y_row + max(m.up_bus[3] for m in (invp, tgp)) + 1.0
+    paint.rect("NWell", x_well, y_row - 2.6, x_well_end, y_ntap + 1.6)
+    Placed(floor, pcell(layout, "ntap1", {"w": um_string(snap(x_well_end - x_well - 1.6)), "l": "1u"}),
+                  x_well + 0.8, y_ntap)
+    paint.stack("Metal1", "Metal4", x_well_end - 2.3, y_ntap, x_well_end - 0.8, y_ntap + 1.0)
+    above.append(("VDD", x_well_end - 1.55, y_ntap + 1.0))
+    row_end = x_well_end
+
+    # Substrate tie rail
+    rail = (x_mid, y_rail - RAIL, x_well - 2.0, y_rail)
+    Placed(floor, pcell(layout, "ptap1", {"w": um_string(snap(rail[2] - rail[0])), "l": um_string(RAIL)}),
+           rail[0], rail[1])
+    paint.rect("Metal1", *rail)
+    for name in ("XPDBIAS", "XINVN", "XPDSINK"):
+        module = switches[name]
+        bus = shift(module.down_bus, module)
+        paint.rect("Metal2", bus[0], rail[1], bus[2], bus[3])
+        paint.stack("Metal1", "Metal2", bus[0], rail[1], bus[2], rail[3])
+    x_cd1 = centre(cd1.metal5)[0]
+    paint.rect("Metal5", x_cd1 - 1.0, rail[1], x_cd1 + 1.0, cd1.metal5[1] + 0.1)
+    paint.stack("Metal1", "Metal5", x_cd1 - 1.0, rail[1], x_cd1 + 1.0, rail[3])
+    for module in (m1, m2, m4):
+        x = module.x + module.width / 2
+        paint.stack("Metal1", "Metal4", x - 0.5, rail[1], x + 0.5, rail[3])
+        above.append(("VSS", x, rail[1]))
+
+    # Bus landings for the drops
+    above = [entry if len(entry) == 4 else entry + (DROP,) for entry in above]
+    for net, x, y, width in above:
+        for module in [m2, m3, m4, mb] + list(switches.values()):
+            for bus in (shift(module.up_bus, module), shift(module.down_bus, module)):
+                if bus[0] <= x <= bus[2] and abs(y - bus[3]) < 1e-6:
+                    paint.stack("Metal3", "Metal4", x - width / 2, bus[1], x + width / 2, bus[3])
+
+    # CHANNEL
+    # Every net that crosses between the row and the bias devices owns one Metal3 track here. The
+    # buffer's gate nets go nearest the bias devices, where most of their drops start, because their
+    # capacitance costs gain much like the tap's.
+    track_nets = ["VSS", "VDD", "G1", "mb_source", "nbias", "IBIAS", "EN", "en_b", "TE", "g2", "nsink",
+                  "m4_source", "g3s", "g3"]
+    pin_nets = ["VSS", "VDD", "IBIAS", "EN"]
+    tracks = {}
+    y = min(rail[1], cc.metal5[1] - 2.5) - 1.5
+    for net in track_nets:
+        width = RAIL if net in ("VSS", "VDD") else TRACK
+        tracks[net] = (y - width, y)
+        y -= width + TRACK_SPACE
+    y_bias = y - 0.7
+
+    # BIAS DEVICES
+    def collides(drops):
+        for net, x in drops:
+            for other, x_other, _, width in above:
+                gap = abs(x - x_other)
+                if gap < (DROP + width) / 2 + 0.6 and not (net == other and gap < 1e-3):
+                    return True
+        return False
+
+    def settle(offsets, start):
+        x = snap(start)
+        while collides([(net, x + dx) for net, dx in offsets]):
+            x = snap(x + 0.5)
+        return x
+
+    def anchor(net):
+        return min((x for other, x, _, _ in above if other == net), default=-1e9)
+
+    spine_links = []   # (x0, x1, y) Metal5 columns down to the VSS spine
+    bottoms = []
+
+    def resistor_column(name, top_net, bottom_net, cursor, align=True):
+        kind, width, length = RESISTORS[name]
+        cell = resistor(layout, name)
+        _, pad_high = terminals(cell)
+        offsets = [(top_net, width / 2)]
+        if bottom_net not in ("VSS", "tcap"):
+            offsets.append((bottom_net, width + 1.3))
+        start = max(cursor, anchor(top_net) - width / 2) if align else cursor
+        x = settle(offsets, start)
+        y0 = snap(y_bias - 2.5 - pad_high[3])
+        body = Placed(floor, cell, x, y0)
+        low, high = body.pads()
+
+        paint.rect("Metal1", x, high[1], x + width, y_bias - 1.0)
+        paint.stack("Metal1", "Metal4", x, y_bias - 2.5, x + width, y_bias - 1.0)
+        below.append((top_net, x + width / 2, y_bias - 1.0))
+
+        if bottom_net == "VSS":
+            paint.rect("Metal1", x, low[1] - 2.2, x + width, low[3])
+            paint.stack("Metal1", "Metal5", x, low[1] - 2.2, x + width, low[1] - 0.2)
+            spine_links.append((x, x + width, low[1] - 2.2))
+            bottoms.append(low[1] - 2.2)
+            return x + width
+        if bottom_net == "tcap":
+            paint.rect("Metal1", x, low[1] - 2.2, x + width, low[3])
+            paint.stack("Metal1", "TopMetal1", x - 0.35, low[1] - 2.2, x + width + 0.35, low[1] - 0.2)
+            ct = place_cap(floor, "XCT", x + width + 0.35 + 1.5, low[1] + 1.0)
+            paint.rect("TopMetal1", x - 0.35, low[1] - 2.2, ct.plate[0] + 2.0, low[1] - 0.2)
+            spine_links.append((ct.metal5[0], ct.metal5[2], ct.metal5[1]))
+            bottoms.append(min(low[1] - 2.2, ct.metal5[1]))
+            return ct.metal5[2]
+        paint.rect("Metal1", x, low[1] - 1.2, x + width, low[3])
+        paint.stack("Metal1", "Metal2", x, low[1] - 1.2, x + width, low[1] - 0.2)
+        paint.rect("Metal2", x, low[1] - 1.2, x + width + 1.8, low[1] - 0.2)
+        paint.rect("Metal2", x + width + 0.8, low[1] - 1.2, x + width + 1.8, y_bias - 1.0)
+        paint.stack("Metal2", "Metal4", x + width + 0.8, y_bias - 2.5, x + width + 1.8, y_bias - 1.0)
+        below.append((bottom_net, x + width + 1.3, y_bias - 1.0))
+        bottoms.append(low[1] - 1.2)
+        return x + width + 1.8
+
+    def capacitor_column(names, net, cursor):
+        width, _ = cap_span(names[0])
+        x = settle([(net, width / 2)], cursor)
+        caps = []
+        top_edge = y_bias - 4.0
+        for name in names:
+            caps.append(place_cap(floor, name, x, top_edge))
+            top_edge = caps[-1].metal5[1] - CAP_GAP
+        x_centre = centre(caps[0].metal5)[0]
+        paint.stack("Metal4", "TopMetal1", x_centre - 1.0, y_bias - 2.5, x_centre + 1.0, y_bias - 0.5)
+        paint.rect("TopMetal1", x_centre - 1.0, caps[0].plate[3] - 2.0, x_centre + 1.0, y_bias - 0.5)
+        below.append((net, x_centre, y_bias - 0.5))
+        for upper, lower in zip(caps, caps[1:]):
+            paint.rect("Metal5", upper.metal5[0], lower.metal5[3] - 0.1, upper.metal5[2], upper.metal5[1] + 0.1)
+            paint.rect("TopMetal1", x_centre - 1.0, lower.plate[3] - 2.0, x_centre + 1.0, upper.plate[1] + 2.0)
+        spine_links.append((caps[-1].metal5[0], caps[-1].metal5[2], caps[-1].metal5[1]))
+        bottoms.append(caps[-1].metal5[1])
+        return caps[-1].metal5[2]
+
+    cursor = x_mid
+    cursor = resistor_column("XRB", "G1", "nbias", cursor) + GAP
+    cursor = capacitor_column(["XCBIAS"], "nbias", cursor) + GAP
+    cursor = resistor_column("XRMB", "mb_source", "VSS", cursor) + GAP
+    cursor = resistor_column("XRSINK", "nbias", "nsink", cursor, align=False) + GAP
+    cursor = capacitor_column(["XCG2"], "g2", cursor) + GAP
+    cursor = resistor_column("XRG2", "g2", "VDD", cursor, align=False) + GAP
+    cursor = resistor_column("XRT", "TE", "tcap", cursor) + GAP
+    cursor = resistor_column("XRG3", "g3", "VDD", cursor, align=False) + GAP
+    cursor = resistor_column("XRSTOP", "g3s", "g3", cursor) + GAP
+    cursor = resistor_column("XRM4", "m4_source", "VSS", cursor) + GAP
+    cursor = capacitor_column(["XCSINK1", "XCSINK2"], "nsink", cursor) + GAP
+    bias_end = cursor
+
+    # TRACKS AND DROPS
+    x_lane = max(row_end, bias_end) + 2.0
+    for net in track_nets:
+        points = [(x, y, width) for other, x, y, width in above if other == net]
+        ends = [(x, y) for other, x, y in below if other == net]
+        xs = sorted({round(point[0], 3) for point in points + ends})
+        low, high = tracks[net]
+        if len(xs) == 1 and net not in pin_nets and len(points) == 1 and len(ends) == 1:
+            floor.drop(net, xs[0], points[0][1], ends[0][1], points[0][2])
+            continue
+        x_start = x_mid - 1.0 if net in pin_nets else xs[0] - 0.5
+        x_stop = {"VSS": x_lane + 2.0, "VDD": x_lane + 5.5}.get(net, xs[-1] + 0.5)
+        paint.rect("Metal3", x_start, low, x_stop, high)
+        if net in pin_nets:
+            pins.append(("Metal3", net, x_start + 0.5, (low + high) / 2))
+        for x, y, width in points:
+            floor.drop(net, x, y, low, width)
+            paint.stack("Metal3", "Metal4", x - width / 2, low, x + width / 2, high)
+        for x, y in ends:
+            floor.drop(net, x, y, high)
+            paint.stack("Metal3", "Metal4", x - 0.5, low, x + 0.5, high)
+    floor.check_drops()
+
+    # OUTPUT CAPACITORS
+    cout1 = place_cap(floor, "XCOUT1", x_lane + 8.0, y_top)
+    cout2 = place_cap(floor, "XCOUT2", cout1.metal5[2] + CAP_GAP, y_top)
+    paint.rect("Metal5", cout1.metal5[2] - 0.5, cout1.metal5[1], cout2.metal5[0] + 0.5, cout1.metal5[3])
+    y_out = centre(cout1.plate)[1]
+    paint.rect("TopMetal1", cout1.plate[2] - 2, y_out - 5, cout2.plate[0] + 2, y_out + 5)
+    paint.rect("TopMetal1", buf_strap[0], buf_strap[1], cout1.plate[0] + 2.0, buf_strap[3])
+    pins.append(("Metal5", "RFOUT", cout2.metal5[2] - 0.3, y_out))
+
+    # SUPPLY DECOUPLING
+    cvdd1 = place_cap(floor, "XCVDD1", cin1.metal5[0], cin1.metal5[1] - CAP_GAP)
+    cvdd2 = place_cap(floor, "XCVDD2", cvdd1.metal5[2] + CAP_GAP, cin2.metal5[1] - CAP_GAP)
+    cvdd3 = place_cap(floor, "XCVDD3", cout1.metal5[0], cout1.metal5[1] - CAP_GAP)
+    paint.rect("Metal5", cvdd1.metal5[2] - 0.5, cvdd2.metal5[1], cvdd2.metal5[0] + 0.5, cvdd2.metal5[3])
+
+    y_vss, y_vdd = tracks["VSS"], tracks["VDD"]
+    paint.stack("Metal3", "Metal5", x_lane, y_vss[0], x_lane + 2.0, y_vss[1])
+    paint.rect("Metal5", x_lane, cvdd3.metal5[3] - 2.0, x_lane + 2.0, y_vss[1])
+    paint.rect("Metal5", x_lane, cvdd3.metal5[3] - 2.0, cvdd3.metal5[0] + 1.0, cvdd3.metal5[3])
+    paint.stack("Metal3", "TopMetal1", x_lane + 3.5, y_vdd[0], x_lane + 5.5, y_vdd[1])
+    paint.rect("TopMetal1", x_lane + 3.5, cvdd3.plate[3] - 2.0, x_lane + 5.5, y_vdd[1])
+    paint.rect("TopMetal1", x_lane + 3.5, cvdd3.plate[3] - 2.0, cvdd3.plate[0] + 2.0, cvdd3.plate[3])
+
+    # The left decoupling caps reach VDD over TopMetal2, above the bias devices.
+    plates = [cvdd1.plate, cvdd2.plate, cvdd3.plate]
+    y_strap = max(p[1] for p in plates) + 3.0
+    paint.rect("TopMetal2", cvdd1.plate[0] + 2.0, y_strap, cvdd3.plate[2] - 2.0, y_strap + 4.0)
+    for plate in plates:
+        paint.stack("TopMetal1", "TopMetal2", plate[0] + 2.0, y_strap, plate[2] - 2.0, y_strap + 4.0)
+
+    # VSS SPINE
+    for cap in (cvdd1, cvdd2, cvdd3):
+        spine_links.append((cap.metal5[0], cap.metal5[2], cap.metal5[1]))
+        bottoms.append(cap.metal5[1])
+    spine_top = min(bottoms) - 1.5
+    spine_bottom = spine_top - 3.0
+
+    # Damping resistor between VDD and the damping caps
+    x_damp = cvdd3.metal5[2] + 3.0
+    _, damp_width, _ = RESISTORS["XRDAMP"]
+    damp_cell = resistor(layout, "XRDAMP")
+    _, damp_high = terminals(damp_cell)
+    damp = Placed(floor, damp_cell, x_damp, snap(cvdd3.plate[1] + 1.0 - damp_high[3]))
+    low, high = damp.pads()
+    paint.rect("Metal1", x_damp, high[1], x_damp + damp_width, high[3] + 2.2)
+    paint.stack("Metal1", "TopMetal1", x_damp, high[3] + 0.2, x_damp + damp_width, high[3] + 2.2)
+    paint.rect("TopMetal1", cvdd3.plate[2] - 2.0, high[3] + 0.2, x_damp + damp_width, high[3] + 2.2)
+    paint.rect("Metal1", x_damp, low[1] - 2.2, x_damp + damp_width, low[3])
+    paint.stack("Metal1", "TopMetal1", x_damp, low[1] - 2.2, x_damp + damp_width, low[1] - 0.2)
+    if low[1] - 2.2 < spine_top + 1.0:
+        raise RuntimeError("the damping resistor reaches the VSS spine")
+
+    width_core = max(cout2.metal5[2], x_damp + damp_width)
+
+    # DAMPING CAPACITORS
+    damping = ["XCDAMP1", "XCDAMP2", "XCDAMP3", "XCDAMP4", "XCDAMP5", "XCDAMP6"]
+    span, _ = cap_span(damping[0])
+    pitch = max(span + CAP_GAP, (width_core - span) / (len(damping) - 1))
+    row2 = [place_cap(floor, name, snap(index * pitch), spine_bottom + 0.5) for index, name in enumerate(damping)]
+    for left, right in zip(row2, row2[1:]):
+        paint.rect("Metal5", left.metal5[2] - 0.5, left.metal5[1], right.metal5[0] + 0.5, left.metal5[3])
+        y_c = centre(left.plate)[1]
+        paint.rect("TopMetal1", left.plate[2] - 2.0, y_c - 5.0, right.plate[0] + 2.0, y_c + 5.0)
+    under = [cap for cap in row2 if cap.plate[0] <= x_damp and x_damp + damp_width <= cap.plate[2]]
+    if not under:
+        raise RuntimeError("no damping capacitor below the damping resistor")
+    paint.rect("TopMetal1", x_damp, under[0].plate[3] - 2.0, x_damp + damp_width, low[1] - 0.2)
+
+    width_core = max(width_core, row2[-1].metal5[2])
+    paint.rect("Metal5", 0.0, spine_bottom, width_core, spine_top)
+    # Links stay narrow, because Metal5 wider than 30 um needs slits.
+    for x0, x1, y in spine_links:
+        x_centre, half = (x0 + x1) / 2, min(x1 - x0, SPINE_LINK) / 2
+        paint.rect("Metal5", snap(x_centre - half), spine_top - 0.1, snap(x_centre + half), y + 0.1)
+
+    # PINS
+    for metal, text, x, y in pins:
+        paint.label(metal, text, x, y)
+
+    return layout, top
+
+
+if __name__ == "__main__":
+    layout, top = build()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    print(f"wrote {OUTPUT}")

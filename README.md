@@ -5,24 +5,33 @@ SG13G2, on one 1.2 V supply. An inductively degenerated cascode with stagger-tun
 inter-stage inductor and a T-coil load) drives a source-follower buffer into 50 Ohm. Bias comes
 from an NMOS mirror fed by a 100 uA reference, and an enable pin powers the amplifier down.
 
-```
-  RFIN --C_in-- GL --Lg-- G1 -+-- M1 --- D1 --Lm-- S2 --- M2 --- D2 (tap) --Lb-- TE --R_T--C_T-- VSS
-                              |   |      |                |      |
-                nbias --R_B---+   Ls    C_d1             g2      La
-                                  |      |                       |
-                                 VSS    VSS                     VDD
+The T-coil runs from VDD through La to the tap, which feeds the buffer, and through Lb to the far
+end (TE), where M2's drain and the R_T, C_T termination sit. Lb keeps M2's drain capacitance off
+the buffer's input, and its series resonance with the tap lifts the top of the band.
 
-  D2 --C_c-- g3 --- M3 (follower, gate held at VDD by R_G3) --- buf --C_out-- RFOUT
-                                                                 |
-                                                                 M4 (sink) --- VSS
+```
+                                                                         VDD
+                                                                          |
+                                                                          La
+                                                                          |
+  RFIN --C_in-- GL --Lg-- G1 -+-- M1 --- D1 --Lm-- S2 --- M2 --- TE --Lb-- TAP --C_c-- R_stop -- M3 gate
+                              |   |      |                |      |
+                nbias --R_B---+   Ls    C_d1             g2     R_T
+                                  |      |                       |
+                                 VSS    VSS                     C_T --- VSS
+
+  M3 (follower, gate held at VDD by R_G3) --- buf --C_out-- RFOUT
+                                               |
+                                               M4 (sink) --- VSS
 
   IBIAS --transmission gate-- MB (diode) --- nbias --- M1 gate through R_B, M4 gate through a filter
   EN --- inverter --- transmission gate, pull-downs on the bias lines
 ```
 
-The transistors, resistors and capacitors form the core `cutlna_core`. The five inductors are
-lumped models outside it, each with a series resistance that gives Q = 10 at 6 GHz. The top cell
-`cutlna` joins the core, Lg, Ls, Lm and the T-coil.
+The transistors, resistors and capacitors form the drawn core `cutlna_core`. The five inductors
+are lumped models outside it, each with a series resistance that gives Q = 10 at 6 GHz. The top
+cell `cutlna` joins the core and `cutlna_outside`, which holds Lg, Ls, Lm, the T-coil, M1's
+gate-resistance estimate and the estimate of the wires from the core's pins to the inductors.
 
 ## Results at the typical corner
 
