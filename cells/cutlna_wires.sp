@@ -11,12 +11,3 @@ Cte TE VSS 5f
 Crfout RFOUT VSS 10f
 .ends cutlna_wires
 
-* Inside the core until it is extracted: cmim bottom plates and planned wiring
-.subckt cutlna_core_wires RFIN RFOUT VSS GL G1 D1 TAP TE
-Cgl GL VSS 100f
-Cg1 G1 VSS 15f
-Cd1 D1 VSS 10f
-Ctap TAP VSS 24.7f
-Cte TE VSS 10f
-Crfout RFOUT VSS 75f
-.ends cutlna_core_wires
