@@ -108,12 +108,18 @@ def enable_switches(devices):
     return on_enable | {name for name, (_, gate, _, _) in devices.items() if gate in inverted}
 
 
+def shorted_dummies(devices):
+    """Devices with drain and source on one net, such as the dummy fingers beside MB."""
+    return {name for name, (drain, _, source, _) in devices.items() if drain == source}
+
+
 def saturation_margin(listing, devices):
-    """Least Vds - Vdsat (vsat) over the core's devices less the enable switches."""
+    """Least Vds - Vdsat (vsat) over the core's devices less the enable switches and dummies."""
     switches = enable_switches(devices)
+    dummies = shorted_dummies(devices)
     kept = {}
     for name in devices:
-        if name in switches:
+        if name in switches or name in dummies:
             continue
         full = f"{CORE_PATH}{name}."
         matches = [shown for shown in listing if full.startswith(shown) or shown.startswith(full)]
@@ -124,7 +130,7 @@ def saturation_margin(listing, devices):
     if not kept:
         raise rfmeasure.MeasureError("every MOS of the core was taken for an enable switch")
     worst = min(kept, key=lambda name: kept[name]["vsat"])
-    return kept[worst]["vsat"], worst, len(kept), len(switches)
+    return kept[worst]["vsat"], worst, len(kept), len(switches), len(dummies)
 
 
 def main():
@@ -132,11 +138,12 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST", str(folder / "cells.spice"))
     listing = read_listing(folder / "mos_listing.txt")
     devices = read_core_mos(netlist)
-    margin, _, kept, switches = saturation_margin(listing, devices)
+    margin, _, kept, switches, dummies = saturation_margin(listing, devices)
     rfmeasure.print_figures({
         "sat_margin_mv": margin * 1e3,
         "sat_devices": kept,
         "sat_switches": switches,
+        "sat_dummies": dummies,
     })
 
 

@@ -32,6 +32,7 @@ X3 VDD EN a_10_20# VDD sg13_lv_pmos w=2u l=0.13u
 X4 nbias a_10_20# VSS VSS sg13_lv_nmos w=1u l=0.13u
 X5 nbias nbias a_5_5# VSS sg13_lv_nmos w=6.5u l=0.13u
 X6 VSS a_5_5# VSS rsil w=1u l=50u
+X7 VSS VSS VSS VSS sg13_lv_nmos w=6.5u l=0.13u ad=1p as=1p
 C0 G1 VSS 1f
 .ends cutlna_core
 """
@@ -78,8 +79,9 @@ def test_switches_of_the_schematic():
 
 def test_switches_of_an_extracted_core():
     devices = op_post.read_core_mos_text(EXTRACTED)
-    assert set(devices) == {"x0", "x1", "x2", "x3", "x4", "x5"}
+    assert set(devices) == {"x0", "x1", "x2", "x3", "x4", "x5", "x7"}
     assert op_post.enable_switches(devices) == {"x2", "x3", "x4"}
+    assert op_post.shorted_dummies(devices) == {"x7"}
 
 
 # LEAST MARGIN
@@ -99,12 +101,16 @@ def test_least_margin_in_both_orders(tmp_path, order):
 
 
 def test_least_margin_on_renumbered_fingers(tmp_path):
+    # The dummy beside MB sits at Vds = 0 and must not count
     entries = [device("x0", 0.21), device("x1", 0.20), device("x2", -0.5), device("x3", 1.0, "pmos"),
-               device("x4", -0.3), device("x5", 0.37)]
+               device("x4", -0.3), device("x5", 0.37), device("x7", -0.13)]
     write_case(tmp_path, EXTRACTED, entries)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["sat_margin_mv"] == pytest.approx(200.0)
+    measured = figures(result.stdout)
+    assert measured["sat_margin_mv"] == pytest.approx(200.0)
+    assert measured["sat_devices"] == 3
+    assert measured["sat_dummies"] == 1
 
 
 # BAD INPUT
