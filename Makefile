@@ -9,6 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 # The machine points PDK at another kit
 export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all sim $(BENCHES) test signoff pending check
 
@@ -37,7 +38,7 @@ pending:
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-check: test signoff pending
+check: test rules signoff pending
 
 # LAYOUT
 # IHP's PCells load only inside KLayout, with the kit's technology folder on KLAYOUT_PATH
@@ -70,5 +71,5 @@ crossings: $(VENV)/installed
 # Latch-up reach, wide-metal spacing and finger count, which DRC and LVS leave out
 .PHONY: rules
 
-rules: $(VENV)/installed build/gds/cutlna_core.gds
+rules: $(VENV)/installed layout
 	python3 layout/check_rules.py build/gds/cutlna_core.gds cells/cutlna_core.sp
