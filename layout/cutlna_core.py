@@ -80,6 +80,7 @@ LAYERS = {
     "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "EXTBlock": (111, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUTS = {  # cut between METALS[i] and METALS[i + 1]: size, space, lower and upper enclosure
@@ -174,7 +175,7 @@ class Module:
     """One MOS with gate bars, strap strips and buses, in its own wrapper cell."""
 
     def __init__(self, layout, name, up="drain", gate_top=False, up_bus=BUS_SMALL, down_bus=BUS_SMALL,
-                 up_reach=0.0, down_reach=0.0):
+                 up_reach=0.0, down_reach=0.0, pickup=True):
         kind, width, fingers = MOS[name]
         self.finger = snap(width / fingers)
         self.width = snap(0.30 + PITCH * fingers)
@@ -194,8 +195,9 @@ class Module:
             paint.contacts(0.15, poly_low, x_end - 0.15, poly_high)
             paint.rect("Metal1", -1.6, metal_low, x_end - 0.15, metal_high)
         pickup_top = w + 0.60 if gate_top else 0.60
-        paint.rect("Metal1", -1.6, -0.60, -0.4, pickup_top)
-        paint.stack("Metal1", "Metal4", -1.6, -0.60, -0.4, 0.60)
+        if pickup:
+            paint.rect("Metal1", -1.6, -0.60, -0.4, pickup_top)
+            paint.stack("Metal1", "Metal4", -1.6, -0.60, -0.4, 0.60)
 
         # Strap strips
         self.up_bus = (0.015, w + 1.2, x_end - 0.015 + up_reach, w + 1.2 + up_bus)
@@ -359,6 +361,7 @@ def build():
     # The row's Activ bottom sits at y_row, chosen so that M1's drain bus meets the top edge.
     m1 = Module(layout, "XM1", up="drain", gate_top=True, up_bus=BUS_S1, down_bus=BUS_S1)
     y_row = snap(y_top - m1.up_bus[3])
+    y_rail = y_row + m1.down_bus[1] - 1.0
     x_mid = max(cin2.metal5[2], cin1.metal5[0] + cap_span("XCVDD1")[0] + CAP_GAP + cap_span("XCVDD2")[0]) + 4.0
 
     def put(module, x):
@@ -383,7 +386,6 @@ def build():
     x_dummy_right = mb.x + mb.width + 2.0
     floor.place(dummy_finger(layout, "DUMMY_MB_LEFT"), x_dummy_left, y_row)
     floor.place(dummy_finger(layout, "DUMMY_MB_RIGHT"), x_dummy_right, y_row)
-    y_rail = y_row + m1.down_bus[1] - 1.0
     for x in (x_dummy_left, x_dummy_right):
         paint.rect("Metal1", x + 0.07, y_rail - 0.5, x + 0.74, y_row - 0.6)
     paint.rect("Metal1", mb.x + 0.58, y_row - 0.60, mb.x + 0.74, y_row + 0.2)
@@ -408,21 +410,43 @@ def build():
     pins.append(("Metal3", "TE", *centre(shift(m2.down_bus, m2))))
     cursor = m2.x + m2.width + GAP
 
-    # Coupling capacitor to the buffer
-    cc = place_cap(floor, "XCC", cursor, y_top)
+    # Coupling capacitor to the buffer, kept a little further from M2's buses
+    cc = place_cap(floor, "XCC", cursor + 1.0, y_top)
     pins.append(("TopMetal1", "TAP", *centre(cc.plate)))
-    x_cc = centre(cc.metal5)[0]
-    paint.rect("Metal5", x_cc - 1.0, cc.metal5[1] - 2.5, x_cc + 1.0, cc.metal5[1] + 0.1)
-    paint.stack("Metal4", "Metal5", x_cc - 1.0, cc.metal5[1] - 2.5, x_cc + 1.0, cc.metal5[1] - 0.3)
-    above.append(("g3", x_cc, cc.metal5[1] - 0.3))
-    cursor = cc.metal5[2] + GAP
+
+    # Buffer gate network
+    # The bias resistor and the stopper stand between the plate and M3, so g3 is the plate with one
+    # short Metal5 tab and g3s is the stopper's lower pad on M3's gate bar. Neither net needs a channel
+    # track, because every femtofarad on them loads the tap.
+    rg3_cell, stop_cell = resistor(layout, "XRG3"), resistor(layout, "XRSTOP")
+    _, rg3_width, _ = RESISTORS["XRG3"]
+    stop_low, stop_high = terminals(stop_cell)
+    rg3_low, rg3_high = terminals(rg3_cell)
+    x_rg3 = snap(cc.metal5[2] + 1.0)
+    x_stop = snap(x_rg3 + rg3_width + 1.2)
+    stop = Placed(floor, stop_cell, x_stop, y_row - 0.6 - stop_low[1])
+    stop_low, stop_high = stop.pads()
+    rg3 = Placed(floor, rg3_cell, x_rg3, stop_high[1] - rg3_high[1])
+    rg3_low, rg3_high = rg3.pads()
+
+    y_tab = stop_high[1]
+    paint.rect("Metal1", rg3_high[0], y_tab, stop_high[0] + 0.5, rg3_high[3])
+    paint.stack("Metal1", "Metal5", stop_high[0], y_tab, stop_high[0] + 2.0, y_tab + 0.8)
+    paint.rect("Metal5", cc.metal5[2] - 0.5, y_tab, stop_high[0] + 2.0, y_tab + 0.8)
+
+    # XRG3 reaches VDD through its own drop, clear of the plate
+    landing = (rg3_low[0], rg3_low[1], x_stop + 1.5, rg3_low[1] + 0.8)
+    paint.rect("Metal1", *landing)
+    paint.stack("Metal1", "Metal4", x_stop + 0.5, landing[1], landing[2], landing[3])
+    above.append(("VDD", x_stop + 1.0, landing[1]))
+    cursor = stop.box("EXTBlock")[2] + 0.6
 
     # Buffer and sink share the output bus
-    m3 = Module(layout, "XM3", up="source", up_bus=BUS_M34, down_bus=BUS_M34)
+    m3 = Module(layout, "XM3", up="source", up_bus=BUS_M34, down_bus=BUS_M34, pickup=False)
     m4 = Module(layout, "XM4", up="drain", up_bus=BUS_M34, down_bus=BUS_M34)
     put(m3, cursor + 1.6)
     put(m4, m3.x + m3.width + GAP + 1.6)
-    above.append(("g3s", m3.x - 1.0, y_row + 0.6))
+    paint.rect("Metal1", stop_low[0], stop_low[1], m3.x - 0.4, stop_low[3])
     above.append(("VDD", m3.x + m3.down_drop() + 0.5 - DROP_POWER / 2, y_row + m3.down_bus[3], DROP_POWER))
     above.append(("nsink", m4.x - 1.0, y_row + 0.6))
     above.append(("m4_source", m4.x + m4.down_drop() + 0.5 - DROP_POWER / 2, y_row + m4.down_bus[3], DROP_POWER))
@@ -471,10 +495,12 @@ def build():
     row_end = x_well_end
 
     # Substrate tie rail
+    # It breaks under the coupling capacitor, where XRG3 hangs down through its row.
     rail = (x_mid, y_rail - RAIL, x_well - 2.0, y_rail)
-    Placed(floor, pcell(layout, "ptap1", {"w": um_string(snap(rail[2] - rail[0])), "l": um_string(RAIL)}),
-           rail[0], rail[1])
-    paint.rect("Metal1", *rail)
+    for x0, x1 in ((rail[0], cc.metal5[0] - 1.0), (m3.x - 1.6, rail[2])):
+        Placed(floor, pcell(layout, "ptap1", {"w": um_string(snap(x1 - x0)), "l": um_string(RAIL)}),
+               x0, rail[1])
+        paint.rect("Metal1", x0, rail[1], x1, rail[3])
     for name in ("XPDBIAS", "XINVN", "XPDSINK"):
         module = switches[name]
         bus = shift(module.down_bus, module)
@@ -497,19 +523,20 @@ def build():
                     paint.stack("Metal3", "Metal4", x - width / 2, bus[1], x + width / 2, bus[3])
 
     # CHANNEL
-    # Every net that crosses between the row and the bias devices owns one Metal3 track here. The
-    # buffer's gate nets go nearest the bias devices, where most of their drops start, because their
-    # capacitance costs gain much like the tap's.
-    track_nets = ["VSS", "VDD", "G1", "mb_source", "nbias", "IBIAS", "EN", "en_b", "TE", "g2", "nsink",
-                  "m4_source", "g3s", "g3"]
+    # Every net that crosses between the row and the bias devices owns one Metal3 track here, except G1
+    # and TE. Their resistors reach up across the channel instead, so the two drops stop at its top.
+    raised = ["G1", "TE"]
+    track_nets = ["VSS", "VDD", "mb_source", "nbias", "IBIAS", "EN", "en_b", "g2", "nsink", "m4_source"]
     pin_nets = ["VSS", "VDD", "IBIAS", "EN"]
     tracks = {}
-    y = min(rail[1], cc.metal5[1] - 2.5) - 1.5
+    y_channel = min(rail[1], cc.metal5[1] - 2.5, landing[1]) - 1.5
+    y = y_channel
     for net in track_nets:
         width = RAIL if net in ("VSS", "VDD") else TRACK
         tracks[net] = (y - width, y)
         y -= width + TRACK_SPACE
     y_bias = y - 0.7
+    y_raised = y_channel + 3.0
 
     # BIAS DEVICES
     def collides(drops):
@@ -532,8 +559,9 @@ def build():
     spine_links = []   # (x0, x1, y) Metal5 columns down to the VSS spine
     bottoms = []
 
-    def resistor_column(name, top_net, bottom_net, cursor, align=True):
+    def resistor_column(name, top_net, bottom_net, cursor, align=True, y_top=None):
         kind, width, length = RESISTORS[name]
+        y_top = y_bias if y_top is None else y_top
         cell = resistor(layout, name)
         _, pad_high = terminals(cell)
         offsets = [(top_net, width / 2)]
@@ -541,13 +569,13 @@ def build():
             offsets.append((bottom_net, width + 1.3))
         start = max(cursor, anchor(top_net) - width / 2) if align else cursor
         x = settle(offsets, start)
-        y0 = snap(y_bias - 2.5 - pad_high[3])
+        y0 = snap(y_top - 2.5 - pad_high[3])
         body = Placed(floor, cell, x, y0)
         low, high = body.pads()
 
-        paint.rect("Metal1", x, high[1], x + width, y_bias - 1.0)
-        paint.stack("Metal1", "Metal4", x, y_bias - 2.5, x + width, y_bias - 1.0)
-        below.append((top_net, x + width / 2, y_bias - 1.0))
+        paint.rect("Metal1", x, high[1], x + width, y_top - 1.0)
+        paint.stack("Metal1", "Metal4", x, y_top - 2.5, x + width, y_top - 1.0)
+        below.append((top_net, x + width / 2, y_top - 1.0))
 
         if bottom_net == "VSS":
             paint.rect("Metal1", x, low[1] - 2.2, x + width, low[3])
@@ -592,15 +620,13 @@ def build():
         return caps[-1].metal5[2]
 
     cursor = x_mid
-    cursor = resistor_column("XRB", "G1", "nbias", cursor) + GAP
+    cursor = resistor_column("XRB", "G1", "nbias", cursor, y_top=y_raised) + GAP
     cursor = capacitor_column(["XCBIAS"], "nbias", cursor) + GAP
     cursor = resistor_column("XRMB", "mb_source", "VSS", cursor) + GAP
     cursor = resistor_column("XRSINK", "nbias", "nsink", cursor, align=False) + GAP
     cursor = capacitor_column(["XCG2"], "g2", cursor) + GAP
     cursor = resistor_column("XRG2", "g2", "VDD", cursor, align=False) + GAP
-    cursor = resistor_column("XRT", "TE", "tcap", cursor) + GAP
-    cursor = resistor_column("XRG3", "g3", "VDD", cursor, align=False) + GAP
-    cursor = resistor_column("XRSTOP", "g3s", "g3", cursor) + GAP
+    cursor = resistor_column("XRT", "TE", "tcap", cursor, y_top=y_raised) + GAP
     cursor = resistor_column("XRM4", "m4_source", "VSS", cursor) + GAP
     cursor = capacitor_column(["XCSINK1", "XCSINK2"], "nsink", cursor) + GAP
     bias_end = cursor
@@ -626,6 +652,11 @@ def build():
         for x, y in ends:
             floor.drop(net, x, y, high)
             paint.stack("Metal3", "Metal4", x - 0.5, low, x + 0.5, high)
+    for net in raised:
+        (x, y, width), = [entry[1:] for entry in above if entry[0] == net]
+        (x_end, y_end), = [entry[1:] for entry in below if entry[0] == net]
+        floor.drop(net, x, y, y_end - 1.5, width)
+        paint.rect("Metal4", min(x, x_end) - 0.5, y_end - 1.5, max(x, x_end) + 0.5, y_end)
     floor.check_drops()
 
     # OUTPUT CAPACITORS
@@ -662,8 +693,6 @@ def build():
     for cap in (cvdd1, cvdd2, cvdd3):
         spine_links.append((cap.metal5[0], cap.metal5[2], cap.metal5[1]))
         bottoms.append(cap.metal5[1])
-    spine_top = min(bottoms) - 1.5
-    spine_bottom = spine_top - 3.0
 
     # Damping resistor between VDD and the damping caps
     x_damp = cvdd3.metal5[2] + 3.0
@@ -677,8 +706,9 @@ def build():
     paint.rect("TopMetal1", cvdd3.plate[2] - 2.0, high[3] + 0.2, x_damp + damp_width, high[3] + 2.2)
     paint.rect("Metal1", x_damp, low[1] - 2.2, x_damp + damp_width, low[3])
     paint.stack("Metal1", "TopMetal1", x_damp, low[1] - 2.2, x_damp + damp_width, low[1] - 0.2)
-    if low[1] - 2.2 < spine_top + 1.0:
-        raise RuntimeError("the damping resistor reaches the VSS spine")
+    bottoms.append(low[1] - 3.2)
+    spine_top = min(bottoms) - 1.5
+    spine_bottom = spine_top - 3.0
 
     width_core = max(cout2.metal5[2], x_damp + damp_width)
 
