@@ -22,7 +22,7 @@ Xlm D1 S2 cutlna_ind l=0.5n
 
 * T-COIL LOAD
 * Counter-wound halves: VDD, La, the tap with the buffer's input, Lb, then M2's drain at the far end
-Xtcoil VDD TAP TE cutlna_tcoil la=5.6n lb=3.2n k=-0.47
+Xtcoil VDD TAP TE cutlna_tcoil la=5.6n lb=3.2n k=-0.55
 
 * WIRES TO THE INDUCTORS
 Xwires RFIN RFOUT VSS GL G1 S1 D1 S2 TAP TE cutlna_wires
