@@ -65,32 +65,13 @@ def read_core_mos(path, cell="cutlna_core"):
 
 def read_core_mos_text(text, cell="cutlna_core", path="netlist"):
     """MOS instances of the core: name -> (drain, gate, source, model), with names in lower case."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    inside, found, devices = False, False, {}
-    for line in lines:
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
-            inside, found = True, True
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x"):
-            nodes = [field for field in fields[1:] if "=" not in field]
-            model = nodes[-1].lower() if nodes else ""
-            if MOS_MODELS.match(model):
-                if len(nodes) != 5:
-                    raise rfmeasure.MeasureError(f"{path}: MOS {fields[0]} has {len(nodes) - 1} terminals")
-                drain, gate, source = (node.lower() for node in nodes[:3])
-                devices[keyword] = (drain, gate, source, model)
-    if not found:
-        raise rfmeasure.MeasureError(f"{path}: no subcircuit {cell}")
+    devices = {}
+    for name, nodes in rfmeasure.read_instances(text, cell, path).items():
+        if nodes and MOS_MODELS.match(nodes[-1]):
+            if len(nodes) != 5:
+                raise rfmeasure.MeasureError(f"{path}: MOS {name} has {len(nodes) - 1} terminals")
+            drain, gate, source = nodes[:3]
+            devices[name] = (drain, gate, source, nodes[-1])
     if not devices:
         raise rfmeasure.MeasureError(f"{path}: no MOS in {cell}")
     return devices

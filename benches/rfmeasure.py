@@ -149,6 +149,31 @@ def value_at(frequency, values, target_hz):
     return float(values[index])
 
 
+def read_instances(text, cell, path="netlist"):
+    """Subcircuit calls inside one subcircuit: name -> nodes with the model last, in lower case."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, found, instances = False, False, {}
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
+            inside, found = True, True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            instances[keyword] = [field.lower() for field in fields[1:] if "=" not in field]
+    if not found:
+        raise MeasureError(f"{path}: no subcircuit {cell}")
+    return instances
+
+
 def print_figures(figures):
     for name, value in figures.items():
         if not math.isfinite(value):

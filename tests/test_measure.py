@@ -145,21 +145,63 @@ def test_whole_sweep_reads(tmp_path):
 
 # NOISE TERMS
 
+NOISE_SCHEMATIC = """\
+.subckt cutlna_core TAP TE S2 VSS g2
+XM2 TE g2 S2 VSS sg13_lv_nmos w=221u l=0.13u ng=34
+XRT TE tcap VSS rsil w=1u l=90u
+.ends cutlna_core
+"""
+
+# Extracted form: M2 as two fingers with drain and source swapped in one of them
+NOISE_EXTRACTED = """\
+.subckt cutlna_core TAP TE S2 VSS g2
+X3 TE g2 S2 VSS sg13_lv_nmos w=6.5u l=0.13u
+X7 S2 g2 TE VSS sg13_lv_nmos w=6.5u l=0.13u
+X9 tcap TE VSS rsil w=1u l=90u
+.ends cutlna_core
+"""
+
+
 def test_noise_terms_share(tmp_path):
     # Two devices of 3 and 4 nV/sqrt(Hz) in 5 nV/sqrt(Hz): 36% and 64% of the power
+    (tmp_path / "cells.spice").write_text(NOISE_SCHEMATIC)
     (tmp_path / "terms.txt").write_text(
         "frequency = 1.06e10\n"
         "onoise_spectrum = 5e-9\n"
         "onoise_n.xdut.xcore.xm2.nsg13_lv_nmos = 4e-9\n"
         "onoise_n.xdut.xcore.xm2.nsg13_lv_nmos_idid = 3.9e-9\n"
-        "onoise_r.xdut.xlm.r1 = 3e-9\n"
-        "onoise_r.xdut.xlm.r1_thermal = 3e-9\n"
-        "onoise_n.xdut.xcore.xrb.nr1_body thermal noise = 1e-12\n")
+        "onoise_r.xdut.xoutside.xlm.r1 = 3e-9\n"
+        "onoise_r.xdut.xoutside.xlm.r1_thermal = 3e-9\n"
+        "onoise_n.xdut.xcore.xrt.nr1_body thermal noise = 1e-12\n")
     result = run_post("noise_terms_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     measured = figures(result.stdout)
-    assert measured["share_core_m2_pct"] == pytest.approx(64.0)
-    assert measured["share_lm_pct"] == pytest.approx(36.0)
+    assert measured["share_core_nmos_g2_s2_te_pct"] == pytest.approx(64.0)
+    assert measured["share_outside_lm_pct"] == pytest.approx(36.0)
+
+
+def test_noise_terms_sum_the_fingers(tmp_path):
+    # 2 and sqrt(12) nV/sqrt(Hz) on two fingers of M2 add to the 4 nV/sqrt(Hz) of the schematic
+    (tmp_path / "cells.spice").write_text(NOISE_EXTRACTED)
+    (tmp_path / "terms.txt").write_text(
+        "onoise_spectrum = 5e-9\n"
+        "onoise_n.xdut.xcore.x3.nsg13_lv_nmos = 2e-9\n"
+        f"onoise_n.xdut.xcore.x7.nsg13_lv_nmos = {12 ** 0.5 * 1e-9}\n"
+        "onoise_n.xdut.xcore.x9.nr1 = 3e-9\n")
+    result = run_post("noise_terms_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    measured = figures(result.stdout)
+    assert measured["share_core_nmos_g2_s2_te_pct"] == pytest.approx(64.0)
+    assert measured["share_core_rsil_tcap_te_pct"] == pytest.approx(36.0)
+
+
+def test_noise_term_of_an_unknown_instance_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(NOISE_SCHEMATIC)
+    (tmp_path / "terms.txt").write_text(
+        "onoise_spectrum = 5e-9\nonoise_n.xdut.xcore.xm9.nsg13_lv_nmos = 5e-9\n")
+    result = run_post("noise_terms_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "no instance xm9" in result.stderr
 
 
 # BAD INPUT
@@ -169,10 +211,11 @@ BAD_INPUTS = [
     ("noise_post.py", "noise.dat", "3.1e9 1e-9\n10.6e9 1e-9\n", "6e+09"),
     ("noise_post.py", "noise.dat", "3.1e9 1e-9\n6e9 nan?\n10.6e9 1e-9\n", "not a number"),
     ("noise_terms_post.py", None, None, "no such file"),
+    ("noise_terms_post.py", "terms.txt", "onoise_spectrum = 5e-9\n", "cells.spice: no such file"),
     ("noise_terms_post.py", "terms.txt",
-     "onoise_spectrum = 5e-9\nonoise_n.xdut.xcore.xm2.nsg13_lv_nmos = 4e-9\n", "add up"),
+     "onoise_spectrum = 5e-9\nonoise_r.xdut.xoutside.xlm.r1 = 4e-9\n", "add up"),
     ("noise_terms_post.py", "terms.txt",
-     "onoise_spectrum = 5e-9\nonoise_n.xdut.xcore.xm2 4e-9\n", "not a 'name = value' line"),
+     "onoise_spectrum = 5e-9\nonoise_r.xdut.xoutside.xlm.r1 4e-9\n", "not a 'name = value' line"),
     ("sp_post.py", None, None, "no such Touchstone file"),
 ]
 
@@ -181,6 +224,8 @@ BAD_INPUTS = [
 def test_bad_input_fails(tmp_path, script, name, text, message):
     if name:
         (tmp_path / name).write_text(text)
+        if script == "noise_terms_post.py" and "cells.spice" not in message:
+            (tmp_path / "cells.spice").write_text(NOISE_SCHEMATIC)
     result = run_post(script, tmp_path)
     assert result.returncode != 0
     assert message in result.stderr
