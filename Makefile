@@ -25,8 +25,10 @@ $(BENCHES): $(VENV)/installed
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Every bench at one corner
+# A row that applies elsewhere (a stretch row, or power at tt) makes signoff sim exit 1, so the
+# loop goes on and fails at the end
 sim: $(VENV)/installed
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; done; exit $$status
 
 test: $(VENV)/installed
 	python3 -m pytest -q tests

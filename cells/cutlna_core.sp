@@ -2,9 +2,10 @@
 .subckt cutlna_core RFIN RFOUT VDD VSS IBIAS EN GL G1 S1 D1 S2 TAP TE
 
 * BIAS MIRROR
-* MB is one M1 finger, and its source resistor copies the Ls drop at 1/107 of the current
+* MB is one M1 finger. Its source resistor drops more than Ls does at 113 times the current, which
+* lifts the ratio above the finger count
 XMB nbias nbias mb_source VSS sg13_lv_nmos w=6.5u l=0.13u ng=1     ; one 6.5 um finger of M1
-XRMB mb_source VSS VSS rsil w=1u l=50u                             ; 360 Ohm, sets M1 near 107 x IBIAS
+XRMB mb_source VSS VSS rsil w=1u l=50u                             ; 360 Ohm, sets M1 near 113 x IBIAS
 XCBIAS nbias VSS cap_cmim w=36.5u l=36.5u                          ; 2 pF, AC ground behind R_B
 
 * ENABLE
@@ -19,7 +20,7 @@ XPDSINK nsink en_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1          ; holds M4 of
 XCIN1 RFIN GL cap_cmim w=70u l=70u                                 ; 7.4 pF each, near the largest single cmim
 XCIN2 RFIN GL cap_cmim w=70u l=70u                                 ; 14.7 pF in all, 3.5 Ohm at 3.1 GHz
 XRB nbias G1 VSS rppd w=1u l=22u                                   ; 5.7 kOhm, above 5 kOhm at bcs, for a short wake-up
-XM1 D1 G1 S1 VSS sg13_lv_nmos w=676u l=0.13u ng=104                ; 104 MB fingers, about 10.7 mA
+XM1 D1 G1 S1 VSS sg13_lv_nmos w=676u l=0.13u ng=104                ; 104 MB fingers, about 11.3 mA
 
 * CASCODE NODE PADDING
 XCD1 D1 VSS cap_cmim w=18.72u l=18.72u                             ; 0.53 pF, holds the Lm peak low-Q
@@ -30,11 +31,11 @@ XRG2 VDD g2 VSS rppd w=1u l=19u                                    ; 5 kOhm, no 
 XCG2 g2 VSS cap_cmim w=36.5u l=36.5u                               ; 2 pF, 16 MHz corner keeps the bond wire off the gate
 
 * T-COIL TERMINATION
-XRT TE tcap VSS rsil w=1u l=90u                                    ; 640 Ohm, narrow to keep its capacitance off the far end
+XRT TE tcap VSS rsil w=1u l=90u                                    ; 630 Ohm, narrow to keep its capacitance off the far end
 XCT tcap VSS cap_cmim w=8.1u l=8.1u                                ; 0.1 pF
 
 * BUFFER
-XCC TAP g3 cap_cmim w=30u l=30u                                    ; 1.36 pF, small plate on the tap side
+XCC TAP g3 cap_cmim w=30u l=30u                                    ; 1.36 pF, its Metal5 plate on g3 is tap capacitance at RF
 XRG3 VDD g3 VSS rppd w=1u l=19.1u                                  ; 5 kOhm, gate at VDD so the La drop costs no headroom
 XRSTOP g3 g3s VSS rsil w=4u l=6.7u                                 ; 15 Ohm gate stopper, damps the Lb and tap mode
 XM3 VDD g3s buf VSS sg13_lv_nmos w=71.5u l=0.13u ng=11             ; wider adds tap capacitance faster than gain
@@ -42,7 +43,7 @@ XCOUT1 buf RFOUT cap_cmim w=57.5u l=57.5u                          ; 10 pF in al
 XCOUT2 buf RFOUT cap_cmim w=57.5u l=57.5u
 
 * BUFFER SINK
-XM4 buf nsink m4_source VSS sg13_lv_nmos w=221u l=0.13u ng=34      ; 34 MB fingers, about 3.2 mA
+XM4 buf nsink m4_source VSS sg13_lv_nmos w=221u l=0.13u ng=34      ; 34 MB fingers, about 3.1 mA
 XRM4 m4_source VSS VSS rsil w=10u l=16u                            ; 12 Ohm, near the MB source drop at 34 x the current
 XRSINK nbias nsink VSS rppd w=1u l=38.4u                           ; 10 kOhm, keeps the buffer signal off nbias
 XCSINK1 nsink VSS cap_cmim w=36.5u l=36.5u                         ; 2 pF each, shorts the feedback through the M4 Cgd

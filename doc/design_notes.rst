@@ -1,13 +1,22 @@
 Design notes
 ============
 
-cutlna is an inductively degenerated cascode (M1, M2) whose gain is flattened by two staggered
-peaks, near 4 GHz and near 9 GHz. The T-coil load and the inter-stage inductor Lm together lift the
-top of the band, and the La load sets the low peak. A source follower (M3 with the sink
-M4) drives the 50 Ohm output. Every figure below is from the schematic, with the estimated wire
-loads of ``cells/cutlna_wires.sp``, and names the run that made it. ``signoff run`` means
-``signoff run signoff/cutlna.toml``, and ``make BENCH CORNER=c`` means
-``signoff sim signoff/cutlna.toml BENCH --corner c``.
+cutlna is an inductively degenerated cascode (M1, M2) with a T-coil load and a source follower
+(M3 with the sink M4) into 50 Ohm. The T-coil runs from VDD through La to the tap, which feeds the
+follower through C_c, and on through Lb to the far end (TE), where M2's drain and the R_T, C_T
+termination sit. The inter-stage inductor Lm lifts the top of the band.
+
+Every figure below names the run that made it and says whether it comes from the schematic or
+from the extracted core. The extracted core is ``cutlna_core`` drawn by ``layout/cutlna_core.py``
+and extracted with capacitance only, with the inductors, M1's gate-resistance estimate and the
+outside-wire estimate reattached in ``cutlna_outside``. The runs are named as follows:
+
+- ``signoff run`` is ``signoff run signoff/cutlna.toml`` (extracted core, five corners, 20
+  mismatch seeds at tt).
+- ``make BENCH CORNER=c`` is ``signoff sim signoff/cutlna.toml BENCH --corner c`` (extracted core).
+- ``--schematic`` added to the same command simulates the schematic in place of the extraction.
+- A tuning run is ``signoff sim`` in a scratch copy of the project with the sizes changed there.
+  Such copies are not kept, and their figures are labelled so.
 
 Sizes
 -----
@@ -19,191 +28,288 @@ Sizes
      - Size
      - Reason
    * - M1
-     - 637 um, L 0.13 um, 98 fingers of 6.5 um
-     - about 9.3 mA at typical from the 100 uA reference, near 0.77 pF of gate for a low-Q match
+     - 676 um, L 0.13 um, 104 fingers of 6.5 um
+     - 11.3 mA at typical from the 100 uA reference, near 0.8 pF of gate for a low-Q match
    * - Lg, Ls
-     - 1.03 nH, 0.60 nH
-     - sized on the whole cascode, with Cgd1 and Lm in place
+     - 0.9 nH, 0.5 nH
+     - sized on the whole cascode with Cgd1 and Lm in place, and retuned on the extracted core
    * - C_d1, Lm
-     - 0.53 pF, 0.51 nH
+     - 0.53 pF, 0.5 nH
      - D1 padded so that the Lm section stays low-Q
    * - M2
-     - 227.5 um, 35 fingers
-     - narrow, because its drain is most of the tap capacitance
+     - 221 um, 34 fingers
+     - its drain now loads TE, not the tap, so it can be wide for noise
    * - T-coil
-     - La 2.5 nH, Lb 2.3 nH, k = -0.42
-     - counter-wound halves (next section)
+     - La 5.6 nH, Lb 3.2 nH, k = -0.55
+     - counter-wound halves with the dots at VDD and at the tap
    * - R_T, C_T
-     - 51 Ohm rsil, 0.48 pF
-     - damp both peaks, and resonate with Lb near the top of the band
-   * - C_c, R_G3
-     - 4 pF, 5 kOhm rppd
-     - buffer gate at VDD, so the La drop costs no headroom
+     - about 630 Ohm rsil (1 x 90 um), 0.1 pF
+     - damps the La resonance, and is narrow to keep its own capacitance off TE
+   * - C_c, R_G3, stopper
+     - 1.36 pF, 5 kOhm rppd, 15 Ohm rsil (4 x 6.7 um)
+     - buffer gate held at VDD, and the stopper damps the Lb and tap mode near 11 GHz
    * - M3, M4
-     - 71.5 um, 331.5 um (51 fingers)
-     - about 4.8 mA in the follower at typical
-   * - C_out
-     - 14.7 pF
-     - keeps |delta| under 0.87 at 0.1 GHz
+     - 71.5 um (11 fingers), 221 um (34 fingers)
+     - 3.1 mA in the follower at typical, with M3 narrow because the tap costs gain per fF
+   * - C_in, C_out
+     - 14.7 pF, 10 pF
+     - C_in keeps 3.1 GHz matched, and C_out holds abs(delta) at 0.1 GHz
    * - MB
-     - one 6.5 um finger, 222 Ohm rsil in its source
-     - the source resistor is 98 times the series R of Ls, so MB sees the M1 source drop
+     - one 6.5 um finger, 360 Ohm rsil (1 x 50 um) in its source
+     - sets M1 near 113 times IBIAS, and sits in the M1 row between dummy fingers
+   * - M1 gate resistance
+     - 0.5 Ohm, in series with Lg
+     - estimate of the drawn poly and contacts (below)
 
-Resonance assignment and T-coil connection
-------------------------------------------
+The new load
+------------
 
-The degenerated stage delivers a current into the cascode that falls roughly as 1/(2 w Ls)
-across the band. The load must therefore rise with frequency, and La is the main load at the low
-end. We wind the two halves of the T-coil against each other (k = -0.42 with the dots at the
-supply end and at the tap). In the T equivalent the tap then sees +|M| (1.0 nH) in series, with
-La - |M| to VDD and Lb - |M| into the R_T, C_T branch behind it.
+The first circuit put M2's drain and the follower's input together on the tap. Once the cmim
+bottom plates and the wiring of a drawn core were counted, that node cost about 0.064 dB of least
+S21 per fF at ss_hot, and no retune held 7 dB there. We moved M2's drain and the R_T, C_T branch
+to the far end of Lb and kept the follower on the tap, so Lb separates the two capacitances.
 
-The built amplifier assigns its resonances differently from the plan, which gave the low one to
-the T-coil and the high one to Lm. We measured the tap impedance with an AC current injected at D2
-and the input port terminated (scratch run at typical, not kept):
+Seen from M2's drain, the load is the driving-point impedance Z_e at TE. It has two resonances,
+and the ``load`` design bench prints the frequency and Q of each from the phase of Z_e:
 
-- With the R_T, C_T branch in place, the tap impedance rises from 61 Ohm at 3.1 GHz to one damped
-  resonance of 182 Ohm at 9.3 GHz. So the T-coil carries the high resonance.
-- With TE shorted to VSS, the tap shows La resonating with the tap capacitance at 4.7 GHz (52 Ohm)
-  and a second peak at 13.4 GHz. The branch therefore damps the low tap resonance flat through R_T
-  and pulls the high one down into the band.
-- The low gain peak (3.9 GHz) is where the rising La load still outruns the falling
-  transconductance of the input stage. Between 5 and 7 GHz the tap impedance flattens, which gives
-  the dip.
-- Lm lifts the same upper region. With Lm cut to 0.05 nH, S21 falls by 2.1 dB at 9 GHz and
-  4.1 dB at 10.6 GHz (scratch sp run at typical). The padded cascode node keeps this section
-  low-Q, so it has no peak of its own.
+- The low one is La with the whole load, a parallel resonance (the phase of Z_e falls through
+  zero). R_T damps it to a Q near 1.
+- The high one is Lb in series with the tap and the follower's input admittance, a series
+  resonance (the phase rises through zero). It is the stagger that lifts the top of the band, and
+  the voltage at the tap peaks a little above it, between 10.3 and 11.1 GHz.
 
-The sp bench finds the gain peaks at 3.9 GHz and 8.9 GHz at typical (``s21_peak1_ghz`` and
-``s21_peak2_ghz``, signoff run). At ss_hot only the upper peak remains, at 8.3 GHz.
-
-A positive k was tried first during sizing, in a block testbench. Its best solution was 0.5 to
-1 dB lower and drifted toward k = 0, where a wrongly typed sign would change nothing, so a negative k was kept. With the
-sign reversed, the least in-band S21 at typical falls to -2.0 dB (the ``tcoil_reversed`` fault of
-signoff run), so the coupling sign is caught by function_tt.
-
-Results at each corner
-----------------------
-
-From signoff run, schematic. Power and branch currents come from ``make op CORNER=c``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - ff_hot
-   * - least S21, dB
-     - 8.78
-     - 7.09
-     - 8.37
-     - 7.93
-     - 8.60
-   * - ripple, dB
-     - 2.68
-     - 2.94
-     - 3.87
-     - 4.69
-     - 1.83
-   * - largest S11, dB
-     - -6.59
-     - -6.72
-     - -7.07
-     - -6.60
-     - -6.27
-   * - largest NF, dB
-     - 4.23
-     - 5.62
-     - 3.79
-     - 3.26
-     - 4.79
-   * - least K
-     - 6.39
-     - 8.66
-     - 6.61
-     - 4.91
-     - 6.24
-   * - largest abs(delta)
-     - 0.83
-     - 0.78
-     - 0.80
-     - 0.86
-     - 0.85
-   * - supply power, mW
-     - 16.96
-     - 14.59
-     - 13.06
-     - 19.44
-     - 21.86
-   * - power with EN low, uW
-     - 1.8
-     - 2.1
-     - 1.4
-     - 1.5
-     - 8.1
-
-The ripple and power rows of the specification apply at typical only. Over the 20 mismatch seeds
-at typical the least S21 is 8.54 dB and the largest supply power 18.98 mW (signoff run).
-
-Branch currents
----------------
-
-The plain mirror loses current where M1's Vds is below MB's. We measured the delivered currents at
-every corner (``m1_ma`` and ``buffer_ma`` of ``make op CORNER=c``), against a target of at least
-80% of typical at the slow corners.
-
-.. list-table::
+.. list-table:: Resonances of the load, extracted core (``make load CORNER=c``)
    :header-rows: 1
 
    * - Corner
-     - M1, mA
-     - M1 / tt
-     - Buffer, mA
-     - Buffer / tt
-     - Least Vds - Vdsat, mV
+     - Low, GHz
+     - Low Q
+     - High, GHz
+     - High Q
+     - Tap peak, GHz
+     - Tap peak, Ohm
    * - tt
-     - 9.31
-     - 1.00
-     - 4.73
-     - 1.00
-     - 251 (M4)
-   * - ss_hot
-     - 9.13
-     - 0.98
-     - 4.30
-     - 0.91
-     - 106 (M4)
-   * - ss_cold
-     - 7.90
-     - 0.85
-     - 4.12
+     - 4.45
      - 0.87
-     - 118 (M4)
+     - 9.58
+     - 14.7
+     - 10.93
+     - 249
+   * - ss_hot
+     - 4.51
+     - 0.94
+     - 9.58
+     - 11.0
+     - 11.09
+     - 244
+   * - ss_cold
+     - 4.46
+     - 1.01
+     - 9.56
+     - 18.2
+     - 11.10
+     - 281
    * - ff_cold
-     - 9.45
-     - 1.02
-     - 5.18
-     - 1.09
-     - 373 (MB)
+     - 4.31
+     - 0.84
+     - 9.56
+     - 18.4
+     - 10.78
+     - 254
    * - ff_hot
-     - 10.99
-     - 1.18
-     - 5.47
-     - 1.16
-     - 260 (MB)
+     - 4.23
+     - 0.59
+     - 9.58
+     - 11.8
+     - 10.30
+     - 207
 
-The saturation row holds at 1.08 V and -40 C at every process corner, with 118 mV at the least
-(M4, ss process, signoff run). The bias settles to 1% of its final current 557 to 825 ns after EN
-rises (``wake_ns``), set by R_B charging C_in and the M1 gate.
+So the resonances sit near 4.4 GHz and 9.6 GHz, as the specification asks. The S21 peak of the
+upper one falls between 9.8 and 10.9 GHz, because the gain follows the tap voltage.
 
-Noise at ss_hot
----------------
+Parasitic estimate and floorplan
+--------------------------------
 
-The largest noise figure is at 10.6 GHz at every corner, and ss_hot is the worst at 5.62 dB.
-The shares of the output noise at 10.6 GHz (``make noise_terms CORNER=ss_hot``) are:
+The floorplan puts the RF path in one row: RFIN and C_in on the left, M1 with MB between dummy
+fingers, D1 with C_d1, M2 with room beside it for a later steering device, TE with R_T and C_T,
+then C_c, the stopper and M3 on the tap, M4 and C_out to RFOUT. The decoupling and bias cmim sit
+in a row below. Before the core was drawn, the schematic carried an estimate of the drawn core in
+two parts.
+
+- Inside the core: every cmim's Metal5 bottom plate on its node (7.1 aF/um2 plus 27.5 aF/um of
+  edge, which the kit's cap_cmim leaves out) and the planned wiring. The subcircuit
+  ``cutlna_core_wires`` held 100 fF on GL (85 fF of C_in plates), 15 fF on G1, 10 fF on D1,
+  24.7 fF on the tap (10 fF of C_c plate), 10 fF on TE and 75 fF on RFOUT (60 fF of C_out
+  plates). It left the top cell when the extraction took its place.
+- Outside the core: the wires from the core's pins to the inductors, which are never drawn.
+  ``cutlna_wires`` holds 5 fF on each inductor pin and 10 fF on RFIN and RFOUT, and stays in the
+  top cell.
+
+Retune
+------
+
+Each attempt below is a set of changes judged at every corner. Attempts 1 to 3 are tuning runs on
+the schematic with the in-core estimate. Attempts 4 and 5 are on the extracted core, attempt 4 on
+the first layout and attempt 5 on the redrawn buffer gate. The K window is the least Rollett K
+with -10 and +20 fF added on TE and on the tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - S21 tt, dB
+     - S21 ss_hot, dB
+     - Ripple tt, dB
+     - K window
+     - NF ss_hot, dB
+   * - 1
+     - the scratch candidate of the load review, M3's bulk on VSS
+     - 10.11
+     - 8.49
+     - 4.03
+     - 2.83 (tt and ff_cold only)
+     - 5.72
+   * - 2
+     - M3 14 to 11 fingers, M2 26 to 34, Lb 3.4 nH, R_T 1 x 90 um
+     - 11.42
+     - 10.19
+     - 1.68
+     - 1.19 (ss_cold)
+     - 5.26
+   * - 3
+     - Ls 0.55 nH, Lm 0.5 nH, M4 34 fingers, C_c 1.36 pF, stopper 15 Ohm, gate resistance
+     - 12.00
+     - 10.42
+     - 1.66
+     - 1.48
+     - 5.19
+   * - 4
+     - drawn core; Lg 0.9 nH, Ls 0.5 nH, Lb 3.2 nH, k = -0.47
+     - 10.78
+     - 9.51
+     - 2.42
+     - 2.10
+     - 5.10
+   * - 5
+     - buffer gate redrawn; k = -0.55
+     - 11.05
+     - 9.69
+     - 1.92
+     - 1.59
+     - 5.00
+
+Attempt 3 met every budget of the plan on the schematic (S11 -8.19 dB, power 17.07 mW), so the
+core was drawn with its sizes. The first extraction of that core, with no change, gave 10.08 dB
+at tt and 8.50 dB at ss_hot (tuning run). Attempt 5 is the design, and its figures are those of
+``signoff run``.
+
+Budgets, re-derived
+-------------------
+
+The plan's budgets were set for the schematic before drawing. With the core drawn, they read as
+follows, from ``signoff run`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - Limit
+     - Where
+   * - least S21
+     - 11.05 dB at tt, 9.61 dB worst
+     - 7 dB
+     - worst at ff_hot, 3.1 GHz
+   * - least S21 over 20 seeds
+     - 10.80 dB
+     - 7 dB
+     - tt, seed 20
+   * - ripple
+     - 1.92 dB
+     - 3 dB
+     - tt
+   * - largest S11
+     - -7.40 dB
+     - -6 dB
+     - ss_cold, 3.1 GHz
+   * - largest NF
+     - 5.00 dB
+     - 6 dB
+     - ss_hot, 10.6 GHz
+   * - least K, and in the window
+     - 2.43, 1.59
+     - 1
+     - ff_hot; ff_cold with +20 fF on TE and -10 fF on the tap
+   * - largest abs(delta)
+     - 0.900
+     - 1
+     - ff_cold, 0.1 GHz
+   * - supply power
+     - 17.34 mW, 18.69 mW over 20 seeds
+     - 20 mW
+     - tt
+   * - Vds - Vdsat at 1.08 V and -40 C
+     - 110.6 mV
+     - 0 mV
+     - M1 at ss process
+   * - power with EN low
+     - 7.3 uW
+     - 20 uW
+     - ff_hot
+
+The gate-to-D1 gain is 2.5 to 3.5 in band (``d1_gain_max``, signoff run), well above the 1.5
+of the first plan. S11 and K are the rows that it threatens, and both hold with margin, so we keep
+it as a design figure only. The least Re(Zin) is 18 to 20 Ohm near 2 GHz.
+
+Stability
+---------
+
+K at the ports is at least 2.43 (signoff run), and the ``k_window`` row holds it above 1 with
+-10 and +20 fF added on TE and on the tap at every corner. The least K there is 1.59, at
+ff_cold with 20 fF more on TE and 10 fF less on the tap. The mode that sets it is the Lb and tap
+resonance near 11 GHz, where the follower's input resistance is negative. TE nulls on that mode,
+so R_T cannot damp it. The 15 Ohm stopper and the tighter coupling (k = -0.55) do.
+
+The ports cannot see a mode that does not reach them, so the ``kick`` design bench puts a 100 uA,
+20 ps current pulse into the tap and follows the tap and TE with steps of at most 0.5 ps, where
+gear integration cannot damp an 11 GHz ring.
+
+.. list-table:: Kick into the tap, extracted core (``make kick CORNER=c``)
+   :header-rows: 1
+
+   * - Corner
+     - Ring, GHz
+     - Decay time, ns
+     - Last quarter over first peak
+   * - tt
+     - 11.38
+     - 0.103
+     - 6.1e-5
+   * - ff_cold
+     - 11.14
+     - 0.116
+     - 1.4e-4
+
+The ring decays with a Q near 4 at both corners (pi times frequency times decay time). What is left late in the record is a
+0.65 GHz ring of a few uV that comes through the supply's bond wire.
+
+Noise and gate resistance
+-------------------------
+
+M1 is drawn as plain fingers with the gate contacted at both ends. A 6.5 um finger of silicided
+poly at up to 7.8 Ohm/sq is 390 Ohm end to end, which contacted at both ends gives 390/12 =
+33 Ohm, and two 20 Ohm contacts in parallel add 10 Ohm. The 104 fingers in parallel give
+0.41 Ohm, and the gate strap brings the estimate to 0.5 Ohm. It sits in series with Lg in
+``cutlna_outside``, so every bench carries it. The kit's RF MOS mode is not used, because its
+fixed 40 Ohm per instance belongs to the kit's RF test cell.
+
+With the estimate, NF at ss_hot is 5.00 dB at 10.6 GHz (signoff run, extracted). Tuning runs of the
+same deck with the resistor at 1 mOhm and at 2 Ohm gave 4.93 and 5.18 dB, so even four times the
+estimate leaves 0.8 dB of margin.
+
+The shares of the output noise at 10.6 GHz at ss_hot (``make noise_terms CORNER=ss_hot``,
+extracted, fingers summed by the nets that they join) are:
 
 .. list-table::
    :header-rows: 1
@@ -211,80 +317,317 @@ The shares of the output noise at 10.6 GHz (``make noise_terms CORNER=ss_hot``) 
    * - Source
      - Share
    * - M2
-     - 38.1%
+     - 33.8%
    * - M1
-     - 16.7%
+     - 15.8%
    * - Lm series loss
-     - 9.7%
-   * - M4
-     - 7.8%
+     - 9.8%
+   * - T-coil series loss
+     - 6.7%
    * - M3
-     - 7.8%
-   * - R_T
-     - 6.1%
+     - 6.3%
+   * - gate stopper
+     - 5.4%
    * - Lg series loss
-     - 3.9%
+     - 4.8%
+   * - R_T
+     - 4.5%
+   * - M4
+     - 3.6%
    * - M4 source rsil
-     - 3.7%
+     - 3.0%
    * - Ls series loss
-     - 2.2%
+     - 2.6%
 
-M2 dominates, because near the top of the band the padded cascode node is a low impedance and
-M2's channel noise reaches the tap with little degeneration. The noise source resistor is
-noiseless and 4kT0R with T0 = 290 K is added in the post script, whatever the corner temperature.
-The poly and silicided resistors make noise in ``.noise``, as R_T (an rsil) shows above.
+M2 still dominates at the top of the band. Widening it from 26 to 34 fingers took 0.3 dB off the
+largest NF in attempt 2.
+
+Branch currents and saturation
+------------------------------
+
+The op bench takes the branch currents from the inductors outside the core (Ls for M1, and the
+supply less La and the reference for the buffer). It reads Vds - Vdsat from ngspice's ``show``
+listing of every PSP device. The post script drops the enable switches by their terminals (gate
+on EN or on the EN inverter's output) and the shorted dummy fingers, so the same deck reads the
+schematic and the extracted core, where it keeps 184 finger devices.
+
+.. list-table:: Extracted core (``make op CORNER=c``; the last column from signoff run)
+   :header-rows: 1
+
+   * - Corner
+     - M1, mA
+     - Buffer, mA
+     - Power, mW
+     - Wake-up, ns
+     - Vds - Vdsat at 1.08 V and -40 C, mV
+   * - tt
+     - 11.26
+     - 3.09
+     - 17.34
+     - 715
+     - 145
+   * - ss_hot
+     - 11.33
+     - 2.83
+     - 15.36
+     - 848
+     - 111
+   * - ss_cold
+     - 9.59
+     - 2.73
+     - 13.39
+     - 846
+     - 111
+   * - ff_cold
+     - 11.14
+     - 3.38
+     - 19.31
+     - 582
+     - 130
+   * - ff_hot
+     - 13.13
+     - 3.53
+     - 22.12
+     - 584
+     - 130
+
+M1 sets the least margin at 1.08 V and -40 C, with 110.6 mV at ss process. The specification
+holds supply power at typical only.
+
+The drawn core
+--------------
+
+.. image:: cutlna_core_layout.png
+
+The core measures 524.8 x 225.0 um (118,075 um2, signoff run of ``signoff/cutlna_core.toml``),
+with zero DRC errors and an LVS match. Our own rule script (``make rules``) finds no substrate-tie
+reach, wide-metal spacing or finger-count violation. The extracted netlist holds 193 MOS, one per
+finger, with the two dummies beside MB.
+
+.. list-table:: Extracted capacitance of each RF net (``signoff extract``, all capacitors on the net)
+   :header-rows: 1
+
+   * - Net
+     - Total, fF
+     - To VSS, fF
+     - Notes
+   * - TAP, g3, g3s
+     - 5.9, 14.5, 5.0
+     - 3.9, 11.7, 2.7
+     - g3 is mostly C_c's Metal5 plate
+   * - TE
+     - 36.4
+     - 5.7
+     - 26 fF to S2 from M2's own drain and source strips
+   * - S2
+     - 33.8
+     - 4.5
+     -
+   * - D1
+     - 111.7
+     - 17.0
+     - 80 fF to S1 from M1's strips
+   * - G1
+     - 57.4
+     - 28.4
+     - 14 fF each to S1 and to D1 where the gate bars cross the straps
+   * - GL
+     - 100.0
+     - 85.3
+     - the C_in plates
+   * - RFIN
+     - 30.4
+     - 11.7
+     -
+   * - RFOUT
+     - 72.0
+     - 59.9
+     - the C_out plates
+
+Schematic against extracted, with the final values outside the core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic
+     - tt, schematic and estimate
+     - tt, extracted
+     - ss_hot, schematic
+     - ss_hot, schematic and estimate
+     - ss_hot, extracted
+   * - least S21, dB
+     - 11.26
+     - 11.58
+     - 11.05
+     - 9.94
+     - 9.92
+     - 9.69
+   * - ripple, dB
+     - 2.21
+     - 2.57
+     - 1.92
+     - 2.63
+     - 3.32
+     - 2.40
+   * - largest S11, dB
+     - -7.74
+     - -7.37
+     - -7.57
+     - -7.76
+     - -7.33
+     - -7.61
+   * - least K
+     - 1.58
+     - 3.26
+     - 2.86
+     - 1.85
+     - 3.64
+     - 3.30
+   * - largest NF, dB
+     - 3.90
+     - 3.86
+     - 3.86
+     - 5.01
+     - 4.97
+     - 5.00
+
+The schematic columns are ``make sp`` and ``make noise`` with ``--schematic``. The estimate
+columns are tuning runs with ``cutlna_core_wires`` put back into the top cell. The extracted
+columns are from signoff run. The estimate put its capacitance where it costs the most (the tap
+and TE), while the drawn core spreads it over D1, S1 and G1, so the extraction lands between the
+two schematic columns.
+
+Crossings
+---------
+
+``make crossings`` runs each bench once, with no mismatch samples, at the crossings of the
+specification's ranges that the five corners leave out (``signoff/crossings/cutlna_crossings.toml``,
+extracted core, 338 s). Slow and cold (ss_cold) is run again. The ff_low_hot corner has bcs
+passives like the other fast corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 min, dB
+     - S11 max, dB
+     - K min
+     - NF max, dB
+     - Sat. at 1.08 V, -40 C, mV
+     - Power, mW
+   * - ss_cold (ss, 1.08 V, -40 C, wcs)
+     - 10.93
+     - -7.40
+     - 3.11
+     - 3.41
+     - 110.6
+     - 13.39
+   * - ff_low_hot (ff, 1.08 V, 105 C, bcs)
+     - 9.17
+     - -8.17
+     - 2.75
+     - 4.76
+     - 130.4
+     - 16.10
+   * - ss_bcs_cold (ss, 1.08 V, -40 C)
+     - 10.38
+     - -7.19
+     - 2.99
+     - 3.36
+     - 126.0
+     - 12.66
+   * - ss_bcs_hot (ss, 1.08 V, 105 C)
+     - 9.33
+     - -7.26
+     - 3.17
+     - 4.86
+     - 126.0
+     - 14.32
+   * - ff_wcs_cold (ff, 1.32 V, -40 C)
+     - 12.12
+     - -8.05
+     - 2.67
+     - 3.16
+     - 108.5
+     - 20.32
+   * - ff_wcs_hot (ff, 1.32 V, 105 C)
+     - 9.40
+     - -10.21
+     - 2.44
+     - 4.91
+     - 108.5
+     - 23.58
+
+Every row holds at every crossing. The K window holds too, at least 1.65 (ff_wcs_cold). Power
+with EN low is at most 7.7 uW (ff_wcs_hot). Two facts stand out:
+
+- At ff and 105 C, at the crossing's own supply, M2 leaves saturation: Vds - Vdsat is -1.2 mV at
+  ff_low_hot, -56 mV at ff_wcs_hot (and -23 mV at the ff_hot corner, ``make op CORNER=ff_hot``).
+  The mirror delivers 11.6 to 14.3 mA to M1 there, and the coil's 33 Ohm of series resistance
+  then drops more than M2's threshold, since M2's gate sits at VDD. The gain rows still hold (9.40 dB at
+  ff_wcs_hot), and the specification's saturation row applies at 1.08 V and -40 C, where the least
+  margin is 108.5 mV. So nothing was mended, and the case is listed under open risks.
+- Power reaches 23.6 mW at ff_wcs_hot. The specification limits power at typical only.
 
 Design failures
 ---------------
 
-Each failure below was met during sizing and is fixed in the netlist. A block testbench was a
-scratch deck around one block with stand-ins for the rest, and it is not kept.
+The first circuit's failures are kept below its new ones. A block testbench was a scratch deck
+around one block with stand-ins for the rest, and it is not kept.
 
+- **Top of the band lost to the follower's input.** The scratch candidate of the load review,
+  typed in with the floorplan's estimate, gave 10.11 dB at tt and 8.49 dB at ss_hot with a 4.0 dB
+  ripple (attempt 1), all at 10.6 GHz. The tap still carried M3's gate and the C_c plate. M3 went
+  from 14 to 11 fingers, and M2 widened to 34 fingers now that its drain loads TE.
+- **K window missed at ss_cold.** With a 10 Ohm stopper, K fell to 1.19 at ss_cold with 20 fF
+  more on TE and 10 fF less on the tap (attempt 2, and 1.02 in an earlier cut). The stopper is
+  now 15 Ohm.
+- **The first drawn core lost 2 dB.** Extracted with the schematic's sizes, the core gave 10.08 dB
+  at tt and 8.50 dB at ss_hot. The buffer's gate wiring carried 39 fF (g3 and g3s) against about
+  10 fF in the estimate, and TE 40 fF against 10 fF. The buffer's gate was redrawn with C_c, the
+  stopper and M3 side by side (g3 and g3s from 39 to 19.5 fF), the TE and G1 drops were
+  shortened, and the outside inductors were retuned on the extracted core (attempts 4 and 5).
+- **Less tap capacitance lowered K.** The redrawn gate left K in the window at 1.09 (ss_cold), as
+  the tap mode lost damping. A tighter coupling (k from -0.47 to -0.55) restored 1.59.
+- **Saturation read -125 mV on the extracted core.** The two dummy fingers beside MB sit at
+  Vds = 0 with every terminal on VSS. The op post script now leaves out devices whose drain and
+  source share a net.
+- **Noise terms split by finger.** On the extracted core the noise-term bench listed each finger
+  apart, so no device reached the 2% shown. It now groups devices by the nets that they join.
 - **Input match on the gate capacitance alone.** With the planned Lg 0.45 nH, Ls 0.3 nH, a 0.6 pF
-  D1 pad and Lm 0.45 nH, S11 was near -4.7 dB with Re(Zin) about 15 Ohm (block testbench). The
-  cause is Cgd1, which is 0.36 pF of the 0.78 pF of gate capacitance of a 650 um M1, by AC. That current bypasses Ls,
-  and the Miller current through it cuts Re(Zin). The fix was a larger Ls, a padded D1 and Lg and
-  Ls sized on the whole cascode.
-- **The load reached back to the input.** The three block cuts put together gave S21 of 7.1 dB,
-  ripple 4.3 dB and S11 of -4.35 dB at typical (sp bench, first integration). A high tap
-  impedance returns through M2 and Cgd1 and lowers Re(Zin) at 3.1 GHz. The fix was a retune of the
-  whole amplifier at all five corners at once, which raised Lg and Ls and narrowed M2.
+  D1 pad and Lm 0.45 nH, S11 was near -4.7 dB with Re(Zin) about 15 Ohm (block testbench). Cgd1
+  is 0.36 pF of the 0.78 pF of gate capacitance of a 650 um M1, and its Miller current cuts
+  Re(Zin). The fix was a larger Ls, a padded D1 and Lg and Ls sized on the whole cascode.
+- **The load reached back to the input.** The first integration gave S21 of 7.1 dB, ripple 4.3 dB
+  and S11 of -4.35 dB at typical. A high tap impedance returns through M2 and Cgd1. The whole
+  amplifier was retuned at all five corners at once.
 - **Mirror current lost to Ls.** With a plain MB diode, M1 ran at 8.3 mA at typical (block
-  testbench), because the DC drop across the series resistance of Ls takes about 16% of the
-  current. The fix is an rsil in MB's source at 98 times that resistance, and one in M4's source
-  for the same drop.
-- **Bench reference 7% low.** With the output device of the bench reference on the VDD pin and
-  its diode on an ideal rail, the 7 mV drop in the bond wire cut the reference to 93 uA at
-  typical (a scratch operating point of the op bench's circuit). The output device now sits on the bench
-  supply ahead of the bond wire, and M1 and M4 lost 7 fingers and 4 fingers to keep the currents.
-- **Buffer sink fed back through its Cgd.** With nsink undecoupled, the M4 Cgd fed the output
-  back into its own gate and cost 1.5 dB of follower gain (block testbench). Two 2 pF cmim on nsink fix it.
-- **|delta| near 1 at 0.1 GHz.** Both ports are DC-blocked, so abs(delta) approaches
-  abs(S11 S22) at low frequency. With an 8 pF C_out it reached 0.93 at ff_cold (block testbench). C_out is 14.7 pF.
-- **Gain short with a wide M2.** With M2 at 403 um the least S21 was 7.9 dB at typical and
-  6.1 dB at ss_hot (block testbench with the planned front end). The M2 drain capacitance caps
-  the tap impedance. M2 is now 227.5 um and the
-  follower runs at about 4.8 mA instead of 3 mA.
+  testbench), because the DC drop in the series resistance of Ls takes about 16% of the current.
+  MB and M4 carry rsil source resistors.
+- **Bench reference 7% low.** With its output device behind the bond wire, the 7 mV drop cut the
+  reference to 93 uA. The output device sits on the bench supply ahead of the bond wire.
+- **Buffer sink fed back through its Cgd.** With nsink undecoupled, M4's Cgd cost 1.5 dB of
+  follower gain (block testbench). Two 2 pF cmim on nsink fix it.
+- **abs(delta) near 1 at 0.1 GHz.** Both ports are DC-blocked, so abs(delta) approaches
+  abs(S11 S22) at low frequency. With an 8 pF C_out it reached 0.93 (block testbench).
 - **Slow wake-up.** With a 10 kOhm R_B the M1 current was still moving when the op bench took the
-  supply current. R_B is now 5.7 kOhm, which stays above the plan's 5 kOhm at the bcs resistor
-  corner, and the bench averages from 900 to 1100 ns after EN rises.
-
-A replica of M2 stacked in MB's diode was also tried, to hold MB at M1's Vds. It kept 94% of the
-M1 current at ss_cold in a block testbench, but it sits in triode at the other corners and the specification asks for
-a plain mirror, so it was left out. The plain mirror keeps 85%.
+  supply current. R_B is 5.7 kOhm.
 
 Open risks
 ----------
 
-- The least S21 at ss_hot is 7.09 dB against 7 dB. Five whole-circuit retunes on the sp bench
-  were needed to reach it (6.04, 6.92, 7.01, 7.03 and 7.08 dB at ss_hot, each with S11, ripple,
-  NF and power held, in scratch tuning runs of the same decks). The power budget is spent, since
-  the largest mismatch seed reaches 18.98 mW. Tying M3's bulk to its own source in an isolated
-  p-well gave 0.6 dB more at typical and 0.7 dB at ss_hot in a scratch run on an earlier cut, but the isolated well
-  has not been drawn or checked in LVS here, so it is not used. The extracted core will lose some
-  of the 0.09 dB margin.
-- The spread of supply power over mismatch (16.1 to 19.0 mW for 16.96 mW nominal) comes mostly
-  from the single MB finger, whose offset moves M1 and M4 together.
-- The gate-to-D1 gain is 1.69 to 1.97 in band (``d1_gain_max``, signoff run), above the 1.5 of
-  the plan. S11 and Rollett K still hold at every corner, and the retune traded this gain for S21.
-- Re(Zin) falls to 11 to 14 Ohm near 17 GHz (``zin_real_min_ohm``), and stays positive.
+- M2 leaves saturation at ff and 105 C (crossings above). The margin follows M1's current, which
+  the mirror lets rise 17 to 27% at fast corners. MB's source resistor sets M1 near 113 times
+  IBIAS, above the finger ratio of 104, and its spread with the resistor corners adds to the
+  process spread. A resistor that copied only the Ls drop has not been simulated.
+- The tap costs 0.04 dB of least S21 per fF at tt and up to 0.09 dB per fF at ff_wcs_hot (the
+  ``k_window`` runs of signoff run and of the crossings, from -10 to +20 fF on the tap). The
+  T-coil's own winding capacitance is in no netlist, because the inductor model has none, and
+  20 fF more on the tap takes least S21 at ff_wcs_hot to 6.55 dB. The coil's
+  drawn capacitance must be budgeted before it is laid out.
+- The least S21 at typical is 11.05 dB, 0.05 dB above the stretch row.
+- The M2 buses carry 11 mA on 4 um of Metal2 and Metal3 together, which the kit's
+  electromigration figure (2 mA/um each) allows only with the current shared between both layers.
+- The op bench averages power from 1.0 us, and the bias settles 848 ns after EN rises at ss_hot.
+- abs(delta) is 0.90 at 0.1 GHz (ff_cold), set by the two DC blocks.

@@ -33,29 +33,36 @@ are lumped models outside it, each with a series resistance that gives Q = 10 at
 cell `cutlna` joins the core and `cutlna_outside`, which holds Lg, Ls, Lm, the T-coil, M1's
 gate-resistance estimate and the estimate of the wires from the core's pins to the inductors.
 
-## Results at the typical corner
+## Results
 
-Every figure is from the schematic with estimated wire loads (`cells/cutlna_wires.sp`), made by
-`signoff run signoff/cutlna.toml` at tt (1.2 V, 27 C). The other corners, the branch currents and
-the noise contributions are in `doc/design_notes.rst`.
+Every figure below is from the extracted core with the inductors reattached, made by
+`signoff run signoff/cutlna.toml` over the five corners (tt is 1.2 V and 27 C) and 20 mismatch
+seeds at tt. The branch currents, resonances, crossings, noise contributions and the schematic
+against the extracted core are in `doc/design_notes.rst`.
 
 | Figure | Limit | Typical | Worst corner | Bench |
 |---|---|---|---|---|
-| least S21, 3.1 to 10.6 GHz | at least 7 dB | 8.78 dB | 7.09 dB (ss_hot) | sp |
-| S21 ripple | at most 3 dB, typical | 2.68 dB | | sp |
-| largest S11 | at most -6 dB | -6.59 dB | -6.27 dB (ff_hot) | sp |
-| largest noise figure | at most 6 dB | 4.23 dB | 5.62 dB (ss_hot) | noise |
-| noise figure at 6 GHz | stretch, under 3.5 dB | 2.92 dB | | noise |
-| least Rollett K, 0.1 to 20 GHz | above 1 | 6.39 | 4.91 (ff_cold) | sp |
-| largest abs(delta), 0.1 to 20 GHz | below 1 | 0.83 | 0.86 (ff_cold) | sp |
-| supply power, enabled | at most 20 mW, typical | 16.96 mW | 18.98 mW (largest of 20 mismatch seeds) | op |
-| least Vds - Vdsat at 1.08 V, -40 C | above 0 | | 118 mV (M4, ss) | op |
-| supply power, EN low | at most 20 uW | 1.8 uW | 8.1 uW (ff_hot) | off |
-| least S21 over 20 mismatch seeds | at least 7 dB | 8.54 dB | | sp |
+| least S21, 3.1 to 10.6 GHz | at least 7 dB | 11.05 dB | 9.61 dB (ff_hot) | sp |
+| least S21 over 20 mismatch seeds | at least 7 dB | 10.80 dB | | sp |
+| S21 ripple | at most 3 dB, typical | 1.92 dB | | sp |
+| largest S11 | at most -6 dB | -7.57 dB | -7.40 dB (ss_cold) | sp |
+| largest noise figure | at most 6 dB | 3.86 dB | 5.00 dB (ss_hot) | noise |
+| least Rollett K, 0.1 to 20 GHz | above 1 | 2.86 | 2.43 (ff_hot) | sp |
+| least K with -10 to +20 fF on TE and the tap | above 1 | 1.90 | 1.59 (ff_cold) | sp |
+| largest abs(delta), 0.1 to 20 GHz | below 1 | 0.87 | 0.90 (ff_cold) | sp |
+| supply power, enabled | at most 20 mW, typical | 17.34 mW | 18.69 mW (largest of 20 seeds) | op |
+| least Vds - Vdsat at 1.08 V, -40 C | above 0 | 145 mV | 111 mV (M1, ss) | op |
+| supply power, EN low | at most 20 uW | 1.3 uW | 7.3 uW (ff_hot) | off |
+| noise figure at 6 GHz | stretch, under 3.5 dB | 2.51 dB | | noise |
+| least S21 | stretch, above 11 dB at typical | 11.05 dB | | sp |
 
-The S21 stretch row (above 11 dB at typical) is missed at 8.78 dB. IIP3 and the model's agreement
-with the transistors wait for the model. Everything not met or not built yet is listed in
-`signoff/pending`, which the check prints.
+Both stretch rows are met. IIP3 and the model's agreement with the transistors wait for the
+model. Everything not met or not built yet is listed in `signoff/pending`, which the check prints.
+
+![cutlna_core layout](doc/cutlna_core_layout.png)
+
+The core measures 524.8 x 225.0 um, clean in DRC and matched in LVS
+(`signoff run signoff/cutlna_core.toml`).
 
 ## Ports
 
@@ -74,24 +81,36 @@ Two commands do everything on a fresh machine:
 
 ```
 make sim      # simulates the amplifier at typical and prints its figures
-make check    # runs the tests, then signoff run on each configuration in signoff/, then prints signoff/pending
+make check    # tests, layout, rule script, signoff run on each configuration in signoff/, pending list
 ```
 
 `make sim CORNER=ss_hot` takes another corner, and `make sp CORNER=ff_cold` runs one bench. Both
 make a Python environment in `build/venv` from `requirements.txt` on first use. CI runs
-`.ci/run`, which calls `make check`.
+`.ci/run`, which calls `make check`. Other targets:
 
-The project needs `signoff`, the sign-off command on this machine's PATH, besides ngspice 45 and
-the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` judges each row of the specification at every
-corner and over mismatch. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list.
+| Target | Does |
+|---|---|
+| `make layout` | draws the core into build/gds/cutlna_core.gds with the kit's PCells |
+| `make rules` | our own check of the substrate-tie reach (LU.b), wide-metal spacing and finger counts |
+| `make plots-layout` | redraws doc/cutlna_core_layout.png |
+| `make load CORNER=c` | frequency and Q of the two load resonances (design bench) |
+| `make kick CORNER=c` | decay of a current kick into the tap (design bench) |
+| `make noise_terms CORNER=c` | shares of the output noise at 10.6 GHz (design bench) |
+| `make crossings` | each bench once at the crossings of the ranges, outside CI (about 6 minutes) |
+
+The project needs `signoff`, the sign-off command on this machine's PATH, besides ngspice 45,
+KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` judges each row of the specification
+at every corner and over mismatch, on the extracted core. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Files
 
 | Folder | Holds |
 |---|---|
-| cells/ | hand-written SPICE: the core, the top cell, the inductor and T-coil models, the wire estimate |
-| benches/ | ngspice decks (sp, noise, noise_terms, op, off), their post scripts and the bench reference |
-| signoff/ | the configuration, the locked limits and corners, and the pending list |
-| tests/ | pytest for the measurement code, with its inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review table and design notes |
+| cells/ | hand-written SPICE: the core, the top cell with its outside parts, the inductor and T-coil models, the outside-wire estimate |
+| benches/ | ngspice decks (sp, noise, noise_terms, op, off, load, kick), their post scripts and the bench reference |
+| layout/ | the core's klayout.db script, its plot script and our rule script |
+| signoff/ | the configurations, the locked limits and corners, the pending list, and the crossings configuration |
+| tools/ | the crossings run |
+| tests/ | pytest for the measurement and rule code, with its inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | design review table, design notes and the layout plot |
