@@ -1,11 +1,8 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from postrun import figures, run_post
+
 KICK_S = 0.2e-9
 SETTLED_V = (0.97, 0.84)
 
@@ -22,19 +19,6 @@ def write_record(path, time, tap, far_end):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_post(folder):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "kick_post.py"), str(folder)],
-                          capture_output=True, text=True)
-
-
-def figures(output):
-    parsed = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        parsed[name] = float(value)
-    return parsed
-
-
 # KNOWN RINGS
 
 def test_decaying_ring(tmp_path):
@@ -43,7 +27,7 @@ def test_decaying_ring(tmp_path):
     far_end = damped_ring(time, 7.1e9, 0.4e-9, 5e-3)
     write_record(tmp_path / "kick.dat", time, tap, far_end)
 
-    result = run_post(tmp_path)
+    result = run_post("kick_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     measured = figures(result.stdout)
     assert measured["ring_ghz"] == pytest.approx(12.3, rel=0.01)
@@ -59,7 +43,7 @@ def test_growing_ring_reads_above_one(tmp_path):
     far_end = damped_ring(time, 11.0e9, 0.3e-9, 1e-3)
     write_record(tmp_path / "kick.dat", time, tap, far_end)
 
-    result = run_post(tmp_path)
+    result = run_post("kick_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     measured = figures(result.stdout)
     assert measured["ring_ghz"] == pytest.approx(11.0, rel=0.01)
@@ -74,7 +58,7 @@ def test_short_record_fails(tmp_path):
     time = np.arange(0, 1.2e-9, 0.5e-12)
     ring = damped_ring(time, 12e9, 0.25e-9, 15e-3)
     write_record(tmp_path / "kick.dat", time, ring, ring)
-    result = run_post(tmp_path)
+    result = run_post("kick_post.py", tmp_path)
     assert result.returncode != 0
     assert "ns needed" in result.stderr
     assert result.stdout == ""
@@ -84,7 +68,7 @@ def test_long_step_fails(tmp_path):
     time = np.arange(0, 3e-9, 2e-12)
     ring = damped_ring(time, 12e9, 0.25e-9, 15e-3)
     write_record(tmp_path / "kick.dat", time, ring, ring)
-    result = run_post(tmp_path)
+    result = run_post("kick_post.py", tmp_path)
     assert result.returncode != 0
     assert "at most 1 ps" in result.stderr
 
@@ -93,7 +77,7 @@ def test_drifting_bias_fails(tmp_path):
     time = np.arange(0, 3e-9, 0.5e-12)
     ring = damped_ring(time, 12e9, 0.25e-9, 15e-3) + 0.1 * time / 3e-9
     write_record(tmp_path / "kick.dat", time, ring, ring)
-    result = run_post(tmp_path)
+    result = run_post("kick_post.py", tmp_path)
     assert result.returncode != 0
     assert "drifts" in result.stderr
 
@@ -105,12 +89,12 @@ def test_garbled_file_fails(tmp_path):
     lines = (tmp_path / "kick.dat").read_text().splitlines()
     lines[2000] = lines[2000][:20]
     (tmp_path / "kick.dat").write_text("\n".join(lines) + "\n")
-    result = run_post(tmp_path)
+    result = run_post("kick_post.py", tmp_path)
     assert result.returncode != 0
     assert "columns, 3 expected" in result.stderr
 
 
 def test_missing_file_fails(tmp_path):
-    result = run_post(tmp_path)
+    result = run_post("kick_post.py", tmp_path)
     assert result.returncode != 0
     assert "no such data file" in result.stderr

@@ -1,12 +1,10 @@
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from postrun import figures, run_post
+
 
 # A parallel RLC below 6.5 GHz and a series RLC above it, both capacitive where they meet, so the
 # sweep holds each lone resonance with no crossing from the join
@@ -41,19 +39,6 @@ def stitched(frequency):
     return np.where(frequency < JOIN_HZ, low, high)
 
 
-def run_post(folder):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "load_post.py"), str(folder)],
-                          capture_output=True, text=True)
-
-
-def figures(output):
-    parsed = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        parsed[name] = float(value)
-    return parsed
-
-
 # KNOWN RESONANCES
 
 # The deck's own 5 MHz steps and a ten times coarser sweep, both starting off the resonances' grid
@@ -65,7 +50,7 @@ def test_lone_resonances(tmp_path, step_hz):
     tap = parallel_impedance(frequency, **PARALLEL)
     write_sweep(tmp_path / "load.dat", frequency, stitched(frequency), tap)
 
-    result = run_post(tmp_path)
+    result = run_post("load_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     measured = figures(result.stdout)
 
@@ -89,7 +74,7 @@ def test_crossing_below_two_gigahertz_is_passed_over(tmp_path):
     early = {"r": 100.0, "l": 1e-9, "c": 1 / ((2 * math.pi * 1.5e9) ** 2 * 1e-9)}
     drive_point = np.where(frequency < 2.5e9, parallel_impedance(frequency, **early), stitched(frequency))
     write_sweep(tmp_path / "load.dat", frequency, drive_point, parallel_impedance(frequency, **PARALLEL))
-    result = run_post(tmp_path)
+    result = run_post("load_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["low_ghz"] == pytest.approx(resonance(PARALLEL) / 1e9, rel=0.01)
 
@@ -97,7 +82,7 @@ def test_crossing_below_two_gigahertz_is_passed_over(tmp_path):
 # BAD INPUT
 
 def test_missing_file_fails(tmp_path):
-    result = run_post(tmp_path)
+    result = run_post("load_post.py", tmp_path)
     assert result.returncode != 0
     assert "no such data file" in result.stderr
 
@@ -108,7 +93,7 @@ def test_garbled_line_fails(tmp_path):
     lines = (tmp_path / "load.dat").read_text().splitlines()
     lines[700] = lines[700].replace("e+", "e+x", 1)
     (tmp_path / "load.dat").write_text("\n".join(lines) + "\n")
-    result = run_post(tmp_path)
+    result = run_post("load_post.py", tmp_path)
     assert result.returncode != 0
     assert "not a number" in result.stderr
 
@@ -118,7 +103,7 @@ def test_sweep_with_no_crossing_fails(tmp_path):
     frequency = np.arange(0.5e9, 20e9, 5e6)
     drive_point = 1 / (1 / 100 + 2j * np.pi * frequency * 0.2e-12)
     write_sweep(tmp_path / "load.dat", frequency, drive_point, drive_point)
-    result = run_post(tmp_path)
+    result = run_post("load_post.py", tmp_path)
     assert result.returncode != 0
     assert "no falling zero crossing" in result.stderr
     assert result.stdout == ""
@@ -128,7 +113,7 @@ def test_parallel_without_series_resonance_fails(tmp_path):
     frequency = np.arange(0.5e9, 20e9, 5e6)
     drive_point = parallel_impedance(frequency, **PARALLEL)
     write_sweep(tmp_path / "load.dat", frequency, drive_point, drive_point)
-    result = run_post(tmp_path)
+    result = run_post("load_post.py", tmp_path)
     assert result.returncode != 0
     assert "no rising zero crossing" in result.stderr
     assert result.stdout == ""

@@ -1,6 +1,5 @@
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,22 +7,10 @@ import pytest
 
 import rfmeasure
 
+from postrun import figures, run_post
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-
-
-def run_post(script, folder):
-    return subprocess.run(
-        [sys.executable, str(ROOT / "benches" / script), str(folder)],
-        capture_output=True, text=True)
-
-
-def figures(output):
-    parsed = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        parsed[name] = float(value)
-    return parsed
 
 
 # NOISE FIGURE

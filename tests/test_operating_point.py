@@ -1,13 +1,10 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
 import op_post
 import rfmeasure
 
-ROOT = Path(__file__).resolve().parents[1]
+from postrun import figures, run_post
+
 
 SCHEMATIC = """\
 .subckt cutlna_core RFIN RFOUT VDD VSS IBIAS EN GL G1
@@ -60,16 +57,6 @@ def write_case(folder, netlist, devices):
     (folder / "mos_listing.txt").write_text(listing(devices))
 
 
-def run_post(folder):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "op_post.py"), str(folder)],
-                          capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
-
-
-def figures(output):
-    return {name: float(value) for name, _, value in
-            (line.partition(" = ") for line in output.splitlines())}
-
-
 # SWITCHES BY TERMINALS
 
 def test_switches_of_the_schematic():
@@ -92,7 +79,7 @@ def test_least_margin_in_both_orders(tmp_path, order):
     entries = [device("xmb", 0.38), device("xm1", 0.09), device("xinvn", -0.50),
                device("xinvp", 1.06, "pmos"), device("xtgp", -0.12, "pmos"), device("xpdbias", 0.46)]
     write_case(tmp_path, SCHEMATIC, entries[::order])
-    result = run_post(tmp_path)
+    result = run_post("op_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     measured = figures(result.stdout)
     assert measured["sat_margin_mv"] == pytest.approx(90.0)
@@ -105,7 +92,7 @@ def test_least_margin_on_renumbered_fingers(tmp_path):
     entries = [device("x0", 0.21), device("x1", 0.20), device("x2", -0.5), device("x3", 1.0, "pmos"),
                device("x4", -0.3), device("x5", 0.37), device("x7", -0.13)]
     write_case(tmp_path, EXTRACTED, entries)
-    result = run_post(tmp_path)
+    result = run_post("op_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     measured = figures(result.stdout)
     assert measured["sat_margin_mv"] == pytest.approx(200.0)
@@ -117,14 +104,14 @@ def test_least_margin_on_renumbered_fingers(tmp_path):
 
 def test_missing_listing_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(SCHEMATIC)
-    result = run_post(tmp_path)
+    result = run_post("op_post.py", tmp_path)
     assert result.returncode != 0
     assert "no such listing" in result.stderr
 
 
 def test_device_missing_from_listing_fails(tmp_path):
     write_case(tmp_path, SCHEMATIC, [device("xmb", 0.38)])
-    result = run_post(tmp_path)
+    result = run_post("op_post.py", tmp_path)
     assert result.returncode != 0
     assert "xm1: 0 devices" in result.stderr
 
@@ -133,7 +120,7 @@ def test_garbled_value_fails(tmp_path):
     write_case(tmp_path, SCHEMATIC, [device("xmb", 0.38), device("xm1", 0.09)])
     path = tmp_path / "mos_listing.txt"
     path.write_text(path.read_text().replace("0.09", "0.0x9", 1))
-    result = run_post(tmp_path)
+    result = run_post("op_post.py", tmp_path)
     assert result.returncode != 0
     assert "not a number" in result.stderr
 

@@ -1,0 +1,21 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_post(script, folder):
+    """Runs a bench's post script on a folder as signoff would, with no sign-off variables set."""
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF")}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), str(folder)],
+                          capture_output=True, text=True, env=environment)
+
+
+def figures(output):
+    parsed = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        parsed[name] = float(value)
+    return parsed
