@@ -155,9 +155,9 @@ column names the specification row, bench figure or run that now covers the find
        input resistance near 12 GHz keeps its Q high. TE nulls on that mode, so R_T cannot damp it,
        and K fell to 0.72 at typical with 20 fF more on TE.
      - high
-     - A 15 Ohm rsil gate stopper between C_c and M3, with the band retuned around it (M3 narrowed
-       to 11 fingers, M2 widened to 34). With the stopper at 10 Ohm, K fell to 1.19 at ss_cold
-       with 20 fF more on TE.
+     - A 15 Ohm rsil gate stopper between C_c and M3 and a tighter coupling (k = -0.55), with the
+       band retuned around them (M3 narrowed to 11 fingers, M2 widened to 34). With the stopper at
+       10 Ohm, K fell to 1.19 at ss_cold with 20 fF more on TE (schematic with the estimate).
      - k_window at every corner (sp bench with -10 and +20 fF on TE and on the tap); ripple and
        nf_max
    * - R18
@@ -182,7 +182,7 @@ column names the specification row, bench figure or run that now covers the find
        wiring, a stopper, and M1's gate and source routing resistance.
      - medium
      - Margin was recovered at the input stage with a wider M2 (34 fingers), a smaller Ls
-       (0.55 nH) and a larger Lm (0.5 nH). The noise run carries the stopper, the wiring estimates or
+       (0.5 nH) and a larger Lm (0.5 nH). The noise run carries the stopper, the wiring estimates or
        the extracted core, and the gate-resistance estimate.
      - nf_max at every corner on the extracted core (noise bench)
    * - R21
