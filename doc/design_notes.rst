@@ -29,7 +29,8 @@ Sizes
      - Reason
    * - M1
      - 676 um, L 0.13 um, 104 fingers of 6.5 um
-     - 11.3 mA at typical from the 100 uA reference, near 0.8 pF of gate for a low-Q match
+     - 11.3 mA at typical (``make op``), and near 0.85 pF of gate by the kit's 1.26 fF/um, for a
+       low-Q match
    * - Lg, Ls
      - 0.9 nH, 0.5 nH
      - sized on the whole cascode with Cgd1 and Lm in place, and retuned on the extracted core
@@ -66,7 +67,7 @@ The new load
 
 The first circuit put M2's drain and the follower's input together on the tap. Once the cmim
 bottom plates and the wiring of a drawn core were counted, that node cost about 0.064 dB of least
-S21 per fF at ss_hot, and no retune held 7 dB there. We moved M2's drain and the R_T, C_T branch
+S21 per fF at ss_hot, and no retune held 7 dB there (scratch schematic runs of the review). We moved M2's drain and the R_T, C_T branch
 to the far end of Lb and kept the follower on the tap, so Lb separates the two capacitances.
 
 Seen from M2's drain, the load is the driving-point impedance Z_e at TE. It has two resonances,
@@ -125,7 +126,8 @@ and the ``load`` design bench prints the frequency and Q of each from the phase 
      - 207
 
 So the resonances sit near 4.4 GHz and 9.6 GHz, as the specification asks. The S21 peak of the
-upper one falls between 9.8 and 10.9 GHz, because the gain follows the tap voltage.
+upper one falls between 9.8 and 10.8 GHz (read from the Touchstone files of signoff run), because
+the gain follows the tap voltage.
 
 Parasitic estimate and floorplan
 --------------------------------
@@ -291,8 +293,8 @@ gear integration cannot damp an 11 GHz ring.
      - 0.116
      - 1.4e-4
 
-The ring decays with a Q near 4 at both corners (pi times frequency times decay time). What is left late in the record is a
-0.65 GHz ring of a few uV that comes through the supply's bond wire.
+The ring decays with a Q near 4 at both corners (pi times frequency times decay time). At tt,
+about 1 uV is left in the last nanosecond of the record, against 15 mV just after the kick.
 
 Noise and gate resistance
 -------------------------
@@ -581,17 +583,17 @@ around one block with stand-ins for the rest, and it is not kept.
   ripple (attempt 1), all at 10.6 GHz. The tap still carried M3's gate and the C_c plate. M3 went
   from 14 to 11 fingers, and M2 widened to 34 fingers now that its drain loads TE.
 - **K window missed at ss_cold.** With a 10 Ohm stopper, K fell to 1.19 at ss_cold with 20 fF
-  more on TE and 10 fF less on the tap (attempt 2, and 1.02 in an earlier cut). The stopper is
-  now 15 Ohm.
+  more on TE and 10 fF less on the tap (attempt 2, and 1.02 in an earlier cut, tuning runs on
+  the schematic). The stopper is now 15 Ohm.
 - **The first drawn core lost 2 dB.** Extracted with the schematic's sizes, the core gave 10.08 dB
-  at tt and 8.50 dB at ss_hot. The buffer's gate wiring carried 39 fF (g3 and g3s) against about
-  10 fF in the estimate, and TE 40 fF against 10 fF. The buffer's gate was redrawn with C_c, the
+  at tt and 8.50 dB at ss_hot (tuning runs, extracted). The buffer's gate wiring carried 39 fF (g3 and g3s) against about
+  10 fF in the estimate, and TE 40 fF against 10 fF (``signoff extract`` of the first layout). The buffer's gate was redrawn with C_c, the
   stopper and M3 side by side (g3 and g3s from 39 to 19.5 fF), the TE and G1 drops were
   shortened, and the outside inductors were retuned on the extracted core (attempts 4 and 5).
-- **Less tap capacitance lowered K.** The redrawn gate left K in the window at 1.09 (ss_cold), as
-  the tap mode lost damping. A tighter coupling (k from -0.47 to -0.55) restored 1.59.
-- **Saturation read -125 mV on the extracted core.** The two dummy fingers beside MB sit at
-  Vds = 0 with every terminal on VSS. The op post script now leaves out devices whose drain and
+- **Less tap capacitance lowered K.** The redrawn gate left K in the window at 1.09 (ss_cold,
+  tuning run, extracted), as the tap mode lost damping. A tighter coupling (k from -0.47 to -0.55) restored 1.59.
+- **Saturation read -125 mV on the extracted core** (``make op`` in a tuning copy). The two dummy
+  fingers beside MB sit at Vds = 0 with every terminal on VSS. The op post script now leaves out devices whose drain and
   source share a net.
 - **Noise terms split by finger.** On the extracted core the noise-term bench listed each finger
   apart, so no device reached the 2% shown. It now groups devices by the nets that they join.

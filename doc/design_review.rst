@@ -6,7 +6,9 @@ The first circuit as built was reviewed again with its signed-off Touchstone fil
 runs (R11 to R15), two scratch studies asked whether the amplifier could hold its rows once drawn
 (R16), and the change of the load connection that followed was reviewed on its own (R17 to R21).
 Each finding shows a concrete failing case. No limit of the specification was eased. The last
-column names the specification row, bench figure or run that now covers the finding.
+column names the specification row, bench figure or run that now covers the finding. The figures
+of the failing cases are the reviews' own, from hand calculation and scratch runs on the
+schematic. The figures of the fixes come from the runs that the design notes name.
 
 .. list-table::
    :header-rows: 1

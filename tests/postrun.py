@@ -19,3 +19,11 @@ def figures(output):
         name, _, value = line.partition(" = ")
         parsed[name] = float(value)
     return parsed
+
+
+def assert_fails(script, folder, message):
+    """The post script must exit non-zero with the message and print no figure."""
+    result = run_post(script, folder)
+    assert result.returncode != 0
+    assert message in result.stderr, result.stderr
+    assert result.stdout == ""

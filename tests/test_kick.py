@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from postrun import figures, run_post
+from postrun import assert_fails, figures, run_post
 
 KICK_S = 0.2e-9
 SETTLED_V = (0.97, 0.84)
@@ -58,28 +58,21 @@ def test_short_record_fails(tmp_path):
     time = np.arange(0, 1.2e-9, 0.5e-12)
     ring = damped_ring(time, 12e9, 0.25e-9, 15e-3)
     write_record(tmp_path / "kick.dat", time, ring, ring)
-    result = run_post("kick_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "ns needed" in result.stderr
-    assert result.stdout == ""
+    assert_fails("kick_post.py", tmp_path, "ns needed")
 
 
 def test_long_step_fails(tmp_path):
     time = np.arange(0, 3e-9, 2e-12)
     ring = damped_ring(time, 12e9, 0.25e-9, 15e-3)
     write_record(tmp_path / "kick.dat", time, ring, ring)
-    result = run_post("kick_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "at most 1 ps" in result.stderr
+    assert_fails("kick_post.py", tmp_path, "at most 1 ps")
 
 
 def test_drifting_bias_fails(tmp_path):
     time = np.arange(0, 3e-9, 0.5e-12)
     ring = damped_ring(time, 12e9, 0.25e-9, 15e-3) + 0.1 * time / 3e-9
     write_record(tmp_path / "kick.dat", time, ring, ring)
-    result = run_post("kick_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "drifts" in result.stderr
+    assert_fails("kick_post.py", tmp_path, "drifts")
 
 
 def test_garbled_file_fails(tmp_path):
@@ -89,12 +82,8 @@ def test_garbled_file_fails(tmp_path):
     lines = (tmp_path / "kick.dat").read_text().splitlines()
     lines[2000] = lines[2000][:20]
     (tmp_path / "kick.dat").write_text("\n".join(lines) + "\n")
-    result = run_post("kick_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "columns, 3 expected" in result.stderr
+    assert_fails("kick_post.py", tmp_path, "columns, 3 expected")
 
 
 def test_missing_file_fails(tmp_path):
-    result = run_post("kick_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "no such data file" in result.stderr
+    assert_fails("kick_post.py", tmp_path, "no such data file")

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from postrun import figures, run_post
+from postrun import assert_fails, figures, run_post
 
 
 # A parallel RLC below 6.5 GHz and a series RLC above it, both capacitive where they meet, so the
@@ -82,9 +82,7 @@ def test_crossing_below_two_gigahertz_is_passed_over(tmp_path):
 # BAD INPUT
 
 def test_missing_file_fails(tmp_path):
-    result = run_post("load_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "no such data file" in result.stderr
+    assert_fails("load_post.py", tmp_path, "no such data file")
 
 
 def test_garbled_line_fails(tmp_path):
@@ -93,9 +91,7 @@ def test_garbled_line_fails(tmp_path):
     lines = (tmp_path / "load.dat").read_text().splitlines()
     lines[700] = lines[700].replace("e+", "e+x", 1)
     (tmp_path / "load.dat").write_text("\n".join(lines) + "\n")
-    result = run_post("load_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "not a number" in result.stderr
+    assert_fails("load_post.py", tmp_path, "not a number")
 
 
 def test_sweep_with_no_crossing_fails(tmp_path):
@@ -103,17 +99,11 @@ def test_sweep_with_no_crossing_fails(tmp_path):
     frequency = np.arange(0.5e9, 20e9, 5e6)
     drive_point = 1 / (1 / 100 + 2j * np.pi * frequency * 0.2e-12)
     write_sweep(tmp_path / "load.dat", frequency, drive_point, drive_point)
-    result = run_post("load_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "no falling zero crossing" in result.stderr
-    assert result.stdout == ""
+    assert_fails("load_post.py", tmp_path, "no falling zero crossing")
 
 
 def test_parallel_without_series_resonance_fails(tmp_path):
     frequency = np.arange(0.5e9, 20e9, 5e6)
     drive_point = parallel_impedance(frequency, **PARALLEL)
     write_sweep(tmp_path / "load.dat", frequency, drive_point, drive_point)
-    result = run_post("load_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "no rising zero crossing" in result.stderr
-    assert result.stdout == ""
+    assert_fails("load_post.py", tmp_path, "no rising zero crossing")

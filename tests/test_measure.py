@@ -7,7 +7,7 @@ import pytest
 
 import rfmeasure
 
-from postrun import figures, run_post
+from postrun import assert_fails, figures, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -103,18 +103,14 @@ def write_sweep(path, rows):
 def test_truncated_touchstone_fails(tmp_path):
     write_sweep(tmp_path / "cutlna.s2p", 60)
     (tmp_path / "gate_d1.dat").write_text("3.1e9 1.0\n10.6e9 1.0\n")
-    result = run_post("sp_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "not the whole" in result.stderr
+    assert_fails("sp_post.py", tmp_path, "not the whole")
 
 
 def test_touchstone_cut_inside_a_line_fails(tmp_path):
     text = (CASES / "unstable_fet.s2p").read_text()
     (tmp_path / "cutlna.s2p").write_text(text[:-30])
     (tmp_path / "gate_d1.dat").write_text("3.1e9 1.0\n10.6e9 1.0\n")
-    result = run_post("sp_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "not a readable Touchstone file" in result.stderr
+    assert_fails("sp_post.py", tmp_path, "not a readable Touchstone file")
 
 
 def test_whole_sweep_reads(tmp_path):
@@ -186,9 +182,7 @@ def test_noise_term_of_an_unknown_instance_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(NOISE_SCHEMATIC)
     (tmp_path / "terms.txt").write_text(
         "onoise_spectrum = 5e-9\nonoise_n.xdut.xcore.xm9.nsg13_lv_nmos = 5e-9\n")
-    result = run_post("noise_terms_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "no instance xm9" in result.stderr
+    assert_fails("noise_terms_post.py", tmp_path, "no instance xm9")
 
 
 # BAD INPUT
@@ -213,6 +207,4 @@ def test_bad_input_fails(tmp_path, script, name, text, message):
         (tmp_path / name).write_text(text)
         if script == "noise_terms_post.py" and "cells.spice" not in message:
             (tmp_path / "cells.spice").write_text(NOISE_SCHEMATIC)
-    result = run_post(script, tmp_path)
-    assert result.returncode != 0
-    assert message in result.stderr
+    assert_fails(script, tmp_path, message)

@@ -3,7 +3,7 @@ import pytest
 import op_post
 import rfmeasure
 
-from postrun import figures, run_post
+from postrun import assert_fails, figures, run_post
 
 
 SCHEMATIC = """\
@@ -104,25 +104,19 @@ def test_least_margin_on_renumbered_fingers(tmp_path):
 
 def test_missing_listing_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(SCHEMATIC)
-    result = run_post("op_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "no such listing" in result.stderr
+    assert_fails("op_post.py", tmp_path, "no such listing")
 
 
 def test_device_missing_from_listing_fails(tmp_path):
     write_case(tmp_path, SCHEMATIC, [device("xmb", 0.38)])
-    result = run_post("op_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "xm1: 0 devices" in result.stderr
+    assert_fails("op_post.py", tmp_path, "xm1: 0 devices")
 
 
 def test_garbled_value_fails(tmp_path):
     write_case(tmp_path, SCHEMATIC, [device("xmb", 0.38), device("xm1", 0.09)])
     path = tmp_path / "mos_listing.txt"
     path.write_text(path.read_text().replace("0.09", "0.0x9", 1))
-    result = run_post("op_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "not a number" in result.stderr
+    assert_fails("op_post.py", tmp_path, "not a number")
 
 
 def test_netlist_without_core_fails():
