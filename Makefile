@@ -1,7 +1,7 @@
 CORNER ?= tt
 CONFIG := signoff/cutlna.toml
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise noise_terms op off
+BENCHES := sp noise noise_terms op off model
 VENV := build/venv
 
 # Post scripts run as python3, so the environment's interpreter comes first
@@ -64,6 +64,16 @@ DESIGN_BENCHES := load kick
 
 $(DESIGN_BENCHES): $(VENV)/installed
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# Schematic two-tone at typical, recorded beside the model's IIP3
+.PHONY: two_tone plots
+
+two_tone: $(VENV)/installed
+	signoff sim $(CONFIG) two_tone --corner tt --schematic --samples 0
+
+# Datasheet curves from the last signoff run
+plots: $(VENV)/installed plots-layout
+	python3 tools/plots.py build/signoff/cutlna doc
 
 # Run by hand, never in CI: each bench once at the crossings that the sign-off corners leave out
 crossings: $(VENV)/installed

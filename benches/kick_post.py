@@ -14,17 +14,8 @@ PEAK_FLOOR_SHARE = 1e-3          # peaks below this share of the first end the f
 
 
 def read_record(path):
-    table = rfmeasure.read_columns(path, 3)
-    time = table[:, 0]
-    if len(time) < 4:
-        raise rfmeasure.MeasureError(f"{path}: {len(time)} time points")
-    steps = np.diff(time)
-    if np.any(steps <= 0):
-        raise rfmeasure.MeasureError(f"{path}: time does not rise from line to line")
-    if steps.max() > MAX_STEP_PS * 1.001e-12:
-        raise rfmeasure.MeasureError(
-            f"{path}: time steps up to {steps.max() * 1e12:.3g} ps, at most {MAX_STEP_PS:g} ps allowed")
-    return time, table[:, 1], table[:, 2]
+    table = rfmeasure.read_transient(path, 3, MAX_STEP_PS)
+    return table[:, 0], table[:, 1], table[:, 2]
 
 
 def extrema(time, values):

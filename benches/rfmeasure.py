@@ -133,6 +133,21 @@ def read_columns(path, columns):
     return table
 
 
+def read_transient(path, columns, max_step_ps):
+    """A wrdata record of a transient: time rising, with no step longer than max_step_ps."""
+    table = read_columns(path, columns)
+    time = table[:, 0]
+    if len(time) < 4:
+        raise MeasureError(f"{path}: {len(time)} time points")
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        raise MeasureError(f"{path}: time does not rise from line to line")
+    if steps.max() > max_step_ps * 1.001e-12:
+        raise MeasureError(
+            f"{path}: time steps up to {steps.max() * 1e12:.3g} ps, at most {max_step_ps:g} ps allowed")
+    return table
+
+
 def noise_figure_db(input_noise, source_ohm=50.0):
     """NF from the input-referred noise density (V/sqrt(Hz)) of a noiseless source resistor."""
     input_noise = np.asarray(input_noise, dtype=float)

@@ -10,7 +10,7 @@ def main():
     network = rfmeasure.read_touchstone(folder / "cutlna.s2p")
     figures = rfmeasure.two_port_figures(network)
 
-    # Gate-to-D1 gain, kept at most 1.5 so the Miller current cannot cancel Re(Zin)
+    # Gate-to-D1 gain, a design figure: the Miller current through Cgd1 grows with it
     table = rfmeasure.read_columns(folder / "gate_d1.dat", 2)
     figures["d1_gain_max"], hertz = rfmeasure.worst(
         table[:, 0], table[:, 1], rfmeasure.BAND_HZ, "max")

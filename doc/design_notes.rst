@@ -7,7 +7,8 @@ follower through C_c, and on through Lb to the far end (TE), where M2's drain an
 termination sit. The inter-stage inductor Lm lifts the top of the band.
 
 Every figure below names the run that made it and says whether it comes from the schematic or
-from the extracted core. The extracted core is ``cutlna_core`` drawn by ``layout/cutlna_core.py``
+from the extracted core. Figures of the model say so, and the model is built from the same run's
+listing. The extracted core is ``cutlna_core`` drawn by ``layout/cutlna_core.py``
 and extracted with capacitance only, with the inductors, M1's gate-resistance estimate and the
 outside-wire estimate reattached in ``cutlna_outside``. The runs are named as follows:
 
@@ -259,6 +260,14 @@ follows, from ``signoff run`` on the extracted core.
      - 7.3 uW
      - 20 uW
      - ff_hot
+   * - IIP3 at 6 GHz, model
+     - -10.26 dBm at tt, -10.36 dBm worst
+     - -15 dBm
+     - ss_hot
+   * - model S21 against transistors
+     - 0.005 dB
+     - 1.5 dB
+     - ff_cold, 10.6 GHz
 
 The gate-to-D1 gain is 2.5 to 3.5 in band (``d1_gain_max``, signoff run), well above the 1.5
 of the first plan. S11 and K are the rows that it threatens, and both hold with margin, so we keep
@@ -572,12 +581,291 @@ with EN low is at most 7.7 uW (ff_wcs_hot). Two facts stand out:
   margin is 108.5 mV. So nothing was mended, and the case is listed under open risks.
 - Power reaches 23.6 mW at ff_wcs_hot. The specification limits power at typical only.
 
+The model
+---------
+
+``model/cutlna_model.py`` is a nodal solution of the small-signal network of the whole amplifier
+between 50 Ohm ports. The ``model`` bench (``model/run_model.py``, a command bench on
+``cutlna_core``) runs one deck at the corner on the core that signoff hands it, which is the
+extracted core in signoff run. The deck takes the .op, ngspice's listing of every device, and a
+transistor .sp of the whole amplifier. The model is then built from the listing alone:
+
+- every MOS finger's gm, gmb, gds, its charge derivatives and its noise (``sid``, ``sig``), summed
+  per device by the nets of its terminals, so the schematic and the extracted core read alike
+- the cmim values, the rsil and rppd values with their body capacitance, and every extracted
+  coupling capacitor between its own nets
+- the inductors, their series losses and the T-coil's mutual inductance from the top cell, and the
+  bench supply with its bond wire
+
+It is stamped stage by stage with the names used above: the input series network (C_in, Lg with
+its loss, the 0.5 Ohm gate estimate, Ls, M1), the cascode node (C_d1, Lm, M2 with its gate
+cmim), the T-coil (La, Lb, M, R_T, C_T), the tap (C_c, R_G3, the stopper), the follower (M3, M4,
+R_M4, C_out), the bias and the supply. At tt the network held these values (the tt run of signoff run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fingers
+     - Current, mA
+     - gm, mS
+     - gds, mS
+   * - M1
+     - 104
+     - 11.27
+     - 127.1
+     - 8.42
+   * - M2
+     - 34
+     - 11.27
+     - 81.8
+     - 7.19
+   * - M3
+     - 11
+     - 3.10
+     - 24.3
+     - 1.29
+   * - M4
+     - 34
+     - 3.10
+     - 36.7
+     - 2.36
+
+The two resonances are those of the load bench, found in the model's own Z_e at TE with the same
+phase crossings, never from the S21 peaks. The noise figure adds the drain and induced gate noise
+of every device and 4kTR of every resistor and inductor loss at the corner temperature, with the
+source at 290 K.
+
+.. list-table:: Model against transistors, extracted core (signoff run)
+   :header-rows: 1
+
+   * - Corner
+     - Largest S21 error, dB
+     - Least S21, model
+     - NF max, model
+     - NF max, noise bench
+     - Low, GHz (Q)
+     - High, GHz (Q)
+   * - tt
+     - 0.0043
+     - 11.049
+     - 3.861
+     - 3.861
+     - 4.44 (0.87)
+     - 9.58 (14.7)
+   * - ss_hot
+     - 0.0038
+     - 9.694
+     - 4.996
+     - 4.996
+     - 4.51 (0.94)
+     - 9.58 (11.0)
+   * - ss_cold
+     - 0.0047
+     - 10.931
+     - 3.408
+     - 3.408
+     - 4.46 (1.01)
+     - 9.56 (18.2)
+   * - ff_cold
+     - 0.0048
+     - 11.537
+     - 3.123
+     - 3.123
+     - 4.31 (0.85)
+     - 9.56 (18.4)
+   * - ff_hot
+     - 0.0030
+     - 9.610
+     - 4.691
+     - 4.691
+     - 4.23 (0.59)
+     - 9.58 (11.8)
+
+Every error lies at 10.6 GHz. The resonances agree with the load bench's table above to its
+printed digits. The model is exact only as far as the listing goes, and these are the points where
+it is not:
+
+- The rsil and rppd take their DC resistance. The listed AC value leaves out the contact ends and
+  put 0.15 dB of error at 10.6 GHz into the first cut (below).
+- The induced gate noise is listed at 1 kHz and taken to rise as the square of frequency, with no
+  roll-off. Leaving it out lowers NF by 0.05 dB.
+- Gate and junction shot noise, impact ionisation and gate leakage are left out.
+
+On the schematic at tt (``signoff sim signoff/cutlna.toml model --corner tt --schematic
+--samples 0``) the error is 0.0030 dB and the least S21 11.26 dB.
+
+Linearity
+---------
+
+The model bench then forces GL, D1, TE and g3 in a deck of its own and sweeps each around its
+operating point, on the same core at the same corner:
+
+- M1's current (from Ls) against vgs and vds, with D1 held, over about +-48 mV of vgs and +-59 mV
+  of vds
+- M2's current (from Lm) against vgs and vds, with TE forced from D1 so that the two move apart
+- the follower's current into a 50 Ohm DC load returned to buf's operating point, the load that
+  the port gives through C_out, against vgs3 and v(buf)
+
+Each is fitted with a polynomial of total degree 6 in its two controls. A cubic over the same
+spans put up to 21% (M1 at ss_cold) and 33% (the follower) of error into the third-order term,
+because the higher orders leak into it. The bench fails if a control covers too little span, if the
+residual exceeds 1% of the third-order part, or if the second- or third-order part moves more
+than 5% against a degree-7 fit or a fit over the inner 60% of the span. D1 moves only 50 mV
+because M1 sits 0.27 V above its source at ss_cold, and a wider sweep reaches the triode edge.
+
+IIP3 follows by the method of nonlinear currents. Each fit is driven by the network's own
+first-order voltages at the two tones (5.975 and 6.025 GHz). Its second-order currents are solved
+through the network at the difference and sum frequencies and mixed again, and its third-order
+currents are injected at 2 f1 - f2 and 2 f2 - f1. The output products add as phasors. The lower
+of the two intercepts is printed.
+
+.. list-table:: IIP3 at 6 GHz, model, extracted core (signoff run)
+   :header-rows: 1
+
+   * - Corner
+     - IIP3, dBm
+   * - tt
+     - -10.26
+   * - ss_hot
+     - -10.36
+   * - ss_cold
+     - -9.59
+   * - ff_cold
+     - -9.56
+   * - ff_hot
+     - -10.08
+
+The specification's -15 dBm holds with 4.6 dB to spare. The plan aimed at -5 dBm, and the design
+review expected about -4 dBm, limited by the D1 swing and the follower. Neither holds. At tt the
+output products split as follows (each fit's share of the lower product, from the model on the
+tt run folder of signoff run):
+
+- The follower gives 31.5 and M2 23.7 (V of IM3 at RFOUT per V^3 of EMF), and M1 only 0.35. M1's
+  gm3 and its vds cross terms nearly cancel, so the D1 swing hardly counts.
+- M2's share comes from its vds. TE swings 3.2 V per volt of EMF at 6 GHz, because the load is
+  taken at the far end of the coil.
+- With the M2 fit removed IIP3 reads -7.38 dBm, with the follower's removed -6.50 dBm, and with
+  the second-order remixing left out -7.04 dBm. A model of cubic terms alone would be 3 to 8 dB
+  optimistic.
+
+We did not trade gain for linearity, since the row holds at every corner and the margin of least
+S21 at ff_hot (9.61 dB against 7) would be the first to go.
+
+Two-tone record
+~~~~~~~~~~~~~~~
+
+``make two_tone`` runs ``signoff sim signoff/cutlna.toml two_tone --corner tt --schematic
+--samples 0``. Two tones at 5.975 and 6.025 GHz drive RFIN from 50 Ohm at -35 and then -30 dBm
+per tone. Each run settles for 20 ns and records 80 ns at steps of at most 1 ps, and the post
+script takes a Hann-windowed FFT of the 80 ns and of each 40 ns half. It fails when the halves
+disagree by more than 0.02 dB on a tone or 0.2 dB on a product, or when IM3 does not rise near
+3 dB per dB.
+
+.. list-table:: IIP3 at 6 GHz and typical
+   :header-rows: 1
+
+   * - Source
+     - Core
+     - IIP3, dBm
+     - Run
+   * - two-tone
+     - schematic
+     - -11.83 (slope 3.005)
+     - ``make two_tone``, 37 s
+   * - model
+     - schematic
+     - -11.55
+     - ``signoff sim`` of the model bench with ``--schematic``
+   * - two-tone
+     - extracted
+     - -10.52 (slope 3.02)
+     - ``signoff sim signoff/cutlna.toml two_tone --corner tt --samples 0``, 7 min
+   * - model
+     - extracted
+     - -10.26
+     - signoff run
+
+The model lies 0.29 dB above the two-tone on the schematic and 0.26 dB above it on the extracted
+core. At -35 dBm the schematic two-tone gives -21.92 dBm out per tone and -68.41 dBm of IM3, and at
+-30 dBm -17.19 and -53.39 dBm. A scratch sweep of the input power on the schematic gave a slope
+of 3.00 to 3.01 up to -30 dBm, 2.92 at -27 dBm and 2.3 at -21 dBm, so both powers lie in the
+3 dB per dB region. The model misses the nonlinear capacitances and junctions, which the DC
+sweeps cannot see, and treats M3 and M4 as one current.
+
+Planted circuit faults
+----------------------
+
+Two circuit faults run in signoff run, each on a copy of the project:
+
+- ``tcoil_reversed`` types the T-coil's coupling with the wrong sign. It is caught by the
+  function row at tt (0.77 dB).
+- ``sink_resistor_narrow`` types R_M4 1 um wide in place of 10 um, in the schematic and in the
+  layout's size table alike, so LVS still matches. R_M4 becomes 120 Ohm and the follower's sink
+  falls to about 1 mA. The layout is redrawn and extracted, and s21_min catches it at 4.89 dB
+  (ss_hot).
+
+The model follows the slip. The fault columns are ``make model CORNER=c`` on a scratch copy with
+the patch applied and the layout redrawn (extracted), and the clean columns are signoff run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3, dBm, clean
+     - IIP3, dBm, fault
+     - Least S21, model, clean
+     - Least S21, model, fault
+     - High resonance, GHz (Q), fault
+   * - tt
+     - -10.26
+     - -14.80
+     - 11.05
+     - 7.04
+     - 9.39 (9.5)
+   * - ss_hot
+     - -10.36
+     - -14.82
+     - 9.69
+     - 4.89
+     - 9.45 (7.3)
+   * - ss_cold
+     - -9.59
+     - -15.74
+     - 10.93
+     - 7.37
+     - 9.35 (11.4)
+   * - ff_cold
+     - -9.56
+     - -14.09
+     - 11.54
+     - 8.45
+     - 9.33 (12.2)
+   * - ff_hot
+     - -10.08
+     - -13.04
+     - 9.61
+     - 5.40
+     - 9.39 (7.9)
+
+The upper resonance moves down by about 0.2 GHz and loses Q, and IIP3 falls by 3 to 6 dB. The
+model's S21 still agrees with the transistors within 0.005 dB under
+the fault.
+
 Design failures
 ---------------
 
 The first circuit's failures are kept below its new ones. A block testbench was a scratch deck
 around one block with stand-ins for the rest, and it is not kept.
 
+- **Model S21 off by 0.15 dB at 10.6 GHz.** The first cut took each rsil and rppd at the AC
+  resistance of the listing, which leaves out the two contact ends, and the upper resonance read a
+  Q of 16.6 against 14.7 (scratch model run, tt, extracted). The model takes the DC resistance.
+- **Second two-tone run started from the first one's end.** A second ``tran`` in the same deck
+  began from the inductor states that the first left (D1 near 0 V), which put about 0.3 dB into
+  the -30 dBm record while its slope still looked like 3 (scratch runs, schematic). The deck now
+  resets the circuit and takes the operating point before the second run, and the post script
+  compares the two halves of each record.
 - **Top of the band lost to the follower's input.** The scratch candidate of the load review,
   typed in with the floorplan's estimate, gave 10.11 dB at tt and 8.49 dB at ss_hot with a 4.0 dB
   ripple (attempt 1), all at 10.6 GHz. The tap still carried M3's gate and the C_c plate. M3 went

@@ -98,8 +98,11 @@ schematic. The figures of the fixes come from the runs that the design notes nam
    * - R10
      - The plan claimed M1's gm3 zero at its bias point. It lies near 0.69 V, about 42 uA/um.
      - low
-     - The claim was dropped. The model carries the D1 swing and the buffer nonlinearity.
-     - iip3 (model bench, not built yet) and the two-tone target
+     - The claim was dropped. The model carries the D1 swing, M2 and the follower. IIP3 is
+       -10.36 dBm at worst (model, signoff run), limited by the follower and by M2's vds on the
+       swing of TE, and the D1 swing hardly counts. The review's -4 dBm did not hold.
+     - iip3 at every corner (model bench), and ``make two_tone`` at tt (-11.83 dBm on the
+       schematic, 0.29 dB below the model there)
    * - R11
      - C_c's Metal5 bottom plate sits on the buffer's gate, which at RF is the tap. About 26 fF
        of it took least S21 at ss_hot from 7.09 to 5.46 dB and the ripple at typical from 2.68 to
@@ -134,8 +137,8 @@ schematic. The figures of the fixes come from the runs that the design notes nam
      - medium
      - The resonances are those of the driving-point impedance that M2's drain sees: La with the
        whole load (parallel) and Lb in series with the tap (series). The design bench ``load``
-       prints the frequency and Q of each at every corner.
-     - the load bench at every corner (design notes)
+       prints the frequency and Q of each at every corner, and the model solves the same two.
+     - the load bench at every corner (design notes); model_s21 at every corner (model bench)
    * - R15
      - The kit's RF MOS mode adds a fixed 40 Ohm of gate resistance per instance, while the
        schematic model gives M1 0.16 Ohm. Neither is the gate resistance of the drawn M1.
@@ -178,7 +181,8 @@ schematic. The figures of the fixes come from the runs that the design notes nam
      - medium
      - The upper resonance is named where it lies, as Lb in series with the tap loaded by M3's input
        admittance. The load bench prints it at every corner.
-     - the load bench at every corner; model_s21 (not built yet)
+     - the load bench at every corner; model_s21 at every corner (model bench, 0.005 dB at most),
+       whose resonances come from the model's own Z_e
    * - R20
      - The 0.35 dB of noise-figure margin at ss_hot would go before extraction: G1 and tap
        wiring, a stopper, and M1's gate and source routing resistance.

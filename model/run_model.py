@@ -1,0 +1,174 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import cutlna_model
+import linearity
+import rfmeasure
+from rfmeasure import MeasureError
+
+TOP_LEVELS = ("cells/cutlna.sp", "cells/cutlna_ind.sp", "cells/cutlna_tcoil.sp", "cells/cutlna_wires.sp",
+              "benches/bench_iref.sp", "benches/fixture.inc")
+
+# As benches/sp.sp has it
+AMPLIFIER = """\
+Venable enable 0 {vdd}
+Renable enable en 1k
+Vin rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vout rfout 0 dc 0 ac 0 portnum 2 z0 50
+Xcore rfin rfout vdd 0 ibias en gl g1 s1 d1 s2 tap te cutlna_core
+Xoutside rfin rfout vdd 0 gl g1 s1 d1 s2 tap te cutlna_outside
+"""
+
+OP_DECK = "model_op.sp"
+LISTING = "listing.txt"
+RESISTOR_MODELS = "resistor_models.txt"
+PRINTED_VALUES = "printed_values.txt"
+OP_VOLTAGES = "op_voltages.txt"
+TOUCHSTONE = "cutlna.s2p"
+
+# The transistor sweep of benches/sp.sp
+SP_SWEEP = "sp lin 200 0.1g 20g"
+
+LOG_ERRORS = re.compile(r"\berror\b|doanalyses|timestep too small|singular matrix", re.IGNORECASE)
+
+
+def deck_text(title, header, netlist, body):
+    """A model bench deck: the corner, the simulated core, the top levels and the amplifier, then body."""
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in TOP_LEVELS]
+    return "\n".join(lines) + "\n\n" + AMPLIFIER + "\n" + body.rstrip() + "\n.end\n"
+
+
+def op_body(circuit):
+    """Operating point with the listings the model reads, then the transistors' S-parameters."""
+    resistors = [part.listing_name + cutlna_model.KIT_RESISTOR_ELEMENT
+                 for part in circuit.parts if part.kind == "resistor"]
+    primitives = {part.listing_name: part for part in circuit.parts if part.kind in ("R", "C", "L")}
+    parameter = {"R": "ac", "C": "capacitance", "L": "inductance"}
+    clashes = cutlna_model.truncation_clashes(list(primitives))
+    lines = [".csparam Rbase=50", ".control", "op", "set width=1000", f"show all > {LISTING}"]
+    if resistors:
+        lines.append(f"showmod {' '.join(resistors)} : ca cp > {RESISTOR_MODELS}")
+    if clashes:
+        printed = " ".join(f"@{name}[{parameter[primitives[name].kind]}]" for name in clashes)
+        lines.append(f"print {printed} > {PRINTED_VALUES}")
+    lines += [f"print all > {OP_VOLTAGES}", SP_SWEEP, f"wrs2p {TOUCHSTONE}", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def write_op_deck(folder, header, netlist):
+    """Two passes: the circuit read from a bare deck names the elements whose values are printed."""
+    path = Path(folder) / OP_DECK
+    path.write_text(deck_text("cutlna model: operating point and S-parameters", header, netlist, ""))
+    circuit = cutlna_model.Circuit.from_deck(path)
+    path.write_text(deck_text("cutlna model: operating point and S-parameters", header, netlist,
+                              op_body(circuit)))
+    return path
+
+
+def run_ngspice(deck, outputs):
+    """ngspice in batch mode in the deck's folder, failing on its exit status, its log or a missing output."""
+    folder = deck.parent
+    log = folder / (deck.stem + ".log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if status != 0:
+        raise MeasureError(f"ngspice exited with {status} on {deck.name} (see {log})")
+    flagged = [line.strip() for line in text.splitlines() if LOG_ERRORS.search(line)]
+    if flagged:
+        raise MeasureError(f"{log}: {flagged[0]}")
+    for name in outputs:
+        path = folder / name
+        if not path.exists() or path.stat().st_size == 0:
+            raise MeasureError(f"{deck.name} wrote no {name}")
+
+
+# COMPARISON
+
+def read_transistor_sp(path):
+    """The transistors' S-parameters, which must cover the band."""
+    network = rfmeasure.read_touchstone(path)
+    rfmeasure.band_mask(network.f, rfmeasure.BAND_HZ)
+    return network
+
+
+def worst_difference(frequency, model_db, transistor_db, band=rfmeasure.BAND_HZ):
+    """Largest abs(model - transistors) over the band and the frequency where it lies."""
+    model_db, transistor_db = np.asarray(model_db, dtype=float), np.asarray(transistor_db, dtype=float)
+    if model_db.shape != transistor_db.shape:
+        raise MeasureError("the model and the transistors differ in length")
+    return rfmeasure.worst(frequency, np.abs(model_db - transistor_db), band, "max")
+
+
+def linear_figures(amplifier, transistors):
+    frequency = transistors.f
+    model = amplifier.s_parameters(frequency)
+    model_db = rfmeasure.db20(model.s[:, 1, 0])
+    transistor_db = rfmeasure.db20(transistors.s[:, 1, 0])
+    error, error_hz = worst_difference(frequency, model_db, transistor_db)
+    model_min, model_min_hz = rfmeasure.worst(frequency, model_db, rfmeasure.BAND_HZ, "min")
+    transistor_min, _ = rfmeasure.worst(frequency, transistor_db, rfmeasure.BAND_HZ, "min")
+
+    noise_frequency = cutlna_model.NOISE_SWEEP_HZ
+    nf_max, nf_max_hz = rfmeasure.worst(noise_frequency, amplifier.noise_figure_db(noise_frequency),
+                                        rfmeasure.BAND_HZ, "max")
+    resonances = amplifier.resonances()
+    return {
+        "s21_error_db": error,
+        "s21_error_ghz": error_hz / 1e9,
+        "model_s21_min_db": model_min,
+        "model_s21_min_ghz": model_min_hz / 1e9,
+        "transistor_s21_min_db": transistor_min,
+        "model_nf_max_db": nf_max,
+        "model_nf_max_ghz": nf_max_hz / 1e9,
+        "resonance_low_ghz": resonances["low_ghz"],
+        "resonance_low_q": resonances["low_q"],
+        "resonance_high_ghz": resonances["high_ghz"],
+        "resonance_high_q": resonances["high_q"],
+    }
+
+
+# IIP3
+
+def iip3_figures(amplifier, folder, header, netlist):
+    """DC sweeps around the operating point on the same deck, fitted and carried through the network."""
+    voltages = cutlna_model.read_op_voltages(Path(folder) / OP_VOLTAGES)
+    body = linearity.sweep_body(voltages)
+    deck = Path(folder) / "model_sweep.sp"
+    deck.write_text(deck_text("cutlna model: DC sweeps around the operating point", header, netlist,
+                              "\n".join(body)))
+    run_ngspice(deck, [])
+    fits = linearity.read_sweeps(folder)
+    return {"iip3_dbm": linearity.iip3_dbm(amplifier, fits)}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; the model bench runs under signoff")
+    return value
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    deck = write_op_deck(folder, header, netlist)
+    run_ngspice(deck, [LISTING, RESISTOR_MODELS, OP_VOLTAGES, TOUCHSTONE])
+
+    amplifier = cutlna_model.Amplifier.from_run(folder, OP_DECK)
+    corner_kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
+    if abs(amplifier.temperature - corner_kelvin) > 0.01:
+        raise MeasureError(f"the devices sit at {amplifier.temperature} K, the corner at {corner_kelvin} K")
+    figures = linear_figures(amplifier, read_transistor_sp(folder / TOUCHSTONE))
+    figures.update(iip3_figures(amplifier, folder, header, netlist))
+    rfmeasure.print_figures(figures)
+
+
+if __name__ == "__main__":
+    rfmeasure.run(main)

@@ -1,0 +1,356 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+from numpy.polynomial import Polynomial
+from scipy.integrate import solve_ivp
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import linearity
+from rfmeasure import MeasureError
+
+CASES = ROOT / "tests" / "cases"
+
+
+class StandIn:
+    """Nodal network with the EMF's 50 Ohm into rfin and 50 Ohm on rfout."""
+
+    def __init__(self, devices, resistors=(), capacitors=(), transconductors=()):
+        self.devices = devices
+        self.resistors = resistors              # (net, net, ohm)
+        self.capacitors = capacitors            # (net, net, farad)
+        self.transconductors = transconductors  # (siemens, control +, control -, from, to)
+        self.solves = []
+
+    def solve(self, frequency_hz, emf=1.0, currents=None):
+        self.solves.append(frequency_hz)
+        nets = {"rfin", "rfout"}
+        for a, b, _ in list(self.resistors) + list(self.capacitors):
+            nets |= {a, b}
+        for _, plus, minus, start, end in self.transconductors:
+            nets |= {plus, minus, start, end}
+        nets = sorted(nets - {"0"})
+        index = {net: number for number, net in enumerate(nets)}
+        matrix = np.zeros((len(nets), len(nets)), dtype=complex)
+        vector = np.zeros(len(nets), dtype=complex)
+
+        def admittance(a, b, value):
+            for net, sign in ((a, 1), (b, -1)):
+                if net == "0":
+                    continue
+                for other, other_sign in ((a, 1), (b, -1)):
+                    if other != "0":
+                        matrix[index[net], index[other]] += sign * other_sign * value
+
+        admittance("rfin", "0", 1 / 50)
+        admittance("rfout", "0", 1 / 50)
+        vector[index["rfin"]] += emf / 50
+        for a, b, ohm in self.resistors:
+            admittance(a, b, 1 / ohm)
+        for a, b, farad in self.capacitors:
+            admittance(a, b, 2j * np.pi * frequency_hz * farad)
+        for siemens, plus, minus, start, end in self.transconductors:
+            for net, sign in ((start, 1), (end, -1)):
+                if net == "0":
+                    continue
+                for control, control_sign in ((plus, 1), (minus, -1)):
+                    if control != "0":
+                        matrix[index[net], index[control]] += sign * control_sign * siemens
+        for net, amps in (currents or {}).items():
+            vector[index[net]] += amps
+        return dict(zip(nets, np.linalg.solve(matrix, vector)))
+
+
+def device(drain, gate, source):
+    return SimpleNamespace(drain=drain, gate=gate, source=source, bulk="0")
+
+
+def stage_fit(name, device_name, coefficients):
+    """A transistor's drain current as a polynomial in its vgs alone."""
+    return linearity.Fit(name, device_name, ("drain", "source"), (("gate", "source"), ("drain", "source")),
+                         {(i, 0): value for i, value in coefficients.items()}, (0.0, 0.0), 0.0, 0.0)
+
+
+def available_dbm(emf):
+    return 10 * math.log10(emf ** 2 / 400 / 1e-3)
+
+
+# MEMORYLESS STAGES
+
+def single_stage(a1):
+    # rfin sits at half the EMF, and M1 drives the 50 Ohm load
+    devices = {"m1": device("rfout", "rfin", "0")}
+    return StandIn(devices, resistors=[("rfin", "0", 50.0)],
+                   transconductors=[(a1, "rfin", "0", "rfout", "0")])
+
+
+def cascade(a1, b1, load_ohm):
+    devices = {"m1": device("x", "rfin", "0"), "m2": device("rfout", "x", "0")}
+    return StandIn(devices, resistors=[("rfin", "0", 50.0), ("x", "0", load_ohm)],
+                   transconductors=[(a1, "rfin", "0", "x", "0"), (b1, "x", "0", "rfout", "0")])
+
+
+def composed_iip3_dbm(first, second, load_ohm):
+    """IIP3 of two memoryless stages from the Taylor terms of their composition."""
+    gate = Polynomial([0, 0.5])
+    drain = -load_ohm * Polynomial([0] + [first.get(i, 0) for i in range(1, 4)])(gate)
+    output = -50 * Polynomial([0] + [second.get(i, 0) for i in range(1, 4)])(drain)
+    c1, c3 = output.coef[1], output.coef[3]
+    return available_dbm(math.sqrt(4 / 3 * abs(c1 / c3)))
+
+
+@pytest.mark.parametrize("a3", [0.2, -0.2])
+def test_single_cubic_reads_analytic_iip3(a3):
+    a1 = 0.1
+    fits = {"m1": stage_fit("m1", "m1", {1: a1, 3: a3})}
+    expected = available_dbm(2 * math.sqrt(4 / 3 * a1 / abs(a3)))
+    assert linearity.iip3_dbm(single_stage(a1), fits) == pytest.approx(expected, abs=0.01)
+
+
+def test_doubled_cubic_costs_3_db():
+    a1 = 0.1
+    single = linearity.iip3_dbm(single_stage(a1), {"m1": stage_fit("m1", "m1", {1: a1, 3: 0.2})})
+    double = linearity.iip3_dbm(single_stage(a1), {"m1": stage_fit("m1", "m1", {1: a1, 3: 0.4})})
+    assert single - double == pytest.approx(10 * math.log10(2), abs=0.01)
+
+
+def test_cascade_adds_signed_cubic_terms():
+    # The second stage's third-order term cancels half of the first's, so the signed sum is
+    # 3 dB above the first stage alone and 4.8 dB above a sum of magnitudes
+    a1, a3, b1, load_ohm = 0.1, 0.2, 0.05, 100.0
+    b3 = -0.5 * (a3 / a1) * b1 / (load_ohm ** 2 * a1 ** 2)
+    first, second = {1: a1, 3: a3}, {1: b1, 3: b3}
+    fits = {"m1": stage_fit("m1", "m1", first), "m2": stage_fit("m2", "m2", second)}
+    measured = linearity.iip3_dbm(cascade(a1, b1, load_ohm), fits)
+    assert measured == pytest.approx(composed_iip3_dbm(first, second, load_ohm), abs=0.01)
+
+    first_alone = available_dbm(2 * math.sqrt(4 / 3 * a1 / a3))
+    assert measured - first_alone == pytest.approx(10 * math.log10(2), abs=0.01)
+
+
+def test_cascade_mixes_second_order_terms_again():
+    # Half of the output IM3 comes from M1's second-order current mixed again by M2
+    a1, a2, a3, b1, load_ohm = 0.1, 0.3, 0.2, 0.05, 100.0
+    b2 = 0.5 * (a3 / a1) * b1 / (2 * load_ohm * a2)
+    first, second = {1: a1, 2: a2, 3: a3}, {1: b1, 2: b2}
+    fits = {"m1": stage_fit("m1", "m1", first), "m2": stage_fit("m2", "m2", second)}
+    network = cascade(a1, b1, load_ohm)
+    measured = linearity.iip3_dbm(network, fits)
+    assert measured == pytest.approx(composed_iip3_dbm(first, second, load_ohm), abs=0.01)
+
+    cubic_only = linearity.iip3_dbm(network, fits, second_order=False)
+    assert abs(measured - cubic_only) > 1
+
+
+# A STAGE WITH MEMORY
+
+TONES_HZ = (0.9, 1.1)
+SOURCE_FARAD = 2e-3
+NODE_OHM, NODE_FARAD = 100.0, 3e-3
+FIRST = {1: 0.1, 2: 0.4, 3: 0.3}
+SECOND = {1: 0.05, 2: 0.6}
+
+
+def memory_network():
+    devices = {"m1": device("x", "rfin", "0"), "m2": device("rfout", "x", "0")}
+    return StandIn(devices, resistors=[("x", "0", NODE_OHM)],
+                   capacitors=[("rfin", "0", SOURCE_FARAD), ("x", "0", NODE_FARAD)],
+                   transconductors=[(FIRST[1], "rfin", "0", "x", "0"),
+                                    (SECOND[1], "x", "0", "rfout", "0")])
+
+
+def simulated_products(emf):
+    """Output phasors at 2 f1 - f2 and 2 f2 - f1 from a time-domain run of the same circuit."""
+    low, high = TONES_HZ
+    period = 10.0                # whole periods of both tones and of both products
+
+    def first(v):
+        return sum(value * v ** power for power, value in FIRST.items())
+
+    def slope(time, state):
+        gate, node = state
+        source = emf * (np.cos(2 * np.pi * low * time) + np.cos(2 * np.pi * high * time))
+        return [(source - gate) / 50 / SOURCE_FARAD, (-first(gate) - node / NODE_OHM) / NODE_FARAD]
+
+    settle = 30 * max(50 * SOURCE_FARAD, NODE_OHM * NODE_FARAD)
+    count = 2000
+    time = settle + np.arange(count) * period / count
+    run = solve_ivp(slope, (0, time[-1]), [0.0, 0.0], t_eval=time, method="DOP853",
+                    rtol=1e-12, atol=1e-15, max_step=0.02)
+    assert run.success, run.message
+    node = run.y[1]
+    output = -50 * (SECOND[1] * node + SECOND[2] * node ** 2)
+    # Phasors referred to time zero, as the network's are
+    bins = np.arange(count // 2 + 1)
+    spectrum = 2 * np.fft.rfft(output) / count * np.exp(-2j * np.pi * bins / period * settle)
+    bin_of = {hz: int(round(hz * period)) for hz in (2 * low - high, 2 * high - low)}
+    return [spectrum[bin_of[2 * low - high]], spectrum[bin_of[2 * high - low]]]
+
+
+def test_memory_matches_time_domain():
+    fits = {"m1": stage_fit("m1", "m1", FIRST), "m2": stage_fit("m2", "m2", SECOND)}
+    result = linearity.intermodulation(memory_network(), fits, tone_hz=1.0, spacing_hz=0.2)
+    emf = 1e-3
+    simulated = simulated_products(emf)
+    for key, phasor in zip(((2, -1), (-1, 2)), simulated):
+        modelled = result["products"][key] * emf ** 3
+        assert abs(modelled - phasor) < 0.01 * abs(phasor), (key, modelled, phasor)
+
+
+# SWEEP FILES
+
+OP = {"v(g1)": 0.587, "v(s1)": 0.021, "v(d1)": 0.434, "v(s2)": 0.455, "v(te)": 0.819,
+      "v(xcore.g2)": 1.193, "v(xcore.g3s)": 1.193, "v(xcore.buf)": 0.494}
+KNOWN = {
+    "m1": {(1, 0): 0.124, (0, 1): 0.0082, (2, 0): 0.447, (1, 1): 0.055, (0, 2): -0.0032,
+           (3, 0): 0.319, (2, 1): 0.102, (1, 2): -0.045, (0, 3): 0.004, (5, 0): -15.0},
+    "m2": {(1, 0): 0.090, (0, 1): 0.0071, (2, 0): 0.205, (3, 0): -0.061, (2, 1): 0.176,
+           (1, 2): -0.123, (0, 3): 0.027, (0, 5): 0.3},
+    "follower": {(1, 0): 0.0243, (0, 1): -0.0051, (2, 0): 0.060, (1, 1): -0.018,
+                 (3, 0): 0.009, (2, 1): -0.015, (0, 3): -0.001},
+}
+CURRENT_AT_OP = {"m1": 0.0113, "m2": 0.0113, "follower": 0.0}
+
+
+def evaluate(coefficients, first, second):
+    return sum(value * first ** i * second ** j for (i, j), value in coefficients.items())
+
+
+def write_sweeps(folder, known=KNOWN, noise=0.0, span=1.0):
+    """Sweep files as the deck writes them, from known polynomials about the op point."""
+    random = np.random.default_rng(7)
+    lines = " ".join(f"{OP[name]:.10e}" for name in linearity.OP_VECTORS)
+    (folder / linearity.OP_FILE).write_text(f" 0.0000000000e+00 {lines}\n")
+
+    def grid(inner_span):
+        outer, inner = np.meshgrid(np.linspace(-0.1, 0.1, 21) * span,
+                                   np.linspace(-inner_span, inner_span, 25) * span)
+        return outer.ravel(), inner.ravel()
+
+    def table(name, columns):
+        rows = np.column_stack([inner] + columns)
+        text = "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows)
+        (folder / f"linearity_{name}.dat").write_text(text + "\n")
+
+    def current(name, first, second):
+        values = CURRENT_AT_OP[name] + evaluate(known[name], first, second)
+        return values + noise * random.standard_normal(len(values))
+
+    # M1: gate, source, drain and the Ls current
+    outer, inner = grid(0.06)
+    source = np.full_like(inner, OP["v(s1)"])
+    gate, drain = OP["v(g1)"] + inner, OP["v(d1)"] + outer
+    table("m1", [gate, source, drain,
+                 current("m1", inner, outer)])
+
+    # M2: its current runs against Lm's
+    gate = np.full_like(inner, OP["v(xcore.g2)"])
+    source, drain = OP["v(s2)"] - inner, OP["v(te)"] + outer
+    table("m2", [gate, source, drain, -current("m2", inner, outer + inner)])
+
+    # Follower: gate, buf and the load current
+    outer, inner = grid(0.1)
+    buf = OP["v(xcore.buf)"] + 0.9 * outer
+    gate = OP["v(xcore.g3s)"] + inner + buf - OP["v(xcore.buf)"]
+    table("follower", [gate, buf, current("follower", inner, 0.9 * outer)])
+
+
+def test_fit_recovers_known_coefficients(tmp_path):
+    write_sweeps(tmp_path)
+    fits = linearity.read_sweeps(tmp_path)
+    for name, known in KNOWN.items():
+        fit = fits[name]
+        for exponents in [(i, j) for i in range(4) for j in range(4) if 1 <= i + j <= 3]:
+            expected = known.get(exponents, 0.0)
+            assert fit.coefficient(*exponents) == pytest.approx(expected, rel=1e-6, abs=1e-9), \
+                (name, exponents)
+    assert fits["m1"].centre == pytest.approx((OP["v(g1)"] - OP["v(s1)"], OP["v(d1)"] - OP["v(s1)"]))
+
+
+def test_cubic_fit_would_miss_fifth_order(tmp_path):
+    # The fifth-order term of the M1 case leaks into a3 if the degree stays at 3
+    write_sweeps(tmp_path)
+    table = np.loadtxt(tmp_path / "linearity_m1.dat")
+    first = table[:, 1] - table[:, 2] - (OP["v(g1)"] - OP["v(s1)"])
+    second = table[:, 3] - table[:, 2] - (OP["v(d1)"] - OP["v(s1)"])
+    cubic, _ = linearity.fit_surface(first, second, table[:, 4], 3, (0.06, 0.1))
+    assert abs(cubic[(3, 0)] - KNOWN["m1"][(3, 0)]) > 0.01 * KNOWN["m1"][(3, 0)]
+
+
+def test_noisy_sweep_fails(tmp_path):
+    write_sweeps(tmp_path, noise=2e-6)
+    with pytest.raises(MeasureError, match="the fit leaves"):
+        linearity.read_sweeps(tmp_path)
+
+
+def test_narrow_sweep_fails(tmp_path):
+    write_sweeps(tmp_path, span=0.3)
+    with pytest.raises(MeasureError, match="mV needed"):
+        linearity.read_sweeps(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["linearity_op.dat", "linearity_m1.dat", "linearity_m2.dat",
+                                  "linearity_follower.dat"])
+def test_missing_sweep_file_fails(tmp_path, name):
+    write_sweeps(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError, match="no such data file"):
+        linearity.read_sweeps(tmp_path)
+
+
+def test_garbled_sweep_file_fails(tmp_path):
+    write_sweeps(tmp_path)
+    shutil.copy(CASES / "linearity_garbled.dat", tmp_path / "linearity_m2.dat")
+    with pytest.raises(MeasureError, match="not a number"):
+        linearity.read_sweeps(tmp_path)
+
+
+def test_cut_sweep_file_fails(tmp_path):
+    write_sweeps(tmp_path)
+    path = tmp_path / "linearity_follower.dat"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100][:30]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="columns, 4 expected"):
+        linearity.read_sweeps(tmp_path)
+
+
+# DECK
+
+VOLTAGES = {"vdd": 1.193, "g1": 0.587, "s1": 0.021, "d1": 0.434, "s2": 0.455, "te": 0.819,
+            "tap": 0.955, "g3": 1.193, "g3s": 1.193, "buf": 0.494, "g2": 1.193, "nbias": 0.587,
+            "nsink": 0.587, "m4_source": 0.037}
+
+
+def test_sweep_body_holds_the_op_point():
+    body = linearity.sweep_body(VOLTAGES)
+    sources = {line.split()[0]: line.split() for line in body if line.startswith("Vlin")}
+    assert sources["Vlin_gl"][1:] == ["gl", "0", "dc", "0.587"]
+    assert sources["Vlin_te"][1:3] == ["te", "d1"]
+    assert float(sources["Vlin_te"][4]) == pytest.approx(0.819 - 0.434)
+    assert sources["Vlin_g3"][1] == "xcore.g3"
+    assert any(line.startswith("wrdata linearity_follower.dat") for line in body)
+    assert body.count(".control") == 1 and body.count(".endc") == 1
+
+
+def test_sweep_body_needs_every_op_value():
+    voltages = dict(VOLTAGES)
+    del voltages["te"]
+    with pytest.raises(MeasureError, match="no operating point for te"):
+        linearity.sweep_body(voltages)
+
+
+# RECORDED SWEEPS
+# The sweep files of a model bench run at tt on the extracted core (make model), kept unchanged
+
+def test_recorded_sweeps_pass_their_checks():
+    fits = linearity.read_sweeps(CASES / "linearity_tt")
+    assert fits["m1"].coefficient(1, 0) == pytest.approx(0.1237, rel=0.01)
+    assert fits["m1"].coefficient(3, 0) == pytest.approx(0.319, rel=0.02)
+    assert fits["m2"].coefficient(0, 3) == pytest.approx(0.0275, rel=0.05)
+    assert fits["follower"].coefficient(2, 0) == pytest.approx(0.0595, rel=0.02)

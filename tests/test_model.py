@@ -1,0 +1,414 @@
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+import skrf
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "model"))
+
+import cutlna_model  # noqa: E402
+import run_model  # noqa: E402
+from rfmeasure import BOLTZMANN, T0, MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+BAND = np.arange(0.1e9, 20.05e9, 0.1e9)
+
+
+# WORST DIFFERENCE
+
+@pytest.mark.parametrize("first, last, expected_hz", [(0.8, -0.5, 3.1e9), (-0.5, 0.8, 10.6e9)])
+def test_worst_difference_at_either_band_edge(first, last, expected_hz):
+    transistor = 10 + np.sin(BAND / 1e9)
+    model = transistor + 0.01
+    model[np.isclose(BAND, 3.1e9)] += first
+    model[np.isclose(BAND, 10.6e9)] += last
+
+    # Larger differences outside the band do not count
+    model[np.isclose(BAND, 2.0e9)] += 5
+    model[np.isclose(BAND, 12.0e9)] -= 5
+    error, error_hz = run_model.worst_difference(BAND, model, transistor)
+    assert error == pytest.approx(0.81)
+    assert error_hz == pytest.approx(expected_hz)
+
+
+def test_worst_difference_reads_the_magnitude():
+    transistor = np.full(BAND.shape, 11.0)
+    model = transistor.copy()
+    model[np.isclose(BAND, 5.0e9)] -= 0.7
+    model[np.isclose(BAND, 9.0e9)] += 0.4
+    error, error_hz = run_model.worst_difference(BAND, model, transistor)
+    assert error == pytest.approx(0.7)
+    assert error_hz == pytest.approx(5.0e9)
+
+
+def test_worst_difference_needs_equal_lengths():
+    with pytest.raises(MeasureError, match="differ in length"):
+        run_model.worst_difference(BAND, np.zeros(len(BAND)), np.zeros(len(BAND) - 1))
+
+
+# TOUCHSTONE
+
+def write_two_port(path, frequency):
+    s = np.zeros((len(frequency), 2, 2), dtype=complex)
+    s[:, 1, 0] = 3.0
+    skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=50).write_touchstone(
+        str(path.with_suffix("")))
+
+
+def test_touchstone_read(tmp_path):
+    write_two_port(tmp_path / "cutlna.s2p", BAND)
+    network = run_model.read_transistor_sp(tmp_path / "cutlna.s2p")
+    assert abs(network.s[10, 1, 0]) == pytest.approx(3.0)
+
+
+def test_touchstone_missing(tmp_path):
+    with pytest.raises(MeasureError, match="no such Touchstone file"):
+        run_model.read_transistor_sp(tmp_path / "cutlna.s2p")
+
+
+def test_touchstone_garbled(tmp_path):
+    (tmp_path / "cutlna.s2p").write_text("# GHz S RI R 50\n1.0 0.1 0.2 nonsense\n")
+    with pytest.raises(MeasureError, match="cutlna.s2p"):
+        run_model.read_transistor_sp(tmp_path / "cutlna.s2p")
+
+
+def test_touchstone_short_of_the_band(tmp_path):
+    write_two_port(tmp_path / "cutlna.s2p", np.arange(0.1e9, 8e9, 0.1e9))
+    with pytest.raises(MeasureError, match="not the whole of"):
+        run_model.read_transistor_sp(tmp_path / "cutlna.s2p")
+
+
+# LISTING
+
+def case_listing():
+    return cutlna_model.Listing.read(CASES / "model_listing.txt", models=CASES / "model_resistor_models.txt",
+                                     printed=CASES / "model_printed_values.txt")
+
+
+def test_listing_of_ngspice():
+    listing = case_listing()
+    assert listing.value("c.xc.", "capacitance") == pytest.approx(1.516e-13)
+    assert listing.value("r.xc.", "ac") == pytest.approx(0.055)
+    assert listing.value("la", "inductance") == pytest.approx(1e-9)
+
+    # The coupling of -0.5 is listed as the mutual inductance
+    assert listing.value("k1", "k") == pytest.approx(-0.5 * math.sqrt(2) * 1e-9, rel=1e-4)
+
+    # Names cut by the listing, found whole among the printed values
+    assert listing.value("c.xpair.cfirst_long_name", "capacitance") == pytest.approx(1e-14)
+    assert listing.value("c.xpair.csecond_long_name", "capacitance") == pytest.approx(2e-14)
+
+    # The resistor's fixed capacitance comes from its model
+    model = listing.find("n.xr.")["model"]
+    assert listing.model_value(model, "ca") == pytest.approx(9e-17)
+    assert listing.value("n.xr.", "r_dc") == pytest.approx(77.6275)
+
+
+def test_listing_gives_a_reversed_finger_in_the_sense_it_conducts():
+    # xm1 and xm2 are one device drawn both ways round between the same nets
+    listing = case_listing()
+    assert listing.value("n.xm1.", "sdint") == 1
+    assert listing.value("n.xm2.", "sdint") == -1
+    for name in ("gm", "gds", "cgs", "cgd", "ids", "vds"):
+        assert listing.value("n.xm2.", name) == pytest.approx(listing.value("n.xm1.", name))
+    assert listing.value("n.xm1.", "cgs") > 10 * listing.value("n.xm1.", "cgd")
+
+
+def test_listing_missing(tmp_path):
+    with pytest.raises(MeasureError, match="no such listing"):
+        cutlna_model.Listing.read(tmp_path / "listing.txt")
+
+
+def test_listing_with_a_short_row(tmp_path):
+    text = (CASES / "model_listing.txt").read_text()
+    text = re.sub(r"(\n inductance\s+\S+)\s+\S+", r"\1", text, count=1)
+    (tmp_path / "listing.txt").write_text(text)
+    with pytest.raises(MeasureError, match="1 values for 2 devices"):
+        cutlna_model.Listing.read(tmp_path / "listing.txt")
+
+
+def test_listing_of_nothing(tmp_path):
+    (tmp_path / "listing.txt").write_text("Circuit: cutlna\n\n")
+    with pytest.raises(MeasureError, match="no device listed"):
+        cutlna_model.Listing.read(tmp_path / "listing.txt")
+
+
+def test_listing_value_not_a_number(tmp_path):
+    text = (CASES / "model_listing.txt").read_text().replace("inductance                 2e-09",
+                                                             "inductance                   nan")
+    (tmp_path / "listing.txt").write_text(text)
+    listing = cutlna_model.Listing.read(tmp_path / "listing.txt")
+    with pytest.raises(MeasureError, match="lb inductance is not a number"):
+        listing.value("lb", "inductance")
+
+
+def test_listing_names_cut_alike(tmp_path):
+    names = ["c.xoutside.xwires.crfin", "c.xoutside.xwires.crfout", "c.xoutside.xwires.cgl"]
+    assert cutlna_model.truncation_clashes(names) == names[:2]
+    (tmp_path / "listing.txt").write_text(
+        " Capacitor: Fixed capacitor\n"
+        "     device c.xoutside.xwires.crf c.xoutside.xwires.crf c.xoutside.xwires.cgl\n"
+        "capacitance                 1e-14                 2e-14                 5e-15\n")
+    listing = cutlna_model.Listing.read(tmp_path / "listing.txt")
+    assert listing.value(names[2], "capacitance") == pytest.approx(5e-15)
+    with pytest.raises(MeasureError, match="as it does another name"):
+        listing.value(names[1], "capacitance")
+
+
+def test_printed_values_garbled(tmp_path):
+    (tmp_path / "printed.txt").write_text("@c.x[capacitance] = 1e-14\nc.y capacitance 2e-14\n")
+    with pytest.raises(MeasureError, match="printed.txt:2"):
+        cutlna_model.read_printed_values(tmp_path / "printed.txt")
+
+
+# OPERATING POINT
+
+# The core's pins are top-level nets, and its inner nets carry the instance path
+PINS = ("vdd", "d1", "g1", "s1", "s2", "te", "tap")
+
+
+def write_voltages(path, nets, skip=()):
+    lines = ["l.xoutside.xls.l1#branch = 1.1e-02"]
+    for number, net in enumerate(nets, 1):
+        if net not in skip:
+            lines.append(f"{'' if net in PINS else 'xcore.'}{net} = {0.1 * number:.10e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_op_voltages(tmp_path):
+    write_voltages(tmp_path / "op.txt", cutlna_model.OP_NETS)
+    voltages = cutlna_model.read_op_voltages(tmp_path / "op.txt")
+    assert voltages["vdd"] == pytest.approx(0.1)
+    assert voltages["buf"] == pytest.approx(1.0)
+    assert voltages["m4_source"] == pytest.approx(1.4)
+    assert not any("#" in net for net in voltages)
+
+
+def test_op_voltages_missing_net(tmp_path):
+    write_voltages(tmp_path / "op.txt", cutlna_model.OP_NETS, skip=("g3s",))
+    with pytest.raises(MeasureError, match="no voltage for g3s"):
+        cutlna_model.read_op_voltages(tmp_path / "op.txt")
+
+
+def test_op_voltages_garbled(tmp_path):
+    (tmp_path / "op.txt").write_text("vdd = 1.2\nd1 = about half\n")
+    with pytest.raises(MeasureError, match="op.txt:2"):
+        cutlna_model.read_op_voltages(tmp_path / "op.txt")
+
+
+def test_op_voltages_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        cutlna_model.read_op_voltages(tmp_path / "op.txt")
+
+
+# NETWORK
+
+@pytest.mark.parametrize("mutual", [0.6e-9, -0.6e-9])
+def test_coupled_inductors_in_series(mutual):
+    # La then Lb from a to ground, dots at both starts: jw(La + Lb + 2M)
+    network = cutlna_model.Network()
+    network.inductors([("a", "b"), ("b", "0")], [[1e-9, mutual], [mutual, 2e-9]])
+    frequency = np.array([1e9, 5e9])
+    voltage = network.solve(frequency, {"a": 1.0})[:, network.index["a"]]
+    assert voltage == pytest.approx(2j * np.pi * frequency * (3e-9 + 2 * mutual))
+
+
+def test_matched_attenuator_loss_and_noise_figure():
+    # A pi attenuator of half the voltage at 290 K between 50 Ohm ports: NF is its loss, 6.02 dB
+    shunt, series = 150.0, 37.5
+    network = cutlna_model.Network()
+    for a, b, ohm in (("in", "0", 50), ("out", "0", 50), ("in", "0", shunt), ("out", "0", shunt),
+                      ("in", "out", series)):
+        network.conductance(a, b, 1 / ohm)
+    for a, b, ohm in (("in", "0", shunt), ("out", "0", shunt), ("in", "out", series)):
+        amplitude = math.sqrt(4 * BOLTZMANN * T0 / ohm)
+        network.add_noise(f"{a} {b}", lambda frequency, a=a, b=b, amplitude=amplitude: {a: amplitude,
+                                                                                       b: -amplitude})
+    frequency = np.array([3e9])
+    s21 = 2 * network.solve(frequency, {"in": 1 / 50})[0, network.index["out"]]
+    assert s21 == pytest.approx(0.5, rel=1e-9)
+    shares = network.output_noise(frequency, "out")
+    transfer = network.solve(frequency, {"out": 1.0}, transpose=True)[0, network.index["in"]]
+    source = abs(transfer) ** 2 * 4 * BOLTZMANN * T0 / 50
+    nf_db = 10 * math.log10(1 + sum(share[0] for share in shares.values()) / source)
+    assert nf_db == pytest.approx(20 * math.log10(2), abs=1e-6)
+
+
+# REDUCED AMPLIFIER
+# Every transistor off but M1, M2 and M3, shorts and opens from extreme values, so that
+# S21 = -2 gm1 R_T gm3 / (gm3 + 1/50) and the noise of M1, R_T and M3 reach the output alone
+
+GM1, GM2, GM3, R_T = 0.025, 0.05, 0.03, 200.0
+FOUR_KT0 = 4 * BOLTZMANN * T0
+SHORT, OPEN = 1e-4, 1e12
+OPEN_COIL = {"xoutside.xtcoil.la": 1.0, "xoutside.xtcoil.lb": 1e-15, "mutual": 0.0}
+
+
+def part_values(part, coil):
+    """Listing entries (name, block, values) for one part of the reduced amplifier."""
+    label = part.label
+    if part.kind == "mos":
+        values = dict.fromkeys(cutlna_model.MOS_VALUES, 0.0)
+        values.update({"sdint": 1.0, "tk": T0, "lp_ef": 1.0, "lp_efedge": 1.0})
+        gm = {"xcore.xm1": GM1, "xcore.xm1a": GM1 / 2, "xcore.xm1b": GM1 / 2,
+              "xcore.xm2": GM2, "xcore.xm3": GM3, "xcore.xm4": 0.0}.get(label)
+        if gm is None:
+            values["gds"] = 1e-3
+        else:
+            values.update({"gm": gm, "sid": FOUR_KT0 * gm})
+        if label == "xcore.xm1b":
+            values["sdint"] = -1.0
+        return [(f"n.{label}.n{part.model}"[:21], "PSP103VA", values)]
+    if part.kind == "cmim":
+        farad = 1e-21 if label == "xcore.xcd1" else 1e-6
+        return [(f"c.{label}.c1", "Capacitor", {"capacitance": farad}),
+                (f"r.{label}.r1", "Resistor", {"resistance": SHORT, "ac": SHORT})]
+    if part.kind == "resistor":
+        ohm = {"xcore.xrt": R_T, "xcore.xrstop": SHORT, "xcore.xrm4": 100.0, "xcore.xrmb": 100.0,
+               "xcore.xrdamp": 1.0}.get(label, OPEN)
+        return [(f"n.{label}.nr1", "r3_cmc", {"model": f"{label}:{part.model}", "r_dc": ohm,
+                                              "a1": 0.0, "p1": 0.0, "a2": 0.0, "p2": 0.0})]
+    if part.kind == "R":
+        ohm = 1e3 if label == "renable" else SHORT
+        return [(part.listing_name, "Resistor", {"resistance": ohm, "ac": ohm})]
+    if part.kind == "C":
+        return [(part.listing_name, "Capacitor", {"capacitance": 0.0})]
+    if part.kind == "L":
+        return [(part.listing_name, "Inductor", {"inductance": coil.get(label, 1e-15)})]
+    return [(part.listing_name, "mutual", {"k": coil["mutual"], "inductor1": part.nets[0],
+                                           "inductor2": part.nets[1]})]
+
+
+def write_block(lines, block, names, rows, key="device"):
+    lines.append(f" {block}: listed")
+    lines.append(f"     {key} " + " ".join(name[:21] for name in names))
+    for row in rows:
+        lines.append(f"{row:>11} " + " ".join(f"{values}" for values in rows[row]))
+    lines.append("")
+
+
+def reduced_run(tmp_path, split_m1=False, coil=OPEN_COIL):
+    netlist = (ROOT / "cells" / "cutlna_core.sp").read_text()
+    if split_m1:
+        netlist, count = re.subn(r"(?m)^XM1 D1 G1 S1 VSS (\S+) .*$",
+                                 r"XM1A D1 G1 S1 VSS \1 w=338u l=0.13u ng=52\n"
+                                 r"XM1B S1 G1 D1 VSS \1 w=338u l=0.13u ng=52", netlist)
+        assert count == 1
+    (tmp_path / "core.sp").write_text(netlist)
+    (tmp_path / "header.spice").write_text("* reduced\n.temp 16.85\n")
+    deck = tmp_path / "model_op.sp"
+    deck.write_text(run_model.deck_text("reduced amplifier", tmp_path / "header.spice", tmp_path / "core.sp", ""))
+    circuit = cutlna_model.Circuit.from_deck(deck)
+
+    blocks = {}
+    for part in circuit.parts:
+        for name, block, values in part_values(part, coil):
+            blocks.setdefault(block, {})[name] = values
+    lines, printed = [], []
+    for block, entries in blocks.items():
+        rows = {}
+        for values in entries.values():
+            for row in values:
+                rows.setdefault(row, [])
+        for values in entries.values():
+            for row in rows:
+                rows[row].append(values[row])
+        write_block(lines, block, list(entries), rows)
+    (tmp_path / "listing.txt").write_text("\n".join(lines))
+
+    resistors = blocks["r3_cmc"].values()
+    models = [" r3_cmc models (listed)", "      model " + " ".join(values["model"] for values in resistors), "",
+              "         ca " + " ".join("0" for _ in resistors), "         cp " + " ".join("0" for _ in resistors)]
+    (tmp_path / "resistor_models.txt").write_text("\n".join(models) + "\n")
+
+    primitives = {part.listing_name: part for part in circuit.parts if part.kind == "C"}
+    for name in cutlna_model.truncation_clashes(list(primitives)):
+        printed.append(f"@{name}[capacitance] = 0.0000000000e+00")
+    (tmp_path / "printed_values.txt").write_text("\n".join(printed) + "\n")
+    return cutlna_model.Amplifier.from_run(tmp_path)
+
+
+@pytest.mark.parametrize("split_m1", [False, True])
+def test_reduced_amplifier_gain(tmp_path, split_m1):
+    amplifier = reduced_run(tmp_path, split_m1)
+    frequency = np.array([3.1e9, 6e9, 10.6e9])
+    expected = -2 * GM1 * R_T * GM3 / (GM3 + 1 / 50)
+    s21 = amplifier.s_parameters(frequency).s[:, 1, 0]
+    assert s21 == pytest.approx(np.full(3, expected), rel=1e-4)
+
+    m1 = amplifier.devices["m1"]
+    assert (m1.drain, m1.gate, m1.source, m1.fingers) == ("d1", "g1", "s1", 2 if split_m1 else 1)
+    assert m1.gm == pytest.approx(GM1)
+    assert amplifier.quantities["R_T"] == pytest.approx(R_T)
+
+
+def test_reduced_amplifier_solve(tmp_path):
+    amplifier = reduced_run(tmp_path)
+    voltages = amplifier.solve(6e9)
+    assert voltages["g1"] == pytest.approx(1.0, abs=1e-6)
+    assert voltages["te"] == pytest.approx(-GM1 * R_T, rel=1e-4)
+    assert voltages["rfout"] == pytest.approx(-GM1 * R_T * GM3 / (GM3 + 1 / 50), rel=1e-4)
+
+    # A current into TE with no drive
+    voltages = amplifier.solve(np.array([6e9]), emf=0.0, currents={"te": 1e-3})
+    assert voltages["te"][0] == pytest.approx(1e-3 * R_T, rel=1e-4)
+    assert voltages["buf"][0] == pytest.approx(1e-3 * R_T * GM3 / (GM3 + 1 / 50), rel=1e-4)
+    with pytest.raises(MeasureError, match="no net nowhere"):
+        amplifier.solve(6e9, currents={"nowhere": 1.0})
+
+
+def test_reduced_amplifier_tcoil(tmp_path):
+    # From TE, R_T in parallel with La and Lb in series, the halves wound against each other
+    la, lb, mutual = 2e-9, 1e-9, -0.5e-9
+    amplifier = reduced_run(tmp_path, coil={"xoutside.xtcoil.la": la, "xoutside.xtcoil.lb": lb,
+                                            "mutual": mutual})
+    assert amplifier.quantities["k"] == pytest.approx(mutual / math.sqrt(la * lb))
+    frequency = np.array([2e9, 8e9])
+    coil = 2j * np.pi * frequency * (la + lb + 2 * mutual)
+    expected = 1 / (1 / R_T + 1 / coil)
+    assert amplifier.load_impedance(frequency) == pytest.approx(expected, rel=1e-4)
+
+
+def test_reduced_amplifier_noise_figure(tmp_path):
+    # Output densities in units of 4kT0, with the follower's gain of 0.6: M1 (R_T 0.6)^2 gm1, R_T
+    # 0.36 R_T, M3 gm3 / 0.05^2 and the source (gm1 R_T 0.6)^2 50. M2's own noise circulates in the
+    # cascode and never reaches TE
+    amplifier = reduced_run(tmp_path)
+    gain = GM3 / (GM3 + 1 / 50)
+    m1 = (R_T * gain) ** 2 * GM1
+    termination = gain ** 2 * R_T
+    m3 = GM3 / (GM3 + 1 / 50) ** 2
+    source = (GM1 * R_T * gain) ** 2 * 50
+    expected = 10 * math.log10(1 + (m1 + termination + m3) / source)
+    assert amplifier.noise_figure_db(np.array([3.1e9, 10.6e9])) == pytest.approx([expected] * 2, abs=0.01)
+
+
+# BENCH COMMAND
+
+def test_ngspice_failure_is_caught(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken deck\nR1 a 0 1k\nXnone a b no_such_subcircuit\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(MeasureError, match="broken"):
+        run_model.run_ngspice(deck, [])
+
+
+def test_ngspice_output_missing(tmp_path):
+    deck = tmp_path / "quiet.sp"
+    deck.write_text("quiet deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(MeasureError, match="wrote no cutlna.s2p"):
+        run_model.run_ngspice(deck, ["cutlna.s2p"])
+
+
+def test_bench_command_needs_signoff():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF")}
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "run_model.py")], capture_output=True,
+                            text=True, env=environment, cwd=ROOT)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR is not set" in result.stderr
+    assert result.stdout == ""

@@ -39,6 +39,7 @@ Every figure below is from the extracted core with the inductors reattached, mad
 `signoff run signoff/cutlna.toml` over the five corners (tt is 1.2 V and 27 C) and 20 mismatch
 seeds at tt. The branch currents, resonances, crossings, noise contributions and the schematic
 against the extracted core are in `doc/design_notes.rst`.
+The datasheet, with the S21, S11 and noise curves at every corner, is `doc/datasheet.rst`.
 
 | Figure | Limit | Typical | Worst corner | Bench |
 |---|---|---|---|---|
@@ -53,11 +54,15 @@ against the extracted core are in `doc/design_notes.rst`.
 | supply power, enabled | at most 20 mW, typical | 17.34 mW | 18.69 mW (largest of 20 seeds) | op |
 | least Vds - Vdsat at 1.08 V, -40 C | above 0 | 145 mV | 111 mV (M1, ss) | op |
 | supply power, EN low | at most 20 uW | 1.3 uW | 7.3 uW (ff_hot) | off |
+| IIP3 at 6 GHz, model | at least -15 dBm | -10.26 dBm | -10.36 dBm (ss_hot) | model |
+| model S21 against transistors | at most 1.5 dB | 0.004 dB | 0.005 dB (ff_cold) | model |
 | noise figure at 6 GHz | stretch, under 3.5 dB | 2.51 dB | | noise |
 | least S21 | stretch, above 11 dB at typical | 11.05 dB | | sp |
 
-Both stretch rows are met. IIP3 and the model's agreement with the transistors wait for the
-model. Everything not met or not built yet is listed in `signoff/pending`, which the check prints.
+Both stretch rows are met. The IIP3 row is the model's, built at each corner from the operating
+point and DC sweeps of the extracted core. A schematic two-tone at tt (`make two_tone`) gives
+-11.83 dBm, 0.29 dB below the model on the same schematic. What is not built yet is listed in
+`signoff/pending`, which the check prints.
 
 ![cutlna_core layout](doc/cutlna_core_layout.png)
 
@@ -93,6 +98,9 @@ make a Python environment in `build/venv` from `requirements.txt` on first use. 
 | `make layout` | draws the core into build/gds/cutlna_core.gds with the kit's PCells |
 | `make rules` | our own check of the substrate-tie reach (LU.b), wide-metal spacing and finger counts |
 | `make plots-layout` | redraws doc/cutlna_core_layout.png |
+| `make plots` | redraws the datasheet's S21, S11 and NF curves from the last signoff run, and the layout plot |
+| `make model CORNER=c` | the Python model at one corner: IIP3, its S21 against the transistors, NF and resonances |
+| `make two_tone` | schematic two-tone IIP3 at 6 GHz and typical (about 40 s) |
 | `make load CORNER=c` | frequency and Q of the two load resonances (design bench) |
 | `make kick CORNER=c` | decay of a current kick into the tap (design bench) |
 | `make noise_terms CORNER=c` | shares of the output noise at 10.6 GHz (design bench) |
@@ -108,9 +116,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | Folder | Holds |
 |---|---|
 | cells/ | hand-written SPICE: the core, the top cell with its outside parts, the inductor and T-coil models, the outside-wire estimate |
-| benches/ | ngspice decks (sp, noise, noise_terms, op, off, load, kick), their post scripts and the bench reference |
+| benches/ | ngspice decks (sp, noise, noise_terms, op, off, load, kick, two_tone), their post scripts and the bench reference |
 | layout/ | the core's klayout.db script, its plot script and our rule script |
 | signoff/ | the configurations, the locked limits and corners, the pending list, and the crossings configuration |
-| tools/ | the crossings run |
-| tests/ | pytest for the measurement and rule code, with its inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review table, design notes and the layout plot |
+| model/ | the Python model (small-signal network, noise, resonances) and its nonlinearity from DC sweeps, with the model bench's command |
+| tools/ | the crossings run and the datasheet plots |
+| tests/ | pytest for the measurement, model, plot and rule code, with its inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | datasheet with its curves, design review table, design notes and the layout plot |
