@@ -14,45 +14,25 @@ SUPPLIES = {"vdd", "vss"}
 
 def read_listing(path):
     """The PSP devices of ngspice's 'show' listing: name -> {vds, vdss, vsat, ids}."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise rfmeasure.MeasureError(f"{path}: no such listing")
-    devices, names, kind = {}, None, None
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        header = re.match(r"\s*(\S+): A simulator independent device", line)
-        if header:
-            kind, names = header.group(1), None
-            continue
-        if not fields or kind is None or not kind.startswith("PSP"):
-            names = None if not fields else names
-            continue
-        if fields[0] == "model":
-            continue
-        if fields[0] == "device":
-            names = fields[1:]
-            for name in names:
-                devices.setdefault(name, {})
-            continue
-        if names is None:
-            raise rfmeasure.MeasureError(f"{path}:{number}: a value line outside a device block")
-        if fields[0] not in LISTED:
-            raise rfmeasure.MeasureError(f"{path}:{number}: unexpected parameter '{fields[0]}'")
-        if len(fields) != len(names) + 1:
-            raise rfmeasure.MeasureError(f"{path}:{number}: {len(fields) - 1} values for {len(names)} devices")
-        for name, text in zip(names, fields[1:]):
-            try:
-                devices[name][fields[0]] = float(text)
-            except ValueError:
-                raise rfmeasure.MeasureError(f"{path}:{number}: not a number: {text}")
+    devices = {name: values for name, values in rfmeasure.read_show_listing(path).items()
+               if values["kind"] == "mos"}
     if not devices:
-        raise rfmeasure.MeasureError(f"{path}: no device listed")
+        raise rfmeasure.MeasureError(f"{path}: no PSP device listed")
+    listed = {}
     for name, values in devices.items():
+        if values.get("ambiguous"):
+            raise rfmeasure.MeasureError(f"{path}: two devices are cut to the name {name}")
+        unexpected = sorted(set(values) - set(LISTED) - {"kind", "model"})
+        if unexpected:
+            raise rfmeasure.MeasureError(f"{path}: {name} has unexpected parameters {', '.join(unexpected)}")
         missing = [key for key in LISTED if key not in values]
         if missing:
             raise rfmeasure.MeasureError(f"{path}: {name} lacks {', '.join(missing)}")
-    return devices
+        for key in LISTED:
+            if not isinstance(values[key], float):
+                raise rfmeasure.MeasureError(f"{path}: {name} {key} is not a number: {values[key]}")
+        listed[name] = {key: values[key] for key in LISTED}
+    return listed
 
 
 def read_core_mos(path, cell="cutlna_core"):

@@ -1,5 +1,7 @@
 import math
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 import skrf
@@ -187,6 +189,54 @@ def read_instances(text, cell, path="netlist"):
     if not found:
         raise MeasureError(f"{path}: no subcircuit {cell}")
     return instances
+
+
+def number_or_text(text):
+    try:
+        return float(text)
+    except ValueError:
+        return text
+
+
+def read_show_listing(path, key="device"):
+    """ngspice's 'show' listing (or 'showmod' with key 'model'): name -> {parameter: value}.
+
+    Names that the listing cuts to the same text are marked ambiguous.
+    """
+    kinds = {"Capacitor": "C", "Inductor": "L", "Resistor": "R", "mutual": "K",
+             "PSP103VA": "mos", "r3_cmc": "resistor"}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such listing")
+    header = re.compile(r"\s*(\w+)(?: models)?\s*[:(]")
+    entries, names, kind = {}, None, None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        match = header.match(line)
+        if match:
+            kind, names = kinds.get(match.group(1)), None
+            continue
+        if kind is None:
+            continue
+        if fields[0] == key:
+            names = fields[1:]
+            for name in names:
+                if name in entries:
+                    entries[name]["ambiguous"] = True
+                entries.setdefault(name, {"kind": kind})
+            continue
+        if names is None:
+            raise MeasureError(f"{path}:{number}: a value line outside a device block")
+        if len(fields) != len(names) + 1:
+            raise MeasureError(f"{path}:{number}: {len(fields) - 1} values for {len(names)} devices")
+        for name, text in zip(names, fields[1:]):
+            entries[name][fields[0]] = number_or_text(text)
+    if not entries:
+        raise MeasureError(f"{path}: no device listed")
+    return entries
 
 
 def print_figures(figures):

@@ -5,7 +5,7 @@
 * MB is one M1 finger. Its source resistor drops more than Ls does at 113 times the current, which
 * lifts the ratio above the finger count
 XMB nbias nbias mb_source VSS sg13_lv_nmos w=6.5u l=0.13u ng=1     ; one 6.5 um finger of M1
-XRMB mb_source VSS VSS rsil w=1u l=50u                             ; 360 Ohm, sets M1 near 113 x IBIAS
+XRMB mb_source VSS VSS rsil w=1u l=50u                             ; 350 Ohm, sets M1 near 113 x IBIAS
 XCBIAS nbias VSS cap_cmim w=36.5u l=36.5u                          ; 2 pF, AC ground behind R_B
 
 * ENABLE
@@ -37,7 +37,7 @@ XCT tcap VSS cap_cmim w=8.1u l=8.1u                                ; 0.1 pF
 * BUFFER
 XCC TAP g3 cap_cmim w=30u l=30u                                    ; 1.36 pF, its Metal5 plate on g3 is tap capacitance at RF
 XRG3 VDD g3 VSS rppd w=1u l=19.1u                                  ; 5 kOhm, gate at VDD so the La drop costs no headroom
-XRSTOP g3 g3s VSS rsil w=4u l=6.7u                                 ; 15 Ohm gate stopper, damps the Lb and tap mode
+XRSTOP g3 g3s VSS rsil w=4u l=6.7u                                 ; 14 Ohm gate stopper, damps the Lb and tap mode
 XM3 VDD g3s buf VSS sg13_lv_nmos w=71.5u l=0.13u ng=11             ; wider adds tap capacitance faster than gain
 XCOUT1 buf RFOUT cap_cmim w=57.5u l=57.5u                          ; 10 pF in all, holds |delta| down at 0.1 GHz
 XCOUT2 buf RFOUT cap_cmim w=57.5u l=57.5u

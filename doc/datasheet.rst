@@ -27,7 +27,7 @@ left out of the drawing.
                                                  [La]  T-coil,                        |
                                                    |   k = -0.55                      |
                                                   TAP -- C_c -- g3 -- R_stop -- g3s --| M3
-                                                   |             |     15 Ohm         |
+                                                   |             |     14 Ohm         |
                                                  [Lb]           R_G3                 buf --- C_out --- RFOUT
                                                    |             |                    |
                         VSS --- C_T --- R_T ------ TE           VDD          nsink ---| M4
@@ -276,17 +276,17 @@ parentheses. The limits are the specification's.
      - 0.0048 dB (ff_cold)
      - model
 
-Every row of the table with a limit is met at every corner where the specification applies it,
-and both stretch rows are met. No row of the specification is unmet. The switched-gain step and
-the on-chip mixer load, which the specification adds later, are not built. Ripple, supply power and the two stretch rows are held at tt only,
-so their other corners are given for information.
+Every row of the table with a limit is met at every corner where the specification applies it, and
+both stretch rows are met. No row of the specification is unmet. The switched-gain step and the
+on-chip mixer load, which the specification adds later, are not built. Ripple, supply power and the
+two stretch rows are held at tt only, so their other corners are given for information.
 
 Signoff run takes the op bench at tt and at 1.08 V and -40 C with each corner's process and
 passives, which for ss_cold is the corner itself. The figures marked ``make op`` come from
 ``make op CORNER=c`` on the extracted core, as recorded in the design notes (section "Branch
 currents and saturation"). These runs give 15.36 mW at ss_hot and 19.31 mW at ff_cold.
 
-Notes on the figures:
+Notes on the figures, from the same signoff run (extracted):
 
 - Least S21 falls at 3.1 GHz at ff_hot and between 8.3 and 9.0 GHz at the other corners. Largest
   S11 falls at 3.1 GHz and largest NF at 10.6 GHz at every corner.
@@ -525,13 +525,14 @@ The figures above hold with these parts outside the core:
 Each inductor carries a series resistance that gives Q = 10 at 6 GHz. We note three points for the
 integration:
 
-- The tap costs about 0.04 dB of least S21 per fF at tt (the ``k_window`` runs of signoff run, as
-  given in the design notes, section "Open risks"). The T-coil's own winding capacitance is in no
-  netlist, so it must be budgeted before the coil is laid out.
+- With 10 fF less on TE, the tap costs about 0.04 dB of least S21 per fF at tt and 0.09 dB per fF at
+  the fast, hot crossing with wcs passives (the ``k_window`` runs of signoff run and of
+  ``make crossings``, extracted, as given in the design notes, section "Open risks"). The T-coil's own
+  winding capacitance is in no netlist, so it must be budgeted before the coil is laid out.
 - At ff and 105 C, M2 leaves saturation at 1.32 V (Vds - Vdsat of -23 mV at ff_hot,
   ``make op CORNER=ff_hot``, design notes). The gain rows still hold there, and the specification's
   saturation row applies at 1.08 V and -40 C.
 - EN low opens the transmission gate between IBIAS and MB and pulls nbias and nsink to VSS. The
   power with EN low counts on a reference whose current stops when the pin is released, as that of
   a PMOS current source on VDD does. A reference that kept 100 uA flowing from VDD would add 108 to
-  132 uW.
+  132 uW (100 uA times the supply range).

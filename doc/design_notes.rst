@@ -30,8 +30,8 @@ Sizes
      - Reason
    * - M1
      - 676 um, L 0.13 um, 104 fingers of 6.5 um
-     - 11.3 mA at typical (``make op``), and near 0.85 pF of gate by the kit's 1.26 fF/um, for a
-       low-Q match
+     - 11.3 mA at typical (``make op``), and near 0.85 pF of gate by hand from the kit's
+       1.26 fF/um, for a low-Q match
    * - Lg, Ls
      - 0.9 nH, 0.5 nH
      - sized on the whole cascode with Cgd1 and Lm in place, and retuned on the extracted core
@@ -48,17 +48,19 @@ Sizes
      - about 630 Ohm rsil (1 x 90 um), 0.1 pF
      - damps the La resonance, and is narrow to keep its own capacitance off TE
    * - C_c, R_G3, stopper
-     - 1.36 pF, 5 kOhm rppd, 15 Ohm rsil (4 x 6.7 um)
+     - 1.36 pF, 5 kOhm rppd, 14 Ohm rsil (4 x 6.7 um) at typical
      - buffer gate held at VDD, and the stopper damps the Lb and tap mode near 11 GHz
    * - M3, M4
      - 71.5 um (11 fingers), 221 um (34 fingers)
-     - 3.1 mA in the follower at typical, with M3 narrow because the tap costs gain per fF
+     - 3.1 mA in the follower at typical (``make op``), with M3 narrow because the tap costs gain
+       per fF
    * - C_in, C_out
      - 14.7 pF, 10 pF
      - C_in keeps 3.1 GHz matched, and C_out holds abs(delta) at 0.1 GHz
    * - MB
-     - one 6.5 um finger, 360 Ohm rsil (1 x 50 um) in its source
-     - sets M1 near 113 times IBIAS, and sits in the M1 row between dummy fingers
+     - one 6.5 um finger, 350 Ohm rsil (1 x 50 um) at typical in its source
+     - sets M1 near 113 times IBIAS (11.26 mA, ``make op``), and sits in the M1 row between dummy
+       fingers
    * - M1 gate resistance
      - 0.5 Ohm, in series with Lg
      - estimate of the drawn poly and contacts (below)
@@ -66,10 +68,11 @@ Sizes
 The new load
 ------------
 
-The first circuit put M2's drain and the follower's input together on the tap. Once the cmim
-bottom plates and the wiring of a drawn core were counted, that node cost about 0.064 dB of least
-S21 per fF at ss_hot, and no retune held 7 dB there (scratch schematic runs of the review). We moved M2's drain and the R_T, C_T branch
-to the far end of Lb and kept the follower on the tap, so Lb separates the two capacitances.
+The first circuit put M2's drain and the follower's input together on the tap. Once the cmim bottom
+plates and the wiring of a drawn core were counted, that node cost about 0.064 dB of least S21 per
+fF at ss_hot, and no retune held 7 dB there (scratch schematic runs of the review). We moved M2's
+drain and the R_T, C_T branch to the far end of Lb and kept the follower on the tap, so Lb separates
+the two capacitances.
 
 Seen from M2's drain, the load is the driving-point impedance Z_e at TE. It has two resonances,
 and the ``load`` design bench prints the frequency and Q of each from the phase of Z_e:
@@ -152,9 +155,9 @@ Retune
 ------
 
 Each attempt below is a set of changes judged at every corner. Attempts 1 to 3 are tuning runs on
-the schematic with the in-core estimate. Attempts 4 and 5 are on the extracted core, attempt 4 on
-the first layout and attempt 5 on the redrawn buffer gate. The K window is the least Rollett K
-with -10 and +20 fF added on TE and on the tap.
+the schematic with the in-core estimate. Attempt 4 is a tuning run on the extracted first layout,
+and attempt 5, on the redrawn buffer gate, is the design as extracted in signoff run. The K window
+is the least Rollett K with -10 and +20 fF added on TE and on the tap.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +184,7 @@ with -10 and +20 fF added on TE and on the tap.
      - 1.19 (ss_cold)
      - 5.26
    * - 3
-     - Ls 0.55 nH, Lm 0.5 nH, M4 34 fingers, C_c 1.36 pF, stopper 15 Ohm, gate resistance
+     - Ls 0.55 nH, Lm 0.5 nH, M4 34 fingers, C_c 1.36 pF, stopper 14 Ohm, gate resistance
      - 12.00
      - 10.42
      - 1.66
@@ -271,7 +274,7 @@ follows, from ``signoff run`` on the extracted core.
 
 The gate-to-D1 gain is 2.5 to 3.5 in band (``d1_gain_max``, signoff run), well above the 1.5
 of the first plan. S11 and K are the rows that it threatens, and both hold with margin, so we keep
-it as a design figure only. The least Re(Zin) is 18 to 20 Ohm near 2 GHz.
+it as a design figure only. The least Re(Zin) is 18 to 20 Ohm near 2 GHz (signoff run).
 
 Stability
 ---------
@@ -280,7 +283,7 @@ K at the ports is at least 2.43 (signoff run), and the ``k_window`` row holds it
 -10 and +20 fF added on TE and on the tap at every corner. The least K there is 1.59, at
 ff_cold with 20 fF more on TE and 10 fF less on the tap. The mode that sets it is the Lb and tap
 resonance near 11 GHz, where the follower's input resistance is negative. TE nulls on that mode,
-so R_T cannot damp it. The 15 Ohm stopper and the tighter coupling (k = -0.55) do.
+so R_T cannot damp it. The 14 Ohm stopper and the tighter coupling (k = -0.55) do.
 
 The ports cannot see a mode that does not reach them, so the ``kick`` design bench puts a 100 uA,
 20 ps current pulse into the tap and follows the tap and TE with steps of at most 0.5 ps, where
@@ -302,8 +305,9 @@ gear integration cannot damp an 11 GHz ring.
      - 0.116
      - 1.4e-4
 
-The ring decays with a Q near 4 at both corners (pi times frequency times decay time). At tt,
-about 1 uV is left in the last nanosecond of the record, against 15 mV just after the kick.
+The ring decays with a Q near 4 at both corners (pi times frequency times decay time). At tt
+(``make kick CORNER=tt``, extracted), about 1 uV is left in the last nanosecond of the record,
+against 15 mV just after the kick.
 
 Noise and gate resistance
 -------------------------
@@ -316,8 +320,8 @@ poly at up to 7.8 Ohm/sq is 390 Ohm end to end, which contacted at both ends giv
 fixed 40 Ohm per instance belongs to the kit's RF test cell.
 
 With the estimate, NF at ss_hot is 5.00 dB at 10.6 GHz (signoff run, extracted). Tuning runs of the
-same deck with the resistor at 1 mOhm and at 2 Ohm gave 4.93 and 5.18 dB, so even four times the
-estimate leaves 0.8 dB of margin.
+noise bench on the extracted core with the resistor at 1 mOhm and at 2 Ohm gave 4.93 and 5.18 dB,
+so even four times the estimate leaves 0.8 dB of margin.
 
 The shares of the output noise at 10.6 GHz at ss_hot (``make noise_terms CORNER=ss_hot``,
 extracted, fingers summed by the nets that they join) are:
@@ -503,11 +507,11 @@ Schematic against extracted, with the final values outside the core:
      - 4.97
      - 5.00
 
-The schematic columns are ``make sp`` and ``make noise`` with ``--schematic``. The estimate
-columns are tuning runs with ``cutlna_core_wires`` put back into the top cell. The extracted
-columns are from signoff run. The estimate put its capacitance where it costs the most (the tap
-and TE), while the drawn core spreads it over D1, S1 and G1, so the extraction lands between the
-two schematic columns.
+The schematic columns are ``make sp`` and ``make noise`` with ``--schematic``. The estimate columns
+are tuning runs with ``cutlna_core_wires`` put back into the top cell. The extracted columns are
+from signoff run. The estimate put its capacitance where it costs the most (the tap and TE), while
+the drawn core spreads it over D1, S1 and G1. The extraction gives a least S21 at both corners and a
+ripple at tt below both schematic columns, and a K between the two.
 
 Crossings
 ---------
@@ -570,15 +574,18 @@ passives like the other fast corners.
      - 108.5
      - 23.58
 
-Every row holds at every crossing. The K window holds too, at least 1.65 (ff_wcs_cold). Power
-with EN low is at most 7.7 uW (ff_wcs_hot). Two facts stand out:
+Every row that the specification applies at these conditions holds at every crossing. The K
+window holds too, at least 1.65 (ff_wcs_cold). Power with EN low is at most 7.7 uW (ff_wcs_hot).
+The run's own table marks supply power and the S21 stretch row missed at some crossings, because
+it judges them there too, while the specification holds both at typical only. Two facts stand out:
 
 - At ff and 105 C, at the crossing's own supply, M2 leaves saturation: Vds - Vdsat is -1.2 mV at
-  ff_low_hot, -56 mV at ff_wcs_hot (and -23 mV at the ff_hot corner, ``make op CORNER=ff_hot``).
-  The mirror delivers 11.6 to 14.3 mA to M1 there, and the coil's 33 Ohm of series resistance
-  then drops more than M2's threshold, since M2's gate sits at VDD. The gain rows still hold (9.40 dB at
-  ff_wcs_hot), and the specification's saturation row applies at 1.08 V and -40 C, where the least
-  margin is 108.5 mV. So nothing was mended, and the case is listed under open risks.
+  ff_low_hot, -56 mV at ff_wcs_hot (and -23 mV at the ff_hot corner, ``make op CORNER=ff_hot``). The
+  mirror delivers 11.6 to 14.3 mA to M1 there (``make crossings``, extracted), and the coil's 33 Ohm
+  of series resistance (La and Lb at Q = 10) then drops more than M2's threshold, since M2's gate
+  sits at VDD. The gain rows still hold (9.40 dB at ff_wcs_hot), and the specification's saturation
+  row applies at 1.08 V and -40 C, where the least margin is 108.5 mV. So nothing was mended, and
+  the case is listed under open risks.
 - Power reaches 23.6 mW at ff_wcs_hot. The specification limits power at typical only.
 
 The model
@@ -600,7 +607,8 @@ transistor .sp of the whole amplifier. The model is then built from the listing 
 It is stamped stage by stage with the names used above: the input series network (C_in, Lg with
 its loss, the 0.5 Ohm gate estimate, Ls, M1), the cascode node (C_d1, Lm, M2 with its gate
 cmim), the T-coil (La, Lb, M, R_T, C_T), the tap (C_c, R_G3, the stopper), the follower (M3, M4,
-R_M4, C_out), the bias and the supply. At tt the network held these values (the tt run of signoff run):
+R_M4, C_out), the bias and the supply. At tt the network held these values (the tt run of
+signoff run, extracted):
 
 .. list-table::
    :header-rows: 1
@@ -682,14 +690,14 @@ source at 290 K.
      - 4.23 (0.59)
      - 9.58 (11.8)
 
-Every error lies at 10.6 GHz. The resonances agree with the load bench's table above to its
-printed digits. The model is exact only as far as the listing goes, and these are the points where
-it is not:
+Every error lies at 10.6 GHz. The resonances agree with the load bench's table above within 0.01 GHz
+and 0.01 of Q. The model is exact only as far as the listing goes, and these are the points where it
+is not:
 
 - The rsil and rppd take their DC resistance. The listed AC value leaves out the contact ends and
   put 0.15 dB of error at 10.6 GHz into the first cut (below).
 - The induced gate noise is listed at 1 kHz and taken to rise as the square of frequency, with no
-  roll-off. Leaving it out lowers NF by 0.05 dB.
+  roll-off. Leaving it out lowers the model's NF by 0.05 dB (scratch model run, tt, extracted).
 - Gate and junction shot noise, impact ionisation and gate leakage are left out.
 
 On the schematic at tt (``signoff sim signoff/cutlna.toml model --corner tt --schematic
@@ -702,17 +710,18 @@ The model bench then forces GL, D1, TE and g3 in a deck of its own and sweeps ea
 operating point, on the same core at the same corner:
 
 - M1's current (from Ls) against vgs and vds, with D1 held, over about +-48 mV of vgs and +-59 mV
-  of vds
+  of vds at tt (the sweep files of signoff run, extracted)
 - M2's current (from Lm) against vgs and vds, with TE forced from D1 so that the two move apart
 - the follower's current into a 50 Ohm DC load returned to buf's operating point, the load that
   the port gives through C_out, against vgs3 and v(buf)
 
-Each is fitted with a polynomial of total degree 6 in its two controls. A cubic over the same
-spans put up to 21% (M1 at ss_cold) and 33% (the follower) of error into the third-order term,
-because the higher orders leak into it. The bench fails if a control covers too little span, if the
-residual exceeds 1% of the third-order part, or if the second- or third-order part moves more
-than 5% against a degree-7 fit or a fit over the inner 60% of the span. D1 moves only 50 mV
-because M1 sits 0.27 V above its source at ss_cold, and a wider sweep reaches the triode edge.
+Each is fitted with a polynomial of total degree 6 in its two controls. A cubic over the same spans
+put up to 21% (M1 at ss_cold) and 33% (the follower) of error into the third-order term (scratch
+fits of extracted sweeps at the five corners), because the higher orders leak into it. The bench
+fails if a control covers too little span, if the residual exceeds 1% of the third-order part, or if
+the second- or third-order part moves more than 5% against a degree-7 fit or a fit over the inner
+60% of the span. D1 moves only 50 mV because M1's drain sits 0.27 V above its source at ss_cold
+(model bench, extracted), and a wider sweep reaches the triode edge.
 
 IIP3 follows by the method of nonlinear currents. Each fit is driven by the network's own
 first-order voltages at the two tones (5.975 and 6.025 GHz). Its second-order currents are solved
@@ -802,8 +811,8 @@ Two circuit faults run in signoff run, each on a copy of the project:
   function row at tt (0.77 dB).
 - ``sink_resistor_narrow`` types R_M4 1 um wide in place of 10 um, in the schematic and in the
   layout's size table alike, so LVS still matches. R_M4 becomes 120 Ohm and the follower's sink
-  falls to about 1 mA. The layout is redrawn and extracted, and s21_min catches it at 4.89 dB
-  (ss_hot).
+  falls to 0.98 mA at 1.08 V and -40 C (``make op`` on a scratch copy with the patch, extracted).
+  The layout is redrawn and extracted, and s21_min catches it at 4.89 dB (ss_hot).
 
 The model follows the slip. The fault columns are ``make model CORNER=c`` on a scratch copy with
 the patch applied and the layout redrawn (extracted), and the clean columns are signoff run.
@@ -856,7 +865,8 @@ Design failures
 ---------------
 
 The first circuit's failures are kept below its new ones. A block testbench was a scratch deck
-around one block with stand-ins for the rest, and it is not kept.
+around one block of the schematic with stand-ins for the rest, and it is not kept. The first
+circuit's figures are from the schematic.
 
 - **Model S21 off by 0.15 dB at 10.6 GHz.** The first cut took each rsil and rppd at the AC
   resistance of the listing, which leaves out the two contact ends, and the upper resonance read a
@@ -872,31 +882,36 @@ around one block with stand-ins for the rest, and it is not kept.
   from 14 to 11 fingers, and M2 widened to 34 fingers now that its drain loads TE.
 - **K window missed at ss_cold.** With a 10 Ohm stopper, K fell to 1.19 at ss_cold with 20 fF
   more on TE and 10 fF less on the tap (attempt 2, and 1.02 in an earlier cut, tuning runs on
-  the schematic). The stopper is now 15 Ohm.
+  the schematic). The stopper is now 14 Ohm (4 x 6.7 um of rsil).
 - **The first drawn core lost 2 dB.** Extracted with the schematic's sizes, the core gave 10.08 dB
-  at tt and 8.50 dB at ss_hot (tuning runs, extracted). The buffer's gate wiring carried 39 fF (g3 and g3s) against about
-  10 fF in the estimate, and TE 40 fF against 10 fF (``signoff extract`` of the first layout). The buffer's gate was redrawn with C_c, the
-  stopper and M3 side by side (g3 and g3s from 39 to 19.5 fF), the TE and G1 drops were
-  shortened, and the outside inductors were retuned on the extracted core (attempts 4 and 5).
-- **Less tap capacitance lowered K.** The redrawn gate left K in the window at 1.09 (ss_cold,
-  tuning run, extracted), as the tap mode lost damping. A tighter coupling (k from -0.47 to -0.55) restored 1.59.
+  at tt and 8.50 dB at ss_hot (tuning runs, extracted). The buffer's gate wiring carried 39 fF (g3
+  and g3s) against about 10 fF in the estimate, and TE 40 fF against 10 fF (``signoff extract`` of
+  the first layout). The buffer's gate was redrawn with C_c, the stopper and M3 side by side (g3 and
+  g3s from 39 to 19.5 fF), the TE and G1 drops were shortened, and the outside inductors were
+  retuned on the extracted core (attempts 4 and 5).
+- **Less tap capacitance lowered K.** The redrawn gate left K in the window at 1.09 (ss_cold, tuning
+  run, extracted), as the tap mode lost damping. A tighter coupling (k from -0.47 to -0.55) restored
+  1.59.
 - **Saturation read -125 mV on the extracted core** (``make op`` in a tuning copy). The two dummy
-  fingers beside MB sit at Vds = 0 with every terminal on VSS. The op post script now leaves out devices whose drain and
-  source share a net.
+  fingers beside MB sit at Vds = 0 with every terminal on VSS. The op post script now leaves out
+  devices whose drain and source share a net.
 - **Noise terms split by finger.** On the extracted core the noise-term bench listed each finger
   apart, so no device reached the 2% shown. It now groups devices by the nets that they join.
 - **Input match on the gate capacitance alone.** With the planned Lg 0.45 nH, Ls 0.3 nH, a 0.6 pF
   D1 pad and Lm 0.45 nH, S11 was near -4.7 dB with Re(Zin) about 15 Ohm (block testbench). Cgd1
-  is 0.36 pF of the 0.78 pF of gate capacitance of a 650 um M1, and its Miller current cuts
+  is 0.36 pF of the 0.78 pF of gate capacitance of a 650 um M1 (the same testbench's operating
+  point), and its Miller current cuts
   Re(Zin). The fix was a larger Ls, a padded D1 and Lg and Ls sized on the whole cascode.
 - **The load reached back to the input.** The first integration gave S21 of 7.1 dB, ripple 4.3 dB
-  and S11 of -4.35 dB at typical. A high tap impedance returns through M2 and Cgd1. The whole
-  amplifier was retuned at all five corners at once.
+  and S11 of -4.35 dB at typical (``make sp`` of the first circuit). A high tap impedance returns
+  through M2 and Cgd1. The whole amplifier was retuned at all five corners at once.
 - **Mirror current lost to Ls.** With a plain MB diode, M1 ran at 8.3 mA at typical (block
-  testbench), because the DC drop in the series resistance of Ls takes about 16% of the current.
+  testbench), because the DC drop in the series resistance of Ls takes about 16% of the current
+  (the same testbench).
   MB and M4 carry rsil source resistors.
 - **Bench reference 7% low.** With its output device behind the bond wire, the 7 mV drop cut the
-  reference to 93 uA. The output device sits on the bench supply ahead of the bond wire.
+  reference to 93 uA (``make op`` of the first circuit). The output device sits on the bench supply
+  ahead of the bond wire.
 - **Buffer sink fed back through its Cgd.** With nsink undecoupled, M4's Cgd cost 1.5 dB of
   follower gain (block testbench). Two 2 pF cmim on nsink fix it.
 - **abs(delta) near 1 at 0.1 GHz.** Both ports are DC-blocked, so abs(delta) approaches
@@ -908,16 +923,20 @@ Open risks
 ----------
 
 - M2 leaves saturation at ff and 105 C (crossings above). The margin follows M1's current, which
-  the mirror lets rise 17 to 27% at fast corners. MB's source resistor sets M1 near 113 times
+  the mirror lets rise 17% above typical at ff_hot (``make op CORNER=ff_hot``) and 27% at
+  ff_wcs_hot (``make crossings``), both extracted. MB's source resistor sets M1 near 113 times
   IBIAS, above the finger ratio of 104, and its spread with the resistor corners adds to the
   process spread. A resistor that copied only the Ls drop has not been simulated.
-- The tap costs 0.04 dB of least S21 per fF at tt and up to 0.09 dB per fF at ff_wcs_hot (the
-  ``k_window`` runs of signoff run and of the crossings, from -10 to +20 fF on the tap). The
-  T-coil's own winding capacitance is in no netlist, because the inductor model has none, and
-  20 fF more on the tap takes least S21 at ff_wcs_hot to 6.55 dB. The coil's
-  drawn capacitance must be budgeted before it is laid out.
-- The least S21 at typical is 11.05 dB, 0.05 dB above the stretch row.
-- The M2 buses carry 11 mA on 4 um of Metal2 and Metal3 together, which the kit's
+- With 10 fF less on TE, the tap costs 0.04 dB of least S21 per fF at tt and 0.09 dB per fF at
+  ff_wcs_hot, from -10 to +20 fF on the tap (the ``k_window`` runs of signoff run and of
+  ``make crossings``, extracted). With 20 fF more on TE, least S21 at tt rises a little with the
+  tap (10.21 to 10.32 dB), while ff_wcs_hot still loses 0.065 dB per fF. The T-coil's own winding
+  capacitance is in no netlist, because the inductor model has none, and 20 fF more on the tap
+  with 10 fF less on TE takes least S21 at ff_wcs_hot to 6.55 dB. The coil's drawn capacitance
+  must be budgeted before it is laid out.
+- The least S21 at typical is 11.05 dB (signoff run, extracted), 0.05 dB above the stretch row.
+- The M2 buses carry 11.3 mA (``make op``) on 4 um of Metal2 and Metal3 together, which the kit's
   electromigration figure (2 mA/um each) allows only with the current shared between both layers.
-- The op bench averages power from 1.0 us, and the bias settles 848 ns after EN rises at ss_hot.
-- abs(delta) is 0.90 at 0.1 GHz (ff_cold), set by the two DC blocks.
+- The op bench averages power from 1.0 us, and the bias settles 848 ns after EN rises at ss_hot
+  (``make op CORNER=ss_hot``, extracted).
+- abs(delta) is 0.90 at 0.1 GHz (ff_cold, signoff run, extracted), set by the two DC blocks.

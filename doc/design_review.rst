@@ -37,7 +37,8 @@ schematic. The figures of the fixes come from the runs that the design notes nam
        gate-to-D1 gain stays at most 1.5 in band. Lg and Ls are sized on the whole cascode.
      - s11_max and k_min at every corner. The sp bench prints d1_gain_max and
        zin_real_min_ohm as design figures. The built cascode holds S11 and K, but its
-       gate-to-D1 gain is 1.69 to 1.97, above the 1.5 aimed at (design notes).
+       gate-to-D1 gain is 2.5 to 3.5 in band, above the 1.5 aimed at (signoff run,
+       extracted).
    * - R3
      - With EN low the 100 uA reference still flows from VDD into MB or the pull-down, which is
        108 to 132 uW against a 20 uW limit.
@@ -68,7 +69,7 @@ schematic. The figures of the fixes come from the runs that the design notes nam
        counted.
      - high
      - The input resonance moves up to 6.5 to 7 GHz with about 0.8 pF, M1 near 650 um at about
-       10 mA, which cuts X at 10.6 GHz to about 27 Ohm. NF is budgeted at ss_hot with every stage
+       10 mA, which cuts X at 10.6 GHz to about 27 Ohm (hand estimates of the review). NF is budgeted at ss_hot with every stage
        counted. Margin stays under 0.5 dB, so nf_max at ss_hot is the main risk.
      - nf_max at every corner (noise bench). The contributions at ss_hot and 10.6 GHz are in
        the design notes.
@@ -85,16 +86,17 @@ schematic. The figures of the fixes come from the runs that the design notes nam
      - medium
      - Branch currents are budgeted from simulation at every corner with a target of at least
        80% of typical at the slow corners. MB and M4 carry rsil source resistors that copy the
-       DC drop of Ls, and M1 keeps 85% at ss_cold.
+       DC drop of Ls, and M1 keeps 85% at ss_cold (9.59 of 11.26 mA, signoff run, extracted).
      - The op bench prints m1_ma and buffer_ma at every corner. s21_min at ss_cold.
    * - R9
      - A 5 mA buffer puts the largest of 20 mismatch samples at 17.2 to 20.3 mW, and the power
        sum in the plan was wrong.
      - medium
-     - The total current is held near 13 to 14 mA. The built amplifier moved current from M1
-       to the follower (9.3 mA and 4.8 mA) for gain at ss_hot.
-     - power and power_mismatch (op bench, 20 seeds), 17.0 mW at typical and 19.0 mW at the
-       largest seed
+     - The total current is held near 13 to 14 mA. The first circuit moved current from M1 to
+       the follower (9.3 mA and 4.8 mA) for gain at ss_hot, and the present one moved it back
+       for noise (R20), to 11.26 mA and 3.09 mA (signoff run, extracted).
+     - power and power_mismatch (op bench, 20 seeds), 17.34 mW at typical and 18.69 mW at the
+       largest seed (signoff run, extracted)
    * - R10
      - The plan claimed M1's gm3 zero at its bias point. It lies near 0.69 V, about 42 uA/um.
      - low
@@ -160,7 +162,7 @@ schematic. The figures of the fixes come from the runs that the design notes nam
        input resistance near 12 GHz keeps its Q high. TE nulls on that mode, so R_T cannot damp it,
        and K fell to 0.72 at typical with 20 fF more on TE.
      - high
-     - A 15 Ohm rsil gate stopper between C_c and M3 and a tighter coupling (k = -0.55), with the
+     - A 14 Ohm rsil gate stopper between C_c and M3 and a tighter coupling (k = -0.55), with the
        band retuned around them (M3 narrowed to 11 fingers, M2 widened to 34). With the stopper at
        10 Ohm, K fell to 1.19 at ss_cold with 20 fF more on TE (schematic with the estimate).
      - k_window at every corner (sp bench with -10 and +20 fF on TE and on the tap); ripple and
@@ -181,7 +183,7 @@ schematic. The figures of the fixes come from the runs that the design notes nam
      - medium
      - The upper resonance is named where it lies, as Lb in series with the tap loaded by M3's input
        admittance. The load bench prints it at every corner.
-     - the load bench at every corner; model_s21 at every corner (model bench, 0.005 dB at most),
+     - the load bench at every corner; model_s21 at every corner (model bench, 0.005 dB at most in signoff run),
        whose resonances come from the model's own Z_e
    * - R20
      - The 0.35 dB of noise-figure margin at ss_hot would go before extraction: G1 and tap

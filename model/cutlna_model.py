@@ -222,54 +222,6 @@ class Circuit:
 
 # LISTINGS
 
-def _number(text):
-    try:
-        return float(text)
-    except ValueError:
-        return text
-
-
-def read_show_listing(path, key="device"):
-    """ngspice's 'show' listing (or 'showmod' with key 'model'): name -> {parameter: value}.
-
-    Names that the listing cuts to the same text are marked ambiguous.
-    """
-    kinds = {"Capacitor": "C", "Inductor": "L", "Resistor": "R", "mutual": "K",
-             "PSP103VA": "mos", "r3_cmc": "resistor"}
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such listing")
-    header = re.compile(r"\s*(\w+)(?: models)?\s*[:(]")
-    entries, names, kind = {}, None, None
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        match = header.match(line)
-        if match:
-            kind, names = kinds.get(match.group(1)), None
-            continue
-        if kind is None:
-            continue
-        if fields[0] == key:
-            names = fields[1:]
-            for name in names:
-                if name in entries:
-                    entries[name]["ambiguous"] = True
-                entries.setdefault(name, {"kind": kind})
-            continue
-        if names is None:
-            raise MeasureError(f"{path}:{number}: a value line outside a device block")
-        if len(fields) != len(names) + 1:
-            raise MeasureError(f"{path}:{number}: {len(fields) - 1} values for {len(names)} devices")
-        for name, text in zip(names, fields[1:]):
-            entries[name][fields[0]] = _number(text)
-    if not entries:
-        raise MeasureError(f"{path}: no device listed")
-    return entries
-
-
 def read_printed_values(path):
     """The lines '@name[parameter] = value' of ngspice's print: [(name, parameter, value)]."""
     try:
@@ -281,7 +233,7 @@ def read_printed_values(path):
         if not line.strip():
             continue
         match = re.fullmatch(r"\s*@(\S+)\[(\w+)\]\s*=\s*(\S+)\s*", line)
-        value = _number(match.group(3)) if match else None
+        value = rfmeasure.number_or_text(match.group(3)) if match else None
         if not isinstance(value, float):
             raise MeasureError(f"{path}:{number}: not an '@name[parameter] = number' line")
         values.append((match.group(1).lower(), match.group(2).lower(), value))
@@ -306,10 +258,10 @@ class Listing:
 
     @classmethod
     def read(cls, path, models=None, printed=None):
-        entries = read_show_listing(path)
+        entries = rfmeasure.read_show_listing(path)
         for name, parameter, value in read_printed_values(printed) if printed else []:
             entries.setdefault(name, {})[parameter] = value
-        return cls(entries, read_show_listing(models, key="model") if models else {}, path)
+        return cls(entries, rfmeasure.read_show_listing(models, key="model") if models else {}, path)
 
     def find(self, name):
         """The entry of a full element name, or of a prefix ending in '.' for a kit device's inner element."""
@@ -353,7 +305,7 @@ def read_op_voltages(path, required=OP_NETS):
         if not line.strip():
             continue
         match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        value = _number(match.group(2)) if match else None
+        value = rfmeasure.number_or_text(match.group(2)) if match else None
         if not isinstance(value, float) or not math.isfinite(value):
             raise MeasureError(f"{path}:{number}: not a 'name = number' line")
         name = match.group(1).lower()

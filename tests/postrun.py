@@ -21,6 +21,20 @@ def figures(output):
     return parsed
 
 
+def measure(script, folder):
+    """The figures of a post script that must succeed on the folder."""
+    result = run_post(script, folder)
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)
+
+
+def edit_line(path, index, edit):
+    """Rewrites one line of a data file, to garble or cut it."""
+    lines = Path(path).read_text().splitlines()
+    lines[index] = edit(lines[index])
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def assert_fails(script, folder, message):
     """The post script must exit non-zero with the message and print no figure."""
     result = run_post(script, folder)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from postrun import assert_fails, figures, run_post
+from postrun import assert_fails, edit_line, measure
 
 KICK_S = 0.2e-9
 SETTLED_V = (0.97, 0.84)
@@ -27,9 +27,7 @@ def test_decaying_ring(tmp_path):
     far_end = damped_ring(time, 7.1e9, 0.4e-9, 5e-3)
     write_record(tmp_path / "kick.dat", time, tap, far_end)
 
-    result = run_post("kick_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    measured = figures(result.stdout)
+    measured = measure("kick_post.py", tmp_path)
     assert measured["ring_ghz"] == pytest.approx(12.3, rel=0.01)
     assert measured["decay_ns"] == pytest.approx(0.25, rel=0.01)
     assert measured["late_ratio"] < 1e-3
@@ -43,9 +41,7 @@ def test_growing_ring_reads_above_one(tmp_path):
     far_end = damped_ring(time, 11.0e9, 0.3e-9, 1e-3)
     write_record(tmp_path / "kick.dat", time, tap, far_end)
 
-    result = run_post("kick_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    measured = figures(result.stdout)
+    measured = measure("kick_post.py", tmp_path)
     assert measured["ring_ghz"] == pytest.approx(11.0, rel=0.01)
     assert measured["decay_ns"] == pytest.approx(-1.5, rel=0.01)
     assert measured["late_ratio"] > 1
@@ -54,34 +50,23 @@ def test_growing_ring_reads_above_one(tmp_path):
 
 # BAD INPUT
 
-def test_short_record_fails(tmp_path):
-    time = np.arange(0, 1.2e-9, 0.5e-12)
-    ring = damped_ring(time, 12e9, 0.25e-9, 15e-3)
+@pytest.mark.parametrize("span, step, drift, message", [
+    (1.2e-9, 0.5e-12, 0.0, "ns needed"),
+    (3e-9, 2e-12, 0.0, "at most 1 ps"),
+    (3e-9, 0.5e-12, 0.1, "drifts"),
+], ids=["short record", "long step", "drifting bias"])
+def test_bad_record_fails(tmp_path, span, step, drift, message):
+    time = np.arange(0, span, step)
+    ring = damped_ring(time, 12e9, 0.25e-9, 15e-3) + drift * time / 3e-9
     write_record(tmp_path / "kick.dat", time, ring, ring)
-    assert_fails("kick_post.py", tmp_path, "ns needed")
-
-
-def test_long_step_fails(tmp_path):
-    time = np.arange(0, 3e-9, 2e-12)
-    ring = damped_ring(time, 12e9, 0.25e-9, 15e-3)
-    write_record(tmp_path / "kick.dat", time, ring, ring)
-    assert_fails("kick_post.py", tmp_path, "at most 1 ps")
-
-
-def test_drifting_bias_fails(tmp_path):
-    time = np.arange(0, 3e-9, 0.5e-12)
-    ring = damped_ring(time, 12e9, 0.25e-9, 15e-3) + 0.1 * time / 3e-9
-    write_record(tmp_path / "kick.dat", time, ring, ring)
-    assert_fails("kick_post.py", tmp_path, "drifts")
+    assert_fails("kick_post.py", tmp_path, message)
 
 
 def test_garbled_file_fails(tmp_path):
     time = np.arange(0, 3e-9, 0.5e-12)
     ring = damped_ring(time, 12e9, 0.25e-9, 15e-3)
     write_record(tmp_path / "kick.dat", time, ring, ring)
-    lines = (tmp_path / "kick.dat").read_text().splitlines()
-    lines[2000] = lines[2000][:20]
-    (tmp_path / "kick.dat").write_text("\n".join(lines) + "\n")
+    edit_line(tmp_path / "kick.dat", 2000, lambda line: line[:20])
     assert_fails("kick_post.py", tmp_path, "columns, 3 expected")
 
 

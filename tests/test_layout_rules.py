@@ -12,21 +12,11 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "check_rules.py"
 TOP = "cutlna_core"
 
-LAYER = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "nSD.block": (7, 21),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "pSD": (14, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-    "PWell.block": (46, 21),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal1": (126, 0),
-    "TopMetal2": (134, 0),
-}
+sys.path.insert(0, str(ROOT / "layout"))
+import check_rules  # noqa: E402
+
+# The script's own table, checked against the kit below, and one layer that it does not read
+LAYER = {**check_rules.LAYERS, "TopMetal1": (126, 0)}
 
 RULES = ["LU.b", "M1.e", "M1.f", "M2.e", "M2.f", "M3.e", "M3.f", "M4.e", "M4.f",
          "M5.e", "M5.f", "TM2.bR", "MOS.ng"]
@@ -106,6 +96,19 @@ def scenario(tmp_path, shapes=(), cells=None, lines=()):
     return run(write_gds(tmp_path, shapes, cells), write_schematic(tmp_path, lines))
 
 
+def flagged_once(tmp_path, rule, where, tolerance, *layout, **options):
+    """A scenario with exactly one violation, of rule, found at where (um)."""
+    result, findings, counts = scenario(tmp_path, *layout, **options)
+    check_only(result, findings, counts, rule)
+    assert findings[0][1:3] == pytest.approx(where, abs=tolerance)
+    return result, findings
+
+
+def clean(tmp_path, *layout, **options):
+    result, _, counts = scenario(tmp_path, *layout, **options)
+    check_clean(result, counts)
+
+
 # LAYER TABLE
 
 def test_layer_numbers_match_the_kit():
@@ -124,66 +127,49 @@ TIE = [("Activ", (0, 0, 2, 2)), ("pSD", (-0.2, -0.2, 2.2, 2.2))]
 
 
 def test_n_plus_25um_from_the_only_tie_fails(tmp_path):
-    result, findings, counts = scenario(tmp_path, TIE + [("Activ", (27, 0, 29, 2))])
-    check_only(result, findings, counts, "LU.b")
-    assert findings[0][1:3] == pytest.approx((28, 1), abs=0.01)
+    flagged_once(tmp_path, "LU.b", (28, 1), 0.01, TIE + [("Activ", (27, 0, 29, 2))])
 
 
 def test_n_plus_reaching_19um_passes(tmp_path):
-    result, _, counts = scenario(tmp_path, TIE + [("Activ", (17, 0, 21, 2))])
-    check_clean(result, counts)
+    clean(tmp_path, TIE + [("Activ", (17, 0, 21, 2))])
 
 
 def test_far_part_of_a_near_n_plus_area_fails(tmp_path):
-    result, findings, counts = scenario(tmp_path, TIE + [("Activ", (12, 0, 32, 2))])
-    check_only(result, findings, counts, "LU.b")
-    assert findings[0][1:3] == pytest.approx((27, 1), abs=0.02)
+    _, findings = flagged_once(tmp_path, "LU.b", (27, 1), 0.02, TIE + [("Activ", (12, 0, 32, 2))])
     assert re.search(r"from \(22\.0\d\d, 0\.000\) to \(32\.000, 2\.000\)", findings[0][3])
 
 
 def test_diagonal_distance_is_euclidean(tmp_path):
     # 15 um in x and y is 21.2 um away, 13 um in x and y is 18.4 um away
-    result, findings, counts = scenario(tmp_path, TIE + [("Activ", (17, 17, 18, 18))])
-    check_only(result, findings, counts, "LU.b")
-    assert findings[0][1:3] == pytest.approx((17.5, 17.5), abs=0.01)
-    result, _, counts = scenario(tmp_path, TIE + [("Activ", (14, 14, 15, 15))])
-    check_clean(result, counts)
+    flagged_once(tmp_path, "LU.b", (17.5, 17.5), 0.01, TIE + [("Activ", (17, 17, 18, 18))])
+    clean(tmp_path, TIE + [("Activ", (14, 14, 15, 15))])
 
 
 def test_tie_ring_does_not_cover_its_far_inside(tmp_path):
     sides = [(0, 0, 100, 2), (0, 98, 100, 100), (0, 2, 2, 98), (98, 2, 100, 98)]
     ring = [("Activ", box) for box in sides]
     ring += [("pSD", (box[0] - 0.2, box[1] - 0.2, box[2] + 0.2, box[3] + 0.2)) for box in sides]
-    result, findings, counts = scenario(tmp_path, ring + [("Activ", (49, 49, 51, 51))])
-    check_only(result, findings, counts, "LU.b")
-    assert findings[0][1:3] == pytest.approx((50, 50), abs=0.01)
-    result, _, counts = scenario(tmp_path, ring + [("Activ", (10, 49, 12, 51))])
-    check_clean(result, counts)
+    flagged_once(tmp_path, "LU.b", (50, 50), 0.01, ring + [("Activ", (49, 49, 51, 51))])
+    clean(tmp_path, ring + [("Activ", (10, 49, 12, 51))])
 
 
 def test_p_plus_inside_nwell_is_no_tie(tmp_path):
     pmos_diffusion = [("Activ", (15, 0, 17, 2)), ("pSD", (14.8, -0.2, 17.2, 2.2)), ("NWell", (14, -1, 18, 3))]
-    result, findings, counts = scenario(tmp_path, TIE + pmos_diffusion + [("Activ", (27, 0, 29, 2))])
-    check_only(result, findings, counts, "LU.b")
-    assert findings[0][1:3] == pytest.approx((28, 1), abs=0.01)
+    flagged_once(tmp_path, "LU.b", (28, 1), 0.01, TIE + pmos_diffusion + [("Activ", (27, 0, 29, 2))])
 
 
 def test_p_plus_in_pwell_block_is_no_tie(tmp_path):
     # P+ that is no tie is no N+ either, so only the N+ box is flagged
     blocked = [("Activ", (25, 0, 27, 2)), ("pSD", (24.8, -0.2, 27.2, 2.2)), ("PWell.block", (24, -1, 28, 3))]
-    result, findings, counts = scenario(tmp_path, TIE + blocked + [("Activ", (35, 0, 37, 2))])
-    check_only(result, findings, counts, "LU.b")
-    assert findings[0][1:3] == pytest.approx((36, 1), abs=0.01)
+    flagged_once(tmp_path, "LU.b", (36, 1), 0.01, TIE + blocked + [("Activ", (35, 0, 37, 2))])
 
 
 def test_activ_under_nsd_block_needs_no_tie(tmp_path):
-    result, _, counts = scenario(tmp_path, TIE + [("Activ", (60, 0, 62, 2)), ("nSD.block", (59, -1, 63, 3))])
-    check_clean(result, counts)
+    clean(tmp_path, TIE + [("Activ", (60, 0, 62, 2)), ("nSD.block", (59, -1, 63, 3))])
 
 
 def test_n_plus_inside_nwell_needs_no_tie(tmp_path):
-    result, _, counts = scenario(tmp_path, TIE + [("Activ", (60, 0, 62, 2)), ("NWell", (59, -1, 63, 3))])
-    check_clean(result, counts)
+    clean(tmp_path, TIE + [("Activ", (60, 0, 62, 2)), ("NWell", (59, -1, 63, 3))])
 
 
 # WIDE-METAL SPACING
@@ -193,29 +179,22 @@ def pair(layer, width, length, space, offset=0.0):
 
 
 def test_wide_metal1_at_0u20_fails(tmp_path):
-    result, findings, counts = scenario(tmp_path, pair("Metal1", 1, 2, 0.2))
-    check_only(result, findings, counts, "M1.e")
-    assert findings[0][1:3] == pytest.approx((1, 1.1), abs=0.001)
+    _, findings = flagged_once(tmp_path, "M1.e", (1, 1.1), 0.001, pair("Metal1", 1, 2, 0.2))
     assert "space 0.200 um over a 2.000 um run" in findings[0][3]
 
 
 def test_wide_metal1_at_0u22_passes(tmp_path):
-    result, _, counts = scenario(tmp_path, pair("Metal1", 1, 2, 0.22))
-    check_clean(result, counts)
+    clean(tmp_path, pair("Metal1", 1, 2, 0.22))
 
 
 def test_run_of_0u9_passes_and_1u1_fails(tmp_path):
     long_line = [("Metal1", (0, 0, 10, 1))]
-    result, _, counts = scenario(tmp_path, long_line + [("Metal1", (3, 1.2, 3.9, 2.2))])
-    check_clean(result, counts)
-    result, findings, counts = scenario(tmp_path, long_line + [("Metal1", (3, 1.2, 4.1, 2.2))])
-    check_only(result, findings, counts, "M1.e")
-    assert findings[0][1:3] == pytest.approx((3.55, 1.1), abs=0.001)
+    clean(tmp_path, long_line + [("Metal1", (3, 1.2, 3.9, 2.2))])
+    flagged_once(tmp_path, "M1.e", (3.55, 1.1), 0.001, long_line + [("Metal1", (3, 1.2, 4.1, 2.2))])
 
 
 def test_narrow_metal1_at_0u20_passes(tmp_path):
-    result, _, counts = scenario(tmp_path, pair("Metal1", 0.3, 2, 0.2))
-    check_clean(result, counts)
+    clean(tmp_path, pair("Metal1", 0.3, 2, 0.2))
     result, findings, counts = scenario(tmp_path, [("Metal1", (0, 0, 2, 0.3)), ("Metal1", (0, 0.5, 2, 0.82))])
     check_only(result, findings, counts, "M1.e")
 
@@ -252,9 +231,7 @@ def test_wide_rule_needs_both_width_and_run(tmp_path, layer):
 
 
 def test_topmetal2_at_4um_over_60um_fails(tmp_path):
-    result, findings, counts = scenario(tmp_path, pair("TopMetal2", 6, 60, 4))
-    check_only(result, findings, counts, "TM2.bR")
-    assert findings[0][1:3] == pytest.approx((30, 8), abs=0.001)
+    _, findings = flagged_once(tmp_path, "TM2.bR", (30, 8), 0.001, pair("TopMetal2", 6, 60, 4))
     assert "space 4.000 um over a 60.000 um run" in findings[0][3]
 
 
@@ -292,15 +269,12 @@ def finger_cells(first=4, second=1):
 
 
 def test_wrapper_one_stripe_short_fails(tmp_path):
-    result, findings, counts = scenario(tmp_path, TIE, finger_cells(first=3), MOS_LINES)
-    check_only(result, findings, counts, "MOS.ng")
-    assert findings[0][1:3] == pytest.approx((7.065, 1), abs=0.001)
+    _, findings = flagged_once(tmp_path, "MOS.ng", (7.065, 1), 0.001, TIE, finger_cells(first=3), MOS_LINES)
     assert "XM1 has 3 gate stripes" in findings[0][3] and "asks for 4" in findings[0][3]
 
 
 def test_wrappers_with_right_counts_pass(tmp_path):
-    result, _, counts = scenario(tmp_path, TIE, finger_cells(), MOS_LINES)
-    check_clean(result, counts)
+    clean(tmp_path, TIE, finger_cells(), MOS_LINES)
 
 
 def test_schematic_mos_without_wrapper_fails(tmp_path):
@@ -314,16 +288,12 @@ def test_schematic_mos_without_wrapper_fails(tmp_path):
 def test_wrapper_without_schematic_mos_fails(tmp_path):
     cells = finger_cells()
     cells["XM9"] = (6, 12, device(2), [])
-    result, findings, counts = scenario(tmp_path, TIE, cells, MOS_LINES)
-    check_only(result, findings, counts, "MOS.ng")
-    assert findings[0][1:3] == pytest.approx((6.765, 13), abs=0.001)
+    _, findings = flagged_once(tmp_path, "MOS.ng", (6.765, 13), 0.001, TIE, cells, MOS_LINES)
     assert "XM9" in findings[0][3]
 
 
 def test_stripe_outside_wrappers_fails(tmp_path):
-    result, findings, counts = scenario(tmp_path, TIE + device(1, x=14), finger_cells(), MOS_LINES)
-    check_only(result, findings, counts, "MOS.ng")
-    assert findings[0][1:3] == pytest.approx((14.465, 1), abs=0.001)
+    flagged_once(tmp_path, "MOS.ng", (14.465, 1), 0.001, TIE + device(1, x=14), finger_cells(), MOS_LINES)
 
 
 def grouped_gds(folder, copies):

@@ -12,6 +12,7 @@ from scipy.integrate import solve_ivp
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import linearity
+from postrun import edit_line
 from rfmeasure import MeasureError
 
 CASES = ROOT / "tests" / "cases"
@@ -39,28 +40,23 @@ class StandIn:
         matrix = np.zeros((len(nets), len(nets)), dtype=complex)
         vector = np.zeros(len(nets), dtype=complex)
 
-        def admittance(a, b, value):
-            for net, sign in ((a, 1), (b, -1)):
-                if net == "0":
-                    continue
-                for other, other_sign in ((a, 1), (b, -1)):
-                    if other != "0":
-                        matrix[index[net], index[other]] += sign * other_sign * value
+        # A current from start to end set by the voltage from plus to minus; a two-terminal
+        # admittance is the same with its own terminals as the control
+        def transconductance(value, plus, minus, start, end):
+            for net, sign in ((start, 1), (end, -1)):
+                for control, control_sign in ((plus, 1), (minus, -1)):
+                    if "0" not in (net, control):
+                        matrix[index[net], index[control]] += sign * control_sign * value
 
-        admittance("rfin", "0", 1 / 50)
-        admittance("rfout", "0", 1 / 50)
+        transconductance(1 / 50, "rfin", "0", "rfin", "0")
+        transconductance(1 / 50, "rfout", "0", "rfout", "0")
         vector[index["rfin"]] += emf / 50
         for a, b, ohm in self.resistors:
-            admittance(a, b, 1 / ohm)
+            transconductance(1 / ohm, a, b, a, b)
         for a, b, farad in self.capacitors:
-            admittance(a, b, 2j * np.pi * frequency_hz * farad)
+            transconductance(2j * np.pi * frequency_hz * farad, a, b, a, b)
         for siemens, plus, minus, start, end in self.transconductors:
-            for net, sign in ((start, 1), (end, -1)):
-                if net == "0":
-                    continue
-                for control, control_sign in ((plus, 1), (minus, -1)):
-                    if control != "0":
-                        matrix[index[net], index[control]] += sign * control_sign * siemens
+            transconductance(siemens, plus, minus, start, end)
         for net, amps in (currents or {}).items():
             vector[index[net]] += amps
         return dict(zip(nets, np.linalg.solve(matrix, vector)))
@@ -312,10 +308,7 @@ def test_garbled_sweep_file_fails(tmp_path):
 
 def test_cut_sweep_file_fails(tmp_path):
     write_sweeps(tmp_path)
-    path = tmp_path / "linearity_follower.dat"
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100][:30]
-    path.write_text("\n".join(lines) + "\n")
+    edit_line(tmp_path / "linearity_follower.dat", 100, lambda line: line[:30])
     with pytest.raises(MeasureError, match="columns, 4 expected"):
         linearity.read_sweeps(tmp_path)
 

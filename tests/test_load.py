@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from postrun import assert_fails, figures, run_post
+from postrun import assert_fails, edit_line, measure
 
 
 # A parallel RLC below 6.5 GHz and a series RLC above it, both capacitive where they meet, so the
@@ -50,9 +50,7 @@ def test_lone_resonances(tmp_path, step_hz):
     tap = parallel_impedance(frequency, **PARALLEL)
     write_sweep(tmp_path / "load.dat", frequency, stitched(frequency), tap)
 
-    result = run_post("load_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    measured = figures(result.stdout)
+    measured = measure("load_post.py", tmp_path)
 
     parallel_q = PARALLEL["r"] * math.sqrt(PARALLEL["c"] / PARALLEL["l"])
     series_q = math.sqrt(SERIES["l"] / SERIES["c"]) / SERIES["r"]
@@ -74,9 +72,7 @@ def test_crossing_below_two_gigahertz_is_passed_over(tmp_path):
     early = {"r": 100.0, "l": 1e-9, "c": 1 / ((2 * math.pi * 1.5e9) ** 2 * 1e-9)}
     drive_point = np.where(frequency < 2.5e9, parallel_impedance(frequency, **early), stitched(frequency))
     write_sweep(tmp_path / "load.dat", frequency, drive_point, parallel_impedance(frequency, **PARALLEL))
-    result = run_post("load_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["low_ghz"] == pytest.approx(resonance(PARALLEL) / 1e9, rel=0.01)
+    assert measure("load_post.py", tmp_path)["low_ghz"] == pytest.approx(resonance(PARALLEL) / 1e9, rel=0.01)
 
 
 # BAD INPUT
@@ -88,9 +84,7 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_line_fails(tmp_path):
     frequency = np.arange(0.5e9, 20e9, 5e6)
     write_sweep(tmp_path / "load.dat", frequency, stitched(frequency), stitched(frequency))
-    lines = (tmp_path / "load.dat").read_text().splitlines()
-    lines[700] = lines[700].replace("e+", "e+x", 1)
-    (tmp_path / "load.dat").write_text("\n".join(lines) + "\n")
+    edit_line(tmp_path / "load.dat", 700, lambda line: line.replace("e+", "e+x", 1))
     assert_fails("load_post.py", tmp_path, "not a number")
 
 

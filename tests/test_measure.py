@@ -7,7 +7,7 @@ import pytest
 
 import rfmeasure
 
-from postrun import assert_fails, figures, run_post
+from postrun import assert_fails, measure
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -22,9 +22,7 @@ def simulate_noise(deck, folder):
     result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    post = run_post("noise_post.py", folder)
-    assert post.returncode == 0, post.stderr
-    return figures(post.stdout)
+    return measure("noise_post.py", folder)
 
 
 @pytest.mark.parametrize("deck, loss_db", [("attenuator_6db.sp", 6.0), ("attenuator_3db.sp", 3.0)])
@@ -116,9 +114,7 @@ def test_touchstone_cut_inside_a_line_fails(tmp_path):
 def test_whole_sweep_reads(tmp_path):
     write_sweep(tmp_path / "cutlna.s2p", 201)
     (tmp_path / "gate_d1.dat").write_text("3.1e9 1.2\n6e9 1.4\n10.6e9 0.9\n")
-    result = run_post("sp_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    measured = figures(result.stdout)
+    measured = measure("sp_post.py", tmp_path)
     assert measured["s21_min_db"] == pytest.approx(6.0206, abs=1e-4)
     assert measured["s11_max_db"] == pytest.approx(-20.0, abs=1e-6)
     assert measured["d1_gain_max"] == pytest.approx(1.4)
@@ -145,10 +141,14 @@ X9 tcap TE VSS rsil w=1u l=90u
 """
 
 
+def write_terms(folder, netlist, terms):
+    (folder / "cells.spice").write_text(netlist)
+    (folder / "terms.txt").write_text(terms)
+
+
 def test_noise_terms_share(tmp_path):
     # Two devices of 3 and 4 nV/sqrt(Hz) in 5 nV/sqrt(Hz): 36% and 64% of the power
-    (tmp_path / "cells.spice").write_text(NOISE_SCHEMATIC)
-    (tmp_path / "terms.txt").write_text(
+    write_terms(tmp_path, NOISE_SCHEMATIC,
         "frequency = 1.06e10\n"
         "onoise_spectrum = 5e-9\n"
         "onoise_n.xdut.xcore.xm2.nsg13_lv_nmos = 4e-9\n"
@@ -156,31 +156,25 @@ def test_noise_terms_share(tmp_path):
         "onoise_r.xdut.xoutside.xlm.r1 = 3e-9\n"
         "onoise_r.xdut.xoutside.xlm.r1_thermal = 3e-9\n"
         "onoise_n.xdut.xcore.xrt.nr1_body thermal noise = 1e-12\n")
-    result = run_post("noise_terms_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    measured = figures(result.stdout)
+    measured = measure("noise_terms_post.py", tmp_path)
     assert measured["share_core_nmos_g2_s2_te_pct"] == pytest.approx(64.0)
     assert measured["share_outside_lm_pct"] == pytest.approx(36.0)
 
 
 def test_noise_terms_sum_the_fingers(tmp_path):
     # 2 and sqrt(12) nV/sqrt(Hz) on two fingers of M2 add to the 4 nV/sqrt(Hz) of the schematic
-    (tmp_path / "cells.spice").write_text(NOISE_EXTRACTED)
-    (tmp_path / "terms.txt").write_text(
+    write_terms(tmp_path, NOISE_EXTRACTED,
         "onoise_spectrum = 5e-9\n"
         "onoise_n.xdut.xcore.x3.nsg13_lv_nmos = 2e-9\n"
         f"onoise_n.xdut.xcore.x7.nsg13_lv_nmos = {12 ** 0.5 * 1e-9}\n"
         "onoise_n.xdut.xcore.x9.nr1 = 3e-9\n")
-    result = run_post("noise_terms_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    measured = figures(result.stdout)
+    measured = measure("noise_terms_post.py", tmp_path)
     assert measured["share_core_nmos_g2_s2_te_pct"] == pytest.approx(64.0)
     assert measured["share_core_rsil_tcap_te_pct"] == pytest.approx(36.0)
 
 
 def test_noise_term_of_an_unknown_instance_fails(tmp_path):
-    (tmp_path / "cells.spice").write_text(NOISE_SCHEMATIC)
-    (tmp_path / "terms.txt").write_text(
+    write_terms(tmp_path, NOISE_SCHEMATIC,
         "onoise_spectrum = 5e-9\nonoise_n.xdut.xcore.xm9.nsg13_lv_nmos = 5e-9\n")
     assert_fails("noise_terms_post.py", tmp_path, "no instance xm9")
 

@@ -67,20 +67,14 @@ def test_touchstone_read(tmp_path):
     assert abs(network.s[10, 1, 0]) == pytest.approx(3.0)
 
 
-def test_touchstone_missing(tmp_path):
-    with pytest.raises(MeasureError, match="no such Touchstone file"):
-        run_model.read_transistor_sp(tmp_path / "cutlna.s2p")
-
-
-def test_touchstone_garbled(tmp_path):
-    (tmp_path / "cutlna.s2p").write_text("# GHz S RI R 50\n1.0 0.1 0.2 nonsense\n")
-    with pytest.raises(MeasureError, match="cutlna.s2p"):
-        run_model.read_transistor_sp(tmp_path / "cutlna.s2p")
-
-
-def test_touchstone_short_of_the_band(tmp_path):
-    write_two_port(tmp_path / "cutlna.s2p", np.arange(0.1e9, 8e9, 0.1e9))
-    with pytest.raises(MeasureError, match="not the whole of"):
+@pytest.mark.parametrize("write, message", [
+    (lambda path: None, "no such Touchstone file"),
+    (lambda path: path.write_text("# GHz S RI R 50\n1.0 0.1 0.2 nonsense\n"), "cutlna.s2p"),
+    (lambda path: write_two_port(path, np.arange(0.1e9, 8e9, 0.1e9)), "not the whole of"),
+], ids=["missing", "garbled", "short of the band"])
+def test_bad_touchstone_fails(tmp_path, write, message):
+    write(tmp_path / "cutlna.s2p")
+    with pytest.raises(MeasureError, match=message):
         run_model.read_transistor_sp(tmp_path / "cutlna.s2p")
 
 
@@ -190,20 +184,14 @@ def test_op_voltages(tmp_path):
     assert not any("#" in net for net in voltages)
 
 
-def test_op_voltages_missing_net(tmp_path):
-    write_voltages(tmp_path / "op.txt", cutlna_model.OP_NETS, skip=("g3s",))
-    with pytest.raises(MeasureError, match="no voltage for g3s"):
-        cutlna_model.read_op_voltages(tmp_path / "op.txt")
-
-
-def test_op_voltages_garbled(tmp_path):
-    (tmp_path / "op.txt").write_text("vdd = 1.2\nd1 = about half\n")
-    with pytest.raises(MeasureError, match="op.txt:2"):
-        cutlna_model.read_op_voltages(tmp_path / "op.txt")
-
-
-def test_op_voltages_missing_file(tmp_path):
-    with pytest.raises(MeasureError, match="no such file"):
+@pytest.mark.parametrize("write, message", [
+    (lambda path: write_voltages(path, cutlna_model.OP_NETS, skip=("g3s",)), "no voltage for g3s"),
+    (lambda path: path.write_text("vdd = 1.2\nd1 = about half\n"), "op.txt:2"),
+    (lambda path: None, "no such file"),
+], ids=["missing net", "garbled", "missing file"])
+def test_bad_op_voltages_fail(tmp_path, write, message):
+    write(tmp_path / "op.txt")
+    with pytest.raises(MeasureError, match=message):
         cutlna_model.read_op_voltages(tmp_path / "op.txt")
 
 

@@ -3,7 +3,7 @@ import pytest
 import op_post
 import rfmeasure
 
-from postrun import assert_fails, figures, run_post
+from postrun import assert_fails, measure
 
 
 SCHEMATIC = """\
@@ -79,9 +79,7 @@ def test_least_margin_in_both_orders(tmp_path, order):
     entries = [device("xmb", 0.38), device("xm1", 0.09), device("xinvn", -0.50),
                device("xinvp", 1.06, "pmos"), device("xtgp", -0.12, "pmos"), device("xpdbias", 0.46)]
     write_case(tmp_path, SCHEMATIC, entries[::order])
-    result = run_post("op_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    measured = figures(result.stdout)
+    measured = measure("op_post.py", tmp_path)
     assert measured["sat_margin_mv"] == pytest.approx(90.0)
     assert measured["sat_devices"] == 2
     assert measured["sat_switches"] == 4
@@ -92,9 +90,7 @@ def test_least_margin_on_renumbered_fingers(tmp_path):
     entries = [device("x0", 0.21), device("x1", 0.20), device("x2", -0.5), device("x3", 1.0, "pmos"),
                device("x4", -0.3), device("x5", 0.37), device("x7", -0.13)]
     write_case(tmp_path, EXTRACTED, entries)
-    result = run_post("op_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    measured = figures(result.stdout)
+    measured = measure("op_post.py", tmp_path)
     assert measured["sat_margin_mv"] == pytest.approx(200.0)
     assert measured["sat_devices"] == 3
     assert measured["sat_dummies"] == 1

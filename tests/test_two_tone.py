@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from postrun import assert_fails, figures, run_post
+from postrun import assert_fails, edit_line, measure
 
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
 TONES_HZ = (5.975e9, 6.025e9)
@@ -54,9 +54,7 @@ def analytic_iip3_dbm(cubic=CUBIC):
 
 def test_cubic_reads_analytic_products_and_intercept(tmp_path):
     write_pair(tmp_path)
-    result = run_post("two_tone_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    measured = figures(result.stdout)
+    measured = measure("two_tone_post.py", tmp_path)
     for name, emf in (("low", LOW_EMF), ("high", HIGH_EMF)):
         known = expected((emf, emf))
         assert measured[f"pin_{name}_dbm"] == pytest.approx(known["pin"], abs=0.001)
@@ -71,10 +69,10 @@ def test_cubic_reads_analytic_products_and_intercept(tmp_path):
 
 def test_doubled_cubic_reads_3_db_lower(tmp_path):
     write_pair(tmp_path)
-    single = figures(run_post("two_tone_post.py", tmp_path).stdout)
+    single = measure("two_tone_post.py", tmp_path)
     write_pair(tmp_path, high_cubic=2 * CUBIC)
     write_record(tmp_path / "two_tone_low.dat", (LOW_EMF, LOW_EMF), cubic=2 * CUBIC)
-    double = figures(run_post("two_tone_post.py", tmp_path).stdout)
+    double = measure("two_tone_post.py", tmp_path)
     assert double["iip3_low_dbm"] == pytest.approx(expected((LOW_EMF, LOW_EMF), 2 * CUBIC)["iip3"], abs=0.01)
     assert single["iip3_low_dbm"] - double["iip3_low_dbm"] == pytest.approx(3.0, abs=0.05)
 
@@ -86,9 +84,7 @@ def test_unequal_tones_in_both_orders(tmp_path, ratio):
     low = (LOW_EMF * math.sqrt(ratio), LOW_EMF / math.sqrt(ratio))
     high = (HIGH_EMF * math.sqrt(ratio), HIGH_EMF / math.sqrt(ratio))
     write_pair(tmp_path, low, high)
-    result = run_post("two_tone_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    measured = figures(result.stdout)
+    measured = measure("two_tone_post.py", tmp_path)
     assert measured["iip3_low_dbm"] == pytest.approx(expected(low)["iip3"], abs=0.01)
     assert measured["iip3_high_dbm"] == pytest.approx(expected(high)["iip3"], abs=0.01)
     assert measured["im3_low_dbm"] == pytest.approx(expected(low)["im3"], abs=0.01)
@@ -154,8 +150,5 @@ def test_garbled_record_fails(tmp_path):
 
 def test_cut_line_fails(tmp_path):
     write_pair(tmp_path)
-    path = tmp_path / "two_tone_high.dat"
-    lines = path.read_text().splitlines()
-    lines[5000] = lines[5000][:20]
-    path.write_text("\n".join(lines) + "\n")
+    edit_line(tmp_path / "two_tone_high.dat", 5000, lambda line: line[:20])
     assert_fails("two_tone_post.py", tmp_path, "columns, 3 expected")

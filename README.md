@@ -104,7 +104,7 @@ make a Python environment in `build/venv` from `requirements.txt` on first use. 
 | `make load CORNER=c` | frequency and Q of the two load resonances (design bench) |
 | `make kick CORNER=c` | decay of a current kick into the tap (design bench) |
 | `make noise_terms CORNER=c` | shares of the output noise at 10.6 GHz (design bench) |
-| `make crossings` | each bench once at the crossings of the ranges, outside CI (about 6 minutes) |
+| `make crossings` | each bench once at the crossings of the ranges, outside CI, on the extracted core (about 6 minutes) |
 
 The project needs `signoff`, the sign-off command on this machine's PATH, besides ngspice 45,
 KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` judges each row of the specification
