@@ -9,9 +9,12 @@ cutlna kick: a small charge into the tap and the ring that follows
 
 Venable enable 0 {vdd}
 Renable enable en 1k
+.param gain=1
+Vgain gain_drive 0 {gain*vdd}
+Rgain gain_drive gain 1k
 Rin rfin 0 50
 Rout rfout 0 50
-Xcore rfin rfout vdd 0 ibias en gl g1 s1 d1 s2 tap te cutlna_core
+Xcore rfin rfout vdd 0 ibias en gain gl g1 s1 d1 s2 tap te cutlna_core
 Xoutside rfin rfout vdd 0 gl g1 s1 d1 s2 tap te cutlna_outside
 
 * 2 fC into the tap at 0.2 ns, about 15 mV there

@@ -9,9 +9,12 @@ cutlna T-coil load: driving-point impedance at M2's drain, 0.5 to 20 GHz
 
 Venable enable 0 {vdd}
 Renable enable en 1k
+.param gain=1
+Vgain gain_drive 0 {gain*vdd}
+Rgain gain_drive gain 1k
 Rin rfin 0 50
 Rout rfout 0 50
-Xcore rfin rfout vdd 0 ibias en gl g1 s1 d1 s2 tap te cutlna_core
+Xcore rfin rfout vdd 0 ibias en gain gl g1 s1 d1 s2 tap te cutlna_core
 Xoutside rfin rfout vdd 0 gl g1 s1 d1 s2 tap te cutlna_outside
 
 * One ampere into TE, so V(TE) reads as Z_e and V(TAP) as the transimpedance to the tap

@@ -10,5 +10,8 @@ cutlna noise figure, 3.1 to 10.6 GHz
 
 Venable enable 0 {vdd}
 Renable enable en 1k
-Xdut rfin rfout vdd 0 ibias en cutlna
+.param gain=1
+Vgain gain_drive 0 {gain*vdd}
+Rgain gain_drive gain 1k
+Xdut rfin rfout vdd 0 ibias en gain cutlna
 .end

@@ -9,10 +9,13 @@ cutlna noise contributions at 10.6 GHz
 
 Venable enable 0 {vdd}
 Renable enable en 1k
+.param gain=1
+Vgain gain_drive 0 {gain*vdd}
+Rgain gain_drive gain 1k
 Vsource source 0 dc 0 ac 1
 Rsource source rfin 50 noisy=0
 Rload rfout 0 50 noisy=0
-Xdut rfin rfout vdd 0 ibias en cutlna
+Xdut rfin rfout vdd 0 ibias en gain cutlna
 
 .control
 noise v(rfout) Vsource lin 1 10.6g 10.6g 1

@@ -9,9 +9,12 @@ cutlna power-down: supply ramp with the enable pin held low
 
 Venable enable 0 0
 Renable enable en 1k
+.param gain=1
+Vgain gain_drive 0 {gain*vdd}
+Rgain gain_drive gain 1k
 Rin rfin 0 50
 Rout rfout 0 50
-Xdut rfin rfout vdd 0 ibias en cutlna
+Xdut rfin rfout vdd 0 ibias en gain cutlna
 
 .options method=gear reltol=1e-4
 .save i(Vsupply) v(vsupply)

@@ -9,9 +9,12 @@ cutlna operating point: supply ramp, enable, settle
 
 Venable enable 0 pwl(0 0 100n 0 100.1n {vdd})
 Renable enable en 1k
+.param gain=1
+Vgain gain_drive 0 {gain*vdd}
+Rgain gain_drive gain 1k
 Rin rfin 0 50
 Rout rfout 0 50
-Xdut rfin rfout vdd 0 ibias en cutlna
+Xdut rfin rfout vdd 0 ibias en gain cutlna
 
 * Branch currents come from elements outside the core, so the deck reads the extracted core too
 .options method=gear reltol=1e-4

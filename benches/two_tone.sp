@@ -9,8 +9,11 @@ cutlna two-tone intermodulation near 6 GHz
 
 Venable enable 0 {vdd}
 Renable enable en 1k
+.param gain=1
+Vgain gain_drive 0 {gain*vdd}
+Rgain gain_drive gain 1k
 Rout rfout 0 50
-Xdut rfin rfout vdd 0 ibias en cutlna
+Xdut rfin rfout vdd 0 ibias en gain cutlna
 
 * TWO TONES
 * 5.975 and 6.025 GHz and both products (5.925 and 6.075 GHz) sit on a 25 MHz grid, so each 40 ns

@@ -1,5 +1,5 @@
 * cutlna core: every transistor, resistor and capacitor, with the inductors left outside
-.subckt cutlna_core RFIN RFOUT VDD VSS IBIAS EN GL G1 S1 D1 S2 TAP TE
+.subckt cutlna_core RFIN RFOUT VDD VSS IBIAS EN GAIN GL G1 S1 D1 S2 TAP TE
 
 * BIAS MIRROR
 * MB is one M1 finger. Its source resistor drops more than Ls does at 113 times the current, which
@@ -26,9 +26,24 @@ XM1 D1 G1 S1 VSS sg13_lv_nmos w=676u l=0.13u ng=104                ; 104 MB fing
 XCD1 D1 VSS cap_cmim w=18.72u l=18.72u                             ; 0.53 pF, holds the Lm peak low-Q
 
 * COMMON-GATE DEVICE
-XM2 TE g2 S2 VSS sg13_lv_nmos w=221u l=0.13u ng=34                 ; its drain loads the far end, not the tap
+* Split at S2 for the gain step. M2a and M2c feed TE in high gain. In low gain M2d, as wide as
+* M2c, dumps its share into VDD, so S2 and the input match see the same width in both modes
+XM2A TE g2 S2 VSS sg13_lv_nmos w=71.5u l=0.13u ng=11               ; always on, sets the step near 20 log(34/11)
+XM2C TE g2c S2 VSS sg13_lv_nmos w=149.5u l=0.13u ng=23             ; on in high gain
+XM2D VDD g2d S2 VSS sg13_lv_nmos w=149.5u l=0.13u ng=23            ; on in low gain
 XRG2 VDD g2 VSS rppd w=1u l=19u                                    ; 5 kOhm, no DC flows
 XCG2 g2 VSS cap_cmim w=36.5u l=36.5u                               ; 2 pF, 16 MHz corner keeps the bond wire off the gate
+
+* GAIN STEERING
+* The drivers sit on VDD, so an on gate sits at M2a's own gate level
+XGAINN gain_b GAIN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XGAINP gain_b GAIN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XDRVCN g2c gain_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XDRVCP g2c gain_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1            ; with XCG2C, a few ns against the settling row
+XDRVDN g2d GAIN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XDRVDP g2d GAIN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XCG2C g2c VSS cap_cmim w=36.5u l=36.5u                             ; 2 pF, AC ground at the switched gates
+XCG2D g2d VSS cap_cmim w=36.5u l=36.5u
 
 * T-COIL TERMINATION
 XRT TE tcap VSS rsil w=1u l=90u                                    ; 630 Ohm, narrow to keep its capacitance off the far end

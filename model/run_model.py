@@ -17,9 +17,11 @@ TOP_LEVELS = ("cells/cutlna.sp", "cells/cutlna_ind.sp", "cells/cutlna_tcoil.sp",
 AMPLIFIER = """\
 Venable enable 0 {vdd}
 Renable enable en 1k
+Vgain gain_drive 0 {gain*vdd}
+Rgain gain_drive gain 1k
 Vin rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vout rfout 0 dc 0 ac 0 portnum 2 z0 50
-Xcore rfin rfout vdd 0 ibias en gl g1 s1 d1 s2 tap te cutlna_core
+Xcore rfin rfout vdd 0 ibias en gain gl g1 s1 d1 s2 tap te cutlna_core
 Xoutside rfin rfout vdd 0 gl g1 s1 d1 s2 tap te cutlna_outside
 """
 
