@@ -9,7 +9,7 @@ Xoutside RFIN RFOUT VDD VSS gl g1 s1 d1 s2 tap te cutlna_outside
 
 * INPUT MATCH
 * Sized on the whole cascode, because Cgd1 is nearly half of the gate capacitance
-Xlg GL lg_end cutlna_ind l=0.9n
+Xlg GL lg_end cutlna_ind l=0.95n
 
 * M1's gate resistance, which neither the device model nor a capacitance-only extraction carries.
 * 104 fingers of 6.5 um at up to 7.8 Ohm/sq, contacted at both ends with 20 Ohm contacts

@@ -2,10 +2,10 @@
 .subckt cutlna_core RFIN RFOUT VDD VSS IBIAS EN GAIN GL G1 S1 D1 S2 TAP TE
 
 * BIAS MIRROR
-* MB is one M1 finger. Its source resistor drops more than Ls does at 113 times the current, which
-* lifts the ratio above the finger count
+* MB is one M1 finger. Its source resistor copies the drop of Ls at 104 times the current, and is
+* rppd because Ls's loss has no temperature coefficient while rsil's is 3100 ppm/K
 XMB nbias nbias mb_source VSS sg13_lv_nmos w=6.5u l=0.13u ng=1     ; one 6.5 um finger of M1
-XRMB mb_source VSS VSS rsil w=1u l=50u                             ; 350 Ohm, sets M1 near 113 x IBIAS
+XRMB mb_source VSS VSS rppd w=4u l=3u                              ; about 200 Ohm, 104 x the 1.9 Ohm of Ls
 XCBIAS nbias VSS cap_cmim w=36.5u l=36.5u                          ; 2 pF, AC ground behind R_B
 
 * ENABLE
@@ -27,23 +27,34 @@ XCD1 D1 VSS cap_cmim w=18.72u l=18.72u                             ; 0.53 pF, ho
 
 * COMMON-GATE DEVICE
 * Split at S2 for the gain step. M2a and M2c feed TE in high gain. In low gain M2d, as wide as
-* M2c, dumps its share into VDD, so S2 and the input match see the same width in both modes
-XM2A TE g2 S2 VSS sg13_lv_nmos w=71.5u l=0.13u ng=11               ; always on, sets the step near 20 log(34/11)
+* M2c, dumps its share into VDD, so S2 and the input match see nearly the same width in both modes
+XM2A TE g2 S2 VSS sg13_lv_nmos w=58.5u l=0.13u ng=9                ; always on, a 10.5 dB step at typical
 XM2C TE g2c S2 VSS sg13_lv_nmos w=149.5u l=0.13u ng=23             ; on in high gain
 XM2D VDD g2d S2 VSS sg13_lv_nmos w=149.5u l=0.13u ng=23            ; on in low gain
 XRG2 VDD g2 VSS rppd w=1u l=19u                                    ; 5 kOhm, no DC flows
-XCG2 g2 VSS cap_cmim w=36.5u l=36.5u                               ; 2 pF, 16 MHz corner keeps the bond wire off the gate
+
+* The gate cmims are part of the tuning. A gate held less hard at RF takes the mid-band peak off the
+* high-gain response, so they are far smaller than a plain AC ground would need
+XCG2 g2 VSS cap_cmim w=18.2u l=18.2u                               ; 0.5 pF, 64 MHz corner keeps the bond wire off the gate
+XCG2C g2c VSS cap_cmim w=18.2u l=18.2u                             ; 0.5 pF
+XCG2D g2d VSS cap_cmim w=12.8u l=12.8u                             ; 0.25 pF, sets the low-gain level and S11
 
 * GAIN STEERING
 * The drivers sit on VDD, so an on gate sits at M2a's own gate level
 XGAINN gain_b GAIN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XGAINP gain_b GAIN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XDRVCN g2c gain_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDRVCP g2c gain_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1            ; with XCG2C, a few ns against the settling row
+XDRVCP g2c gain_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XDRVDN g2d GAIN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XDRVDP g2d GAIN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XCG2C g2c VSS cap_cmim w=36.5u l=36.5u                             ; 2 pF, AC ground at the switched gates
-XCG2D g2d VSS cap_cmim w=36.5u l=36.5u
+
+* LOW-GAIN DAMPING
+* In high gain the low output resistance of M2 at its small Vds damps the La resonance. M2a alone
+* damps it far less, so low gain switches in this R-C at TE. The switch sits behind the cmim, so in
+* high gain TE sees only its drain junction through 200 Ohm
+XRLG TE lgd VSS rsil w=1u l=30u                                    ; about 200 Ohm
+XCLG lgd lgc cap_cmim w=14u l=14u                                  ; 0.2 pF
+XSWLG lgc g2d VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2              ; on in low gain, about 60 Ohm
 
 * T-COIL TERMINATION
 XRT TE tcap VSS rsil w=1u l=90u                                    ; 630 Ohm, narrow to keep its capacitance off the far end
