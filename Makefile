@@ -1,7 +1,7 @@
 CORNER ?= tt
 CONFIG := signoff/cutlna.toml
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise noise_terms op off model
+BENCHES := sp step noise noise_terms op off model gain_change
 VENV := build/venv
 
 # Post scripts run as python3, so the environment's interpreter comes first
@@ -20,14 +20,15 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# Every bench judges the extracted core, so each one draws the core first
 # One bench at one corner
-$(BENCHES): $(VENV)/installed
+$(BENCHES): $(VENV)/installed layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Every bench at one corner
 # A row that applies elsewhere (a stretch row, or power at tt) makes signoff sim exit 1, so the
 # loop goes on and fails at the end
-sim: $(VENV)/installed
+sim: $(VENV)/installed layout
 	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; done; exit $$status
 
 test: $(VENV)/installed
@@ -62,7 +63,7 @@ DESIGN_BENCHES := load kick
 
 .PHONY: $(DESIGN_BENCHES) crossings
 
-$(DESIGN_BENCHES): $(VENV)/installed
+$(DESIGN_BENCHES): $(VENV)/installed layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # Schematic two-tone at typical, recorded beside the model's IIP3
@@ -76,7 +77,7 @@ plots: $(VENV)/installed plots-layout
 	python3 tools/plots.py build/signoff/cutlna doc
 
 # Run by hand, never in CI: each bench once at the crossings that the sign-off corners leave out
-crossings: $(VENV)/installed
+crossings: $(VENV)/installed layout
 	python3 tools/crossings.py
 
 # LAYOUT RULES
