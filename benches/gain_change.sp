@@ -1,0 +1,42 @@
+cutlna gain change: a 6 GHz tone through a GAIN edge each way
+.include cells/cutlna_core.sp
+.include cells/cutlna.sp
+.include cells/cutlna_ind.sp
+.include cells/cutlna_tcoil.sp
+.include cells/cutlna_wires.sp
+.include benches/bench_iref.sp
+.include benches/fixture.inc
+
+Venable enable 0 {vdd}
+Renable enable en 1k
+Rout rfout 0 50
+Xdut rfin rfout vdd 0 ibias en gain cutlna
+
+* GAIN EDGES
+* 15 ns of settled tone, then 50 ns after each edge. The post script takes each new level from
+* the last 10 ns before the next edge or the end of the record.
+Vgain gain_drive 0 dc {vdd} pwl(0 {vdd} 15n {vdd} 15.1n 0 65n 0 65.1n {vdd})
+Rgain gain_drive gain 1k
+
+* TONE
+* 6 GHz at -30 dBm available from 50 Ohm
+Vtone emf 0 dc 0 sin(0 0.02 6g)
+Rsource emf rfin 50
+
+.options method=gear reltol=1e-4
+.save v(gain) v(rfout) v(vsupply)
+.control
+* Rails held at their DC value, so the transient starts from the settled bias
+op
+let supply = v(vsupply)
+alter @vsupply[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vrail[pwl] = [ 0 $&supply 1 $&supply ]
+
+* The step is held at 2 ps because gear damps the tone. Against a 1 ps run of the schematic at tt,
+* the levels moved by 0.009 dB (high gain) and 0.014 dB (low gain) and the settling times by 3 ps.
+* At 4 ps the levels moved by up to 0.07 dB.
+tran 2p 115n 0 2p
+set wr_singlescale
+wrdata gain_change.dat v(gain) v(rfout)
+.endc
+.end
