@@ -16,7 +16,9 @@ LENGTH = 0.13
 MOS = {  # kind, total width, fingers
     "XMB": ("nmos", 6.5, 1),
     "XM1": ("nmos", 676, 104),
-    "XM2": ("nmos", 221, 34),
+    "XM2A": ("nmos", 71.5, 11),
+    "XM2C": ("nmos", 149.5, 23),
+    "XM2D": ("nmos", 149.5, 23),
     "XM3": ("nmos", 71.5, 11),
     "XM4": ("nmos", 221, 34),
     "XINVN": ("nmos", 1, 1),
@@ -25,6 +27,12 @@ MOS = {  # kind, total width, fingers
     "XTGP": ("pmos", 16, 2),
     "XPDBIAS": ("nmos", 1, 1),
     "XPDSINK": ("nmos", 1, 1),
+    "XGAINN": ("nmos", 1, 1),
+    "XGAINP": ("pmos", 2, 1),
+    "XDRVCN": ("nmos", 1, 1),
+    "XDRVCP": ("pmos", 2, 1),
+    "XDRVDN": ("nmos", 1, 1),
+    "XDRVDP": ("pmos", 2, 1),
 }
 RESISTORS = {  # kind, width, length
     "XRMB": ("rsil", 1, 50),
@@ -43,6 +51,8 @@ CAPACITORS = {  # width, length
     "XCIN2": (70, 70),
     "XCD1": (18.72, 18.72),
     "XCG2": (36.5, 36.5),
+    "XCG2C": (36.5, 36.5),
+    "XCG2D": (36.5, 36.5),
     "XCT": (8.1, 8.1),
     "XCC": (30, 30),
     "XCOUT1": (57.5, 57.5),
@@ -70,6 +80,7 @@ TRACK = 1.0
 TRACK_SPACE = 0.8
 DROP = 1.0          # Metal4 verticals between the row and the channel
 DROP_POWER = 3.0    # for the 4 mA of the buffer and the sink
+DROP_DUMP = 6.0     # M2d's drain, 23/34 of the M1 current in low gain
 GAP = 1.5           # between devices
 CAP_GAP = 3.0       # between cmim Metal5 plates
 SPINE_LINK = 10.0
@@ -175,7 +186,7 @@ class Module:
     """One MOS with gate bars, strap strips and buses, in its own wrapper cell."""
 
     def __init__(self, layout, name, up="drain", gate_top=False, up_bus=BUS_SMALL, down_bus=BUS_SMALL,
-                 up_reach=0.0, down_reach=0.0, pickup=True):
+                 up_reach=0.0, down_reach=0.0, pickup=True, gate_side="left"):
         kind, width, fingers = MOS[name]
         self.finger = snap(width / fingers)
         self.width = snap(0.30 + PITCH * fingers)
@@ -185,6 +196,13 @@ class Module:
         self.cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
 
         w, x_end = self.finger, self.width
+        if gate_side not in ("left", "right"):
+            raise ValueError(f"{name}: gate side {gate_side!r} is neither left nor right")
+        self.gate_side = gate_side
+        if gate_side == "left":
+            strap, column = (-1.6, x_end - 0.15), (-1.6, -0.4)
+        else:
+            strap, column = (0.15, x_end + 1.6), (x_end + 0.4, x_end + 1.6)
 
         # Gate bars
         bars = [(-0.50, -0.14, -0.60, -0.19)]
@@ -193,11 +211,11 @@ class Module:
         for poly_low, poly_high, metal_low, metal_high in bars:
             paint.rect("GatPoly", 0.15, poly_low, x_end - 0.15, poly_high)
             paint.contacts(0.15, poly_low, x_end - 0.15, poly_high)
-            paint.rect("Metal1", -1.6, metal_low, x_end - 0.15, metal_high)
+            paint.rect("Metal1", strap[0], metal_low, strap[1], metal_high)
         pickup_top = w + 0.60 if gate_top else 0.60
         if pickup:
-            paint.rect("Metal1", -1.6, -0.60, -0.4, pickup_top)
-            paint.stack("Metal1", "Metal4", -1.6, -0.60, -0.4, 0.60)
+            paint.rect("Metal1", column[0], -0.60, column[1], pickup_top)
+            paint.stack("Metal1", "Metal4", column[0], -0.60, column[1], 0.60)
 
         # Strap strips
         self.up_bus = (0.015, w + 1.2, x_end - 0.015 + up_reach, w + 1.2 + up_bus)
@@ -224,6 +242,9 @@ class Module:
         # Buses
         for bus in (self.up_bus, self.down_bus):
             paint.stack("Metal2", "Metal3", *bus)
+
+    def gate_drop(self):
+        return -1.0 if self.gate_side == "left" else self.width + 1.0
 
     def up_drop(self):
         return self.up_bus[2] - 0.6
@@ -263,6 +284,10 @@ class Floor:
         x0, x1 = x - width / 2, x + width / 2
         self.paint.rect("Metal4", x0, y_from, x1, y_to)
         self.drops.append((net, x0, min(y_from, y_to), x1, max(y_from, y_to)))
+
+    def bar(self, net, x0, y0, x1, y1):
+        self.paint.rect("Metal4", x0, y0, x1, y1)
+        self.drops.append((net, x0, y0, x1, y1))
 
     def check_drops(self):
         for i, (net_a, *a) in enumerate(self.drops):
@@ -400,15 +425,34 @@ def build():
     paint.rect("TopMetal1", d1_bus[2] - 2.5, d1_bus[1] + 1, cd1.plate[0] + 2, d1_bus[3] - 1)
     cursor = cd1.metal5[2] + GAP
 
-    # Common-gate device, with room on its left for a steering device of its size
-    m2 = Module(layout, "XM2", up="source", up_bus=BUS_M2, down_bus=BUS_M2)
-    cursor += 1.6 + m2.width + GAP
-    put(m2, cursor + 1.6)
-    above.append(("g2", m2.x - 1.0, y_row + 0.6))
-    above.append(("TE", m2.x + m2.down_drop(), y_row + m2.down_bus[3]))
-    pins.append(("Metal3", "S2", *centre(shift(m2.up_bus, m2))))
-    pins.append(("Metal3", "TE", *centre(shift(m2.down_bus, m2))))
-    cursor = m2.x + m2.width + GAP
+    # Common-gate device
+    # M2d, M2c and M2a share S2 on the upper bus. M2a takes its gate from the right, so that no gate
+    # pickup sits between the two TE drains and their lower buses join directly.
+    m2d = Module(layout, "XM2D", up="source", up_bus=BUS_M2, down_bus=BUS_M2)
+    m2c = Module(layout, "XM2C", up="source", up_bus=BUS_M2, down_bus=BUS_M2)
+    m2a = Module(layout, "XM2A", up="source", up_bus=BUS_M2, down_bus=BUS_M2, gate_side="right")
+    put(m2d, cursor + 1.6)
+    put(m2c, m2d.x + m2d.width + GAP + 1.6)
+    put(m2a, m2c.x + m2c.width + GAP)
+    m2_group = [m2d, m2c, m2a]
+
+    # Bus joins carry no Via2, which would sit too close to the cuts of the buses they join
+    def join(left, right, which):
+        a, b = shift(getattr(left, which), left), shift(getattr(right, which), right)
+        for metal in ("Metal2", "Metal3"):
+            paint.rect(metal, a[2] - 0.5, max(a[1], b[1]), b[0] + 0.5, min(a[3], b[3]))
+
+    join(m2d, m2c, "up_bus")
+    join(m2c, m2a, "up_bus")
+    join(m2c, m2a, "down_bus")
+    above.append(("g2d", m2d.x + m2d.gate_drop(), y_row + 0.6))
+    above.append(("VDD", m2d.x + m2d.width / 2, y_row + m2d.down_bus[3], DROP_DUMP))
+    above.append(("g2c", m2c.x + m2c.gate_drop(), y_row + 0.6))
+    above.append(("TE", m2c.x + m2c.down_drop(), y_row + m2c.down_bus[3]))
+    above.append(("g2", m2a.x + m2a.gate_drop(), y_row + 0.6))
+    pins.append(("Metal3", "S2", *centre(shift(m2c.up_bus, m2c))))
+    pins.append(("Metal3", "TE", *centre(shift(m2c.down_bus, m2c))))
+    cursor = m2a.x + m2a.width + 1.6 + GAP
 
     # Coupling capacitor to the buffer, kept a little further from M2's buses
     cc = place_cap(floor, "XCC", cursor + 1.0, y_top)
@@ -458,35 +502,40 @@ def build():
     buf_strap = (buf4[2] - 2.5, buf4[1], None, buf4[3])
     cursor = m4.x + m4.width + GAP
 
-    # Enable and bias switches
+    # Enable, bias and gain switches
     nets = {  # gate, up, down
         "XTGN": ("EN", "IBIAS", "nbias"),
         "XPDBIAS": ("en_b", "nbias", "VSS"),
         "XINVN": ("EN", "en_b", "VSS"),
         "XPDSINK": ("en_b", "nsink", "VSS"),
+        "XGAINN": ("GAIN", "gain_b", "VSS"),
+        "XDRVCN": ("gain_b", "g2c", "VSS"),
+        "XDRVDN": ("GAIN", "g2d", "VSS"),
         "XINVP": ("EN", "en_b", "VDD"),
         "XTGP": ("en_b", "IBIAS", "nbias"),
+        "XGAINP": ("GAIN", "gain_b", "VDD"),
+        "XDRVCP": ("gain_b", "g2c", "VDD"),
+        "XDRVDP": ("GAIN", "g2d", "VDD"),
     }
     switches = {}
-    for name in ("XTGN", "XPDBIAS", "XINVN", "XPDSINK"):
+    x_well = None
+    for name in nets:
+        if MOS[name][0] == "pmos" and x_well is None:
+            x_well = cursor + 1.0
+            cursor = x_well + 1.0
         switches[name] = put(Module(layout, name, up="drain", up_reach=3.1, down_reach=1.0), cursor + 1.6)
         cursor = switches[name].x + switches[name].up_bus[2] + GAP
-    x_well = cursor + 1.0
-    switches["XINVP"] = put(Module(layout, "XINVP", up="drain", up_reach=3.1, down_reach=1.0), x_well + 2.6)
-    invp = switches["XINVP"]
-    switches["XTGP"] = put(Module(layout, "XTGP", up="drain", up_reach=3.1, down_reach=1.0),
-                           invp.x + invp.up_bus[2] + GAP + 1.6)
-    tgp = switches["XTGP"]
-    x_well_end = tgp.x + tgp.up_bus[2] + 3.0
+    well = [module for name, module in switches.items() if MOS[name][0] == "pmos"]
+    x_well_end = well[-1].x + well[-1].up_bus[2] + 3.0
     for name, module in switches.items():
         gate, up, down = nets[name]
-        above.append((gate, module.x - 1.0, y_row + 0.6))
+        above.append((gate, module.x + module.gate_drop(), y_row + 0.6))
         above.append((up, module.x + module.up_drop(), y_row + module.up_bus[3]))
         if down != "VSS":
             above.append((down, module.x + module.down_drop(), y_row + module.down_bus[3]))
 
     # N-well and its tie
-    y_ntap = y_row + max(m.up_bus[3] for m in (invp, tgp)) + 1.0
+    y_ntap = y_row + max(module.up_bus[3] for module in well) + 1.0
     paint.rect("NWell", x_well, y_row - 2.6, x_well_end, y_ntap + 1.6)
     Placed(floor, pcell(layout, "ntap1", {"w": um_string(snap(x_well_end - x_well - 1.6)), "l": "1u"}),
                   x_well + 0.8, y_ntap)
@@ -501,7 +550,7 @@ def build():
         Placed(floor, pcell(layout, "ptap1", {"w": um_string(snap(x1 - x0)), "l": um_string(RAIL)}),
                x0, rail[1])
         paint.rect("Metal1", x0, rail[1], x1, rail[3])
-    for name in ("XPDBIAS", "XINVN", "XPDSINK"):
+    for name in [name for name, (_, _, down) in nets.items() if down == "VSS"]:
         module = switches[name]
         bus = shift(module.down_bus, module)
         paint.rect("Metal2", bus[0], rail[1], bus[2], bus[3])
@@ -509,7 +558,7 @@ def build():
     x_cd1 = centre(cd1.metal5)[0]
     paint.rect("Metal5", x_cd1 - 1.0, rail[1], x_cd1 + 1.0, cd1.metal5[1] + 0.1)
     paint.stack("Metal1", "Metal5", x_cd1 - 1.0, rail[1], x_cd1 + 1.0, rail[3])
-    for module in (m1, m2, m4):
+    for module in (m1, m2c, m4):
         x = module.x + module.width / 2
         paint.stack("Metal1", "Metal4", x - 0.5, rail[1], x + 0.5, rail[3])
         above.append(("VSS", x, rail[1]))
@@ -517,7 +566,7 @@ def build():
     # Bus landings for the drops
     above = [entry if len(entry) == 4 else entry + (DROP,) for entry in above]
     for net, x, y, width in above:
-        for module in [m2, m3, m4, mb] + list(switches.values()):
+        for module in m2_group + [m3, m4, mb] + list(switches.values()):
             for bus in (shift(module.up_bus, module), shift(module.down_bus, module)):
                 if bus[0] <= x <= bus[2] and abs(y - bus[3]) < 1e-6:
                     paint.stack("Metal3", "Metal4", x - width / 2, bus[1], x + width / 2, bus[3])
@@ -526,8 +575,9 @@ def build():
     # Every net that crosses between the row and the bias devices owns one Metal3 track here, except G1
     # and TE. Their resistors reach up across the channel instead, so the two drops stop at its top.
     raised = ["G1", "TE"]
-    track_nets = ["VSS", "VDD", "mb_source", "nbias", "IBIAS", "EN", "en_b", "g2", "nsink", "m4_source"]
-    pin_nets = ["VSS", "VDD", "IBIAS", "EN"]
+    track_nets = ["VSS", "VDD", "mb_source", "nbias", "IBIAS", "EN", "en_b", "GAIN", "gain_b", "g2", "g2c", "g2d",
+                  "nsink", "m4_source"]
+    pin_nets = ["VSS", "VDD", "IBIAS", "EN", "GAIN"]
     tracks = {}
     y_channel = min(rail[1], cc.metal5[1] - 2.5, landing[1]) - 1.5
     y = y_channel
@@ -539,11 +589,25 @@ def build():
     y_raised = y_channel + 3.0
 
     # BIAS DEVICES
+    # A drop from the row stops at its own track, so a drop from below that stops at a lower track
+    # cannot meet it. A net with one drop from the row may become a single straight drop, so it is
+    # taken to span the whole channel.
+    drops_from_row = {}
+    for entry in above:
+        drops_from_row[entry[0]] = drops_from_row.get(entry[0], 0) + 1
+
+    def bounded(net):
+        return net in tracks and (net in pin_nets or drops_from_row[net] > 1)
+
+    def passes_below(upper, lower):
+        return bounded(upper) and bounded(lower) and tracks[upper][0] - tracks[lower][1] >= 0.6
+
     def collides(drops):
         for net, x in drops:
             for other, x_other, _, width in above:
                 gap = abs(x - x_other)
-                if gap < (DROP + width) / 2 + 0.6 and not (net == other and gap < 1e-3):
+                if gap < (DROP + width) / 2 + 0.6 and not (net == other and gap < 1e-3) \
+                        and not passes_below(other, net):
                     return True
         return False
 
@@ -625,10 +689,12 @@ def build():
     cursor = resistor_column("XRMB", "mb_source", "VSS", cursor) + GAP
     cursor = resistor_column("XRSINK", "nbias", "nsink", cursor, align=False) + GAP
     cursor = capacitor_column(["XCG2"], "g2", cursor) + GAP
-    cursor = resistor_column("XRG2", "g2", "VDD", cursor, align=False) + GAP
     cursor = resistor_column("XRT", "TE", "tcap", cursor, y_top=y_raised) + GAP
+    cursor = resistor_column("XRG2", "g2", "VDD", cursor, align=False) + GAP
+    cursor = capacitor_column(["XCG2C"], "g2c", cursor) + GAP
     cursor = resistor_column("XRM4", "m4_source", "VSS", cursor) + GAP
     cursor = capacitor_column(["XCSINK1", "XCSINK2"], "nsink", cursor) + GAP
+    cursor = capacitor_column(["XCG2D"], "g2d", cursor) + GAP
     bias_end = cursor
 
     # TRACKS AND DROPS
@@ -656,7 +722,7 @@ def build():
         (x, y, width), = [entry[1:] for entry in above if entry[0] == net]
         (x_end, y_end), = [entry[1:] for entry in below if entry[0] == net]
         floor.drop(net, x, y, y_end - 1.5, width)
-        paint.rect("Metal4", min(x, x_end) - 0.5, y_end - 1.5, max(x, x_end) + 0.5, y_end)
+        floor.bar(net, min(x, x_end) - 0.5, y_end - 1.5, max(x, x_end) + 0.5, y_end)
     floor.check_drops()
 
     # OUTPUT CAPACITORS
