@@ -30,16 +30,18 @@ let power_mw = power_avg * 1e3
 echo "power_mw = $&power_mw"
 
 * BRANCH CURRENTS
-* The buffer takes what the supply gives less the cascode and the reference
+* The post script splits them: M1 from Ls, M2a and M2c from La, M2d and the buffer by difference
 let last = length(time) - 1
 let m1_current = @l.xdut.xoutside.xls.l1[i]
-let cascode_current = @l.xdut.xoutside.xtcoil.la[i]
+let tcoil_current = @l.xdut.xoutside.xtcoil.la[i]
 let supply_current = -i(Vsupply)
 let reference_current = i(Vreference)
-let m1_ma = m1_current[last] * 1e3
-let buffer_ma = (supply_current[last] - cascode_current[last] - reference_current[last]) * 1e3
-echo "m1_ma = $&m1_ma"
-echo "buffer_ma = $&buffer_ma"
+let m1_a = m1_current[last]
+let tcoil_a = tcoil_current[last]
+let supply_a = supply_current[last]
+let reference_a = reference_current[last]
+set numdgt=10
+print m1_a tcoil_a supply_a reference_a > branch_currents.txt
 
 * WAKE-UP
 let wake_level = 0.99 * m1_current[last]
@@ -48,7 +50,7 @@ let wake_ns = (wake_at - 100n) * 1e9
 echo "wake_ns = $&wake_ns"
 
 * SATURATION LISTING
-* Read with the netlist by the post script, which drops the enable switches by their terminals
+* Read with the netlist by the post script, which drops the logic, the enable switches and the dummies
 set width=1000
 show n : vds vdss vsat ids > mos_listing.txt
 .endc

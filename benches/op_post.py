@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -10,6 +11,8 @@ CORE_PATH = "n.xdut.xcore."
 LISTED = ("vds", "vdss", "vsat", "ids")
 MOS_MODELS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$")
 SUPPLIES = {"vdd", "vss"}
+CONTROL_PINS = {"en", "gain"}
+BRANCH_CURRENTS = ("m1_a", "tcoil_a", "supply_a", "reference_a")
 
 
 def read_listing(path):
@@ -57,16 +60,37 @@ def read_core_mos_text(text, cell="cutlna_core", path="netlist"):
     return devices
 
 
+def inverter_outputs(devices, inputs):
+    """Nets that a CMOS inverter on VDD and VSS drives from one of the input nets."""
+    rails = {}
+    for drain, gate, source, model in devices.values():
+        rail = "vss" if model.endswith("nmos") else "vdd"
+        others = {drain, source} - {rail}
+        if gate in inputs and rail in (drain, source) and len(others) == 1 and not others & SUPPLIES:
+            rails.setdefault((gate, others.pop()), set()).add(rail)
+    return {output for (_, output), found in rails.items() if found == SUPPLIES}
+
+
+def logic_nets(devices):
+    """The control pins and every net that the inverters behind them drive, however deep."""
+    nets = set(CONTROL_PINS)
+    while True:
+        found = inverter_outputs(devices, nets) - nets
+        if not found:
+            return nets
+        nets |= found
+
+
+def logic_devices(devices):
+    """Devices whose drain and source touch only logic nets and supplies, such as the GAIN inverters."""
+    quiet = logic_nets(devices) | SUPPLIES
+    return {name for name, (drain, _, source, _) in devices.items() if {drain, source} <= quiet}
+
+
 def enable_switches(devices):
     """Devices gated by EN, or by the output of the inverter that EN drives."""
-    on_enable = {name for name, (_, gate, _, _) in devices.items() if gate == "en"}
-    outputs = {}
-    for name in on_enable:
-        drain, _, source, model = devices[name]
-        for net in {drain, source} - SUPPLIES:
-            outputs.setdefault(net, set()).add(model.endswith("pmos"))
-    inverted = {net for net, kinds in outputs.items() if kinds == {True, False}}
-    return on_enable | {name for name, (_, gate, _, _) in devices.items() if gate in inverted}
+    gates = {"en"} | inverter_outputs(devices, {"en"})
+    return {name for name, (_, gate, _, _) in devices.items() if gate in gates}
 
 
 def shorted_dummies(devices):
@@ -74,13 +98,27 @@ def shorted_dummies(devices):
     return {name for name, (drain, _, source, _) in devices.items() if drain == source}
 
 
+def left_out(devices):
+    """Devices that the saturation margin leaves out, by reason: dummies, switches, then logic.
+
+    The enable switches touch IBIAS, nbias and nsink, so the logic rule keeps them, and they go by
+    their gates: enabled, the transmission gate conducts near Vds = 0 and the pull-downs are off.
+    The shorted rule also drops a dummy tied to an analog net, which the logic rule would keep.
+    """
+    reasons = {}
+    for reason, names in (("dummies", shorted_dummies(devices)), ("switches", enable_switches(devices)),
+                          ("logic", logic_devices(devices))):
+        for name in sorted(names):
+            reasons.setdefault(name, reason)
+    return reasons
+
+
 def saturation_margin(listing, devices):
-    """Least Vds - Vdsat (vsat) over the core's devices less the enable switches and dummies."""
-    switches = enable_switches(devices)
-    dummies = shorted_dummies(devices)
+    """Least Vds - Vdsat (vsat) over the analog devices: (volts, device, kept, {reason: count})."""
+    reasons = left_out(devices)
     kept = {}
     for name in devices:
-        if name in switches or name in dummies:
+        if name in reasons:
             continue
         full = f"{CORE_PATH}{name}."
         matches = [shown for shown in listing if full.startswith(shown) or shown.startswith(full)]
@@ -89,23 +127,56 @@ def saturation_margin(listing, devices):
                 f"{name}: {len(matches)} devices of the listing match it, one expected")
         kept[name] = listing[matches[0]]
     if not kept:
-        raise rfmeasure.MeasureError("every MOS of the core was taken for an enable switch")
+        raise rfmeasure.MeasureError("every MOS of the core was left out of the saturation margin")
     worst = min(kept, key=lambda name: kept[name]["vsat"])
-    return kept[worst]["vsat"], worst, len(kept), len(switches), len(dummies)
+    counts = {reason: list(reasons.values()).count(reason) for reason in ("switches", "dummies", "logic")}
+    return kept[worst]["vsat"], worst, len(kept), counts
+
+
+# BRANCH CURRENTS
+
+def read_branch_currents(path):
+    """The deck's last-point currents in amperes, 'name = number' a line."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise rfmeasure.MeasureError(f"{path}: no such file of branch currents")
+    currents = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        value = rfmeasure.number_or_text(text.strip())
+        if not equals or not isinstance(value, float) or not math.isfinite(value):
+            raise rfmeasure.MeasureError(f"{path}:{number}: not a 'name = number' line")
+        currents[name.strip().lower()] = value
+    missing = [name for name in BRANCH_CURRENTS if name not in currents]
+    if missing:
+        raise rfmeasure.MeasureError(f"{path}: no {', '.join(missing)}")
+    return currents
+
+
+def branch_figures(currents):
+    """M1's current from Ls and the T-coil's from La. M2d takes the rest of M1's, and the buffer
+    what the supply gives less M1 and the reference."""
+    m1, tcoil = currents["m1_a"], currents["tcoil_a"]
+    return {
+        "m1_ma": m1 * 1e3,
+        "tcoil_ma": tcoil * 1e3,
+        "m2d_ma": (m1 - tcoil) * 1e3,
+        "buffer_ma": (currents["supply_a"] - m1 - currents["reference_a"]) * 1e3,
+    }
 
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     netlist = os.environ.get("SIGNOFF_NETLIST", str(folder / "cells.spice"))
     listing = read_listing(folder / "mos_listing.txt")
-    devices = read_core_mos(netlist)
-    margin, _, kept, switches, dummies = saturation_margin(listing, devices)
-    rfmeasure.print_figures({
-        "sat_margin_mv": margin * 1e3,
-        "sat_devices": kept,
-        "sat_switches": switches,
-        "sat_dummies": dummies,
-    })
+    margin, _, kept, counts = saturation_margin(listing, devices=read_core_mos(netlist))
+    figures = branch_figures(read_branch_currents(folder / "branch_currents.txt"))
+    figures.update({"sat_margin_mv": margin * 1e3, "sat_devices": kept})
+    figures.update({f"sat_{reason}": count for reason, count in counts.items()})
+    rfmeasure.print_figures(figures)
 
 
 if __name__ == "__main__":
