@@ -45,12 +45,14 @@ SUMMED_MOS_VALUES = ("ids", "gm", "gmb", "gds",
 # its own roll-off, which the listing does not give, is left out
 GATE_NOISE_REFERENCE_HZ = 1e3
 
-# The amplifier's transistors by (drain, gate, source), in the sense they conduct
-NAMED_DEVICES = {"m1": ("d1", "g1", "s1"), "m2": ("te", "g2", "s2"), "m3": ("vdd", "g3s", "buf"),
+# The amplifier's transistors by (drain, gate, source), in the sense they conduct. M2 is split
+# at S2: M2a always on, M2c on in high gain and M2d, into VDD, in low gain
+NAMED_DEVICES = {"m1": ("d1", "g1", "s1"), "m2a": ("te", "g2", "s2"), "m2c": ("te", "g2c", "s2"),
+                 "m2d": ("vdd", "g2d", "s2"), "m3": ("vdd", "g3s", "buf"),
                  "m4": ("buf", "nsink", "m4_source"), "mb": ("nbias", "nbias", "mb_source")}
 
 OP_NETS = ("vdd", "g1", "s1", "d1", "s2", "te", "tap", "g3", "g3s", "buf",
-           "g2", "nbias", "nsink", "m4_source")
+           "g2", "g2c", "g2d", "nbias", "nsink", "m4_source")
 
 # The load bench's sweep and the noise bench's
 LOAD_SWEEP_HZ = np.linspace(0.5e9, 20e9, 3901)
@@ -714,14 +716,18 @@ class Amplifier:
         q["Ls"], q["R_Ls"] = self._stamp_inductor(inductor, loss)
 
     def _cascode_node(self):
-        """C_d1 and Lm on D1, and M2 with its gate held by R_G2 and a cmim."""
+        """C_d1 and Lm on D1, then M2a, M2c and M2d from S2, each gate on its cmim, and R_G2 to VDD.
+        The device that GAIN turns off keeps its listed capacitances and leakage."""
         q = self.quantities
         q["C_d1"] = self._stamp_all(self._take("cmim", "d1", GROUND))
         inductor, loss, _ = self._take_inductor("d1")
         q["Lm"], q["R_Lm"] = self._stamp_inductor(inductor, loss)
-        self._stamp_device("m2")
+        for name in ("m2a", "m2c", "m2d"):
+            self._stamp_device(name)
         q["R_G2"] = self._stamp_all(self._take("resistor", "vdd", "g2"))
         q["C_g2"] = self._stamp_all(self._take("cmim", "g2", GROUND))
+        q["C_g2c"] = self._stamp_all(self._take("cmim", "g2c", GROUND))
+        q["C_g2d"] = self._stamp_all(self._take("cmim", "g2d", GROUND))
 
     def _tcoil_load(self):
         """La from VDD to the tap and Lb on to TE, coupled, with their losses, then R_T and C_T."""
@@ -792,9 +798,9 @@ class Amplifier:
         q["R_bond"] = self._stamp_all(self._take("R", feed, GROUND, count=1))
 
     def _remaining(self):
-        """Every part that no stage names: the enable switches and dummies, the bench reference, the
-        extracted coupling capacitors and the outside wires. The floating nets of the resistor
-        bodies stay nodes of their own, so their coupling is kept whole."""
+        """Every part that no stage names: the enable switches, the GAIN inverters, the dummies, the
+        bench reference, the extracted coupling capacitors and the outside wires. The floating nets
+        of the resistor bodies stay nodes of their own, so their coupling is kept whole."""
         for name in self.devices:
             if name not in self._placed_devices:
                 self._stamp_device(name)

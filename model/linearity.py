@@ -1,6 +1,6 @@
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from itertools import product
 from pathlib import Path
 
@@ -32,7 +32,10 @@ SWEEP_OPTIONS = "option reltol=1e-7 vntol=1e-10 abstol=1e-13"
 
 OP_FILE = "linearity_op.dat"
 OP_VECTORS = ("v(g1)", "v(s1)", "v(d1)", "v(s2)", "v(te)", "v(xcore.g2)", "v(xcore.g3s)",
-              "v(xcore.buf)")
+              "v(xcore.buf)", "v(xcore.g2d)", "v(vdd)")
+
+# GAIN states
+HIGH, LOW = 1, 0
 
 
 @dataclass(frozen=True)
@@ -51,10 +54,11 @@ class Sweep:
     name: str
     forced: tuple                # outer, inner
     vectors: tuple               # written after the scale column
-    device: str
+    devices: tuple               # that share the fitted current by their listed drain currents
     current: tuple               # terminals that the fitted current runs between, first to second
     controls: tuple              # two terminal pairs
     control_spans: tuple         # least reach of each control on both sides of its op value, V
+    states: tuple = (HIGH, LOW)  # GAIN states that run the sweep
 
 
 # The forced sources all sit in one deck, each at its op value while the others sweep.
@@ -62,29 +66,46 @@ class Sweep:
 # loads it through C_out at RF. TE is forced from D1, so M2's vds moves apart from its vgs.
 # D1 moves only 50 mV for M1, because M1 sits 0.27 V above its source at ss_cold and a wider
 # sweep reaches the triode edge, where degree 6 no longer holds.
+# With TE forced, M2a and M2c draw Lb's current and the forcing source's together. M2d's drain
+# sits on VDD, so its vds follows S2 alone and g2d is forced to move its vgs apart.
 SWEEPS = (
     Sweep(name="m1",
           forced=(Forced("Vlin_d1", "d1", "d1", 0.05, 0.005),
                   Forced("Vlin_gl", "gl", "g1", 0.06, 0.005)),
           vectors=("v(g1)", "v(s1)", "v(d1)", "l.xoutside.xls.l1#branch"),
-          device="m1", current=("drain", "source"),
+          devices=("m1",), current=("drain", "source"),
           controls=(("gate", "source"), ("drain", "source")),
           control_spans=(0.045, 0.045)),
-    Sweep(name="m2",
+    Sweep(name="tcoil",
           forced=(Forced("Vlin_te", "te", "te", 0.06, 0.005, "d1", "d1"),
                   Forced("Vlin_d1", "d1", "d1", 0.06, 0.005)),
-          vectors=("v(xcore.g2)", "v(s2)", "v(te)", "l.xoutside.xlm.l1#branch"),
-          device="m2", current=("drain", "source"),
+          vectors=("v(xcore.g2)", "v(s2)", "v(te)", "l.xoutside.xtcoil.lb#branch", "vlin_te#branch"),
+          devices=("m2a", "m2c"), current=("drain", "source"),
           controls=(("gate", "source"), ("drain", "source")),
           control_spans=(0.04, 0.05)),
+    Sweep(name="m2d",
+          forced=(Forced("Vlin_g2d", "xcore.g2d", "g2d", 0.03, 0.005),
+                  Forced("Vlin_d1", "d1", "d1", 0.06, 0.005)),
+          vectors=("v(xcore.g2d)", "v(s2)", "v(vdd)", "l.xoutside.xlm.l1#branch",
+                   "l.xoutside.xtcoil.lb#branch", "vlin_te#branch"),
+          devices=("m2d",), current=("drain", "source"),
+          controls=(("gate", "source"), ("drain", "source")),
+          control_spans=(0.06, 0.05), states=(LOW,)),
     Sweep(name="follower",
           forced=(Forced("Vlin_load", "lin_load", "buf", 0.1, 0.01),
                   Forced("Vlin_g3", "xcore.g3", "g3", 0.1, 0.005)),
           vectors=("v(xcore.g3s)", "v(xcore.buf)", "vlin_load#branch"),
-          device="m3", current=("drain", "source"),
+          devices=("m3",), current=("drain", "source"),
           controls=(("gate", "source"), ("source", "bulk")),
           control_spans=(0.06, 0.06)),
 )
+
+
+def sweeps_of(gain):
+    """The sweeps that run in one GAIN state."""
+    if gain not in (HIGH, LOW):
+        raise MeasureError(f"GAIN state {gain!r}, {HIGH} (high) or {LOW} (low) expected")
+    return tuple(sweep for sweep in SWEEPS if gain in sweep.states)
 
 
 def _controls_and_current(sweep, columns):
@@ -92,10 +113,14 @@ def _controls_and_current(sweep, columns):
     if sweep.name == "m1":
         gate, source, drain, current = columns
         return gate - source, drain - source, current
-    if sweep.name == "m2":
-        # Lm runs from D1 to S2, so M2's current flows against it
-        gate, source, drain, current = columns
-        return gate - source, drain - source, -current
+    if sweep.name == "tcoil":
+        # The forcing source's branch current leaves TE
+        gate, source, drain, coil, forcing = columns
+        return gate - source, drain - source, coil - forcing
+    if sweep.name == "m2d":
+        # Lm runs from D1 to S2, so all of M2 flows against it, and M2d takes what TE does not
+        gate, source, drain, middle, coil, forcing = columns
+        return gate - source, drain - source, -middle - (coil - forcing)
     # The load current is what M3 gives and M4 does not take, both at buf
     gate, source, current = columns
     return gate - source, source, current
@@ -105,21 +130,24 @@ def _op_controls(sweep, op):
     """The controls at the operating point, from the op file's vectors."""
     if sweep.name == "m1":
         return op["v(g1)"] - op["v(s1)"], op["v(d1)"] - op["v(s1)"]
-    if sweep.name == "m2":
+    if sweep.name == "tcoil":
         return op["v(xcore.g2)"] - op["v(s2)"], op["v(te)"] - op["v(s2)"]
+    if sweep.name == "m2d":
+        return op["v(xcore.g2d)"] - op["v(s2)"], op["v(vdd)"] - op["v(s2)"]
     return op["v(xcore.g3s)"] - op["v(xcore.buf)"], op["v(xcore.buf)"]
 
 
 # DECK
 
-def sweep_body(voltages):
-    """Lines for a deck of their own after the model bench's standard deck.
+def sweep_body(voltages, gain=HIGH):
+    """Lines for a deck of their own after the model bench's standard deck, for one GAIN state.
 
-    The forcing sources hold GL, D1, TE and g3 at all times, so no other analysis can share the
-    deck. The sweep files are written into ngspice's working folder.
+    The forcing sources hold GL, D1, TE and g3 (and g2d in low gain) at all times, so no other
+    analysis can share the deck. The sweep files are written into ngspice's working folder.
     """
+    sweeps = sweeps_of(gain)
     sources = {}
-    for sweep in SWEEPS:
+    for sweep in sweeps:
         for forced in sweep.forced:
             sources[forced.source] = forced
     needed = sorted({key for forced in sources.values()
@@ -141,7 +169,7 @@ def sweep_body(voltages):
 
     lines += [".control", SWEEP_OPTIONS, "set wr_singlescale", "op",
               f"wrdata {OP_FILE} {' '.join(OP_VECTORS)}"]
-    for sweep in SWEEPS:
+    for sweep in sweeps:
         ranges = []
         for forced in reversed(sweep.forced):
             centre = values[forced.source]
@@ -230,12 +258,12 @@ def _read_op(folder):
     return dict(zip(OP_VECTORS, table[0, 1:]))
 
 
-def read_sweeps(folder):
-    """The fitted nonlinearities of a run folder, by name."""
+def read_sweeps(folder, gain=HIGH):
+    """The fitted nonlinearities of a run folder in one GAIN state, by sweep."""
     folder = Path(folder)
     op = _read_op(folder)
     fits = {}
-    for sweep in SWEEPS:
+    for sweep in sweeps_of(gain):
         path = folder / f"linearity_{sweep.name}.dat"
         table = rfmeasure.read_columns(path, len(sweep.vectors) + 1)
         first, second, current = _controls_and_current(sweep, table[:, 1:].T)
@@ -250,9 +278,37 @@ def read_sweeps(folder):
                     f"{values.max() * 1e3:.3g} mV about its op value, +-{least * 1e3:.3g} mV needed")
             spans.append(reach)
         coefficients, residual, stability = judge_fit(str(path), first, second, current, spans)
-        fits[sweep.name] = Fit(sweep.name, sweep.device, sweep.current, sweep.controls,
+        fits[sweep.name] = Fit(sweep.name, sweep.devices[0], sweep.current, sweep.controls,
                                coefficients, centre, residual, stability)
     return fits
+
+
+def device_fits(amplifier, fits):
+    """One fit for each device, a sweep's current shared among its devices by the drain currents
+    that the operating point lists. M2a and M2c share drain, source, finger and gate level, so
+    each carries its own part of the surface, driven by its own gate."""
+    devices_of = {sweep.name: sweep.devices for sweep in SWEEPS}
+    shared = {}
+    for name, fit in fits.items():
+        if name not in devices_of:
+            raise MeasureError(f"no sweep {name}")
+        devices = devices_of[name]
+        if len(devices) == 1:
+            shared[name] = fit
+            continue
+        currents = []
+        for device in devices:
+            if device not in amplifier.devices:
+                raise MeasureError(f"the linear network has no device {device}")
+            currents.append(float(amplifier.devices[device].ids))
+        total = sum(currents)
+        if not math.isfinite(total) or total <= 0 or min(currents) < -1e-6 * total:
+            raise MeasureError(f"{' and '.join(devices)} list drain currents of {currents} A")
+        for device, current in zip(devices, currents):
+            share = max(current, 0.0) / total
+            coefficients = {key: value * share for key, value in fit.coefficients.items()}
+            shared[device] = replace(fit, name=device, device=device, coefficients=coefficients)
+    return shared
 
 
 # INTERMODULATION

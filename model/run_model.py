@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -38,11 +39,59 @@ SP_SWEEP = "sp lin 200 0.1g 20g"
 LOG_ERRORS = re.compile(r"\berror\b|doanalyses|timestep too small|singular matrix", re.IGNORECASE)
 
 
-def deck_text(title, header, netlist, body):
-    """A model bench deck: the corner, the simulated core, the top levels and the amplifier, then body."""
-    lines = [title, f".include {header}", f".include {netlist}"]
+def deck_text(title, header, netlist, body, parameters=()):
+    """A model bench deck: the corner, the parameters that the header lacks, the simulated core, the
+    top levels and the amplifier, then body."""
+    lines = [title, f".include {header}"] + list(parameters) + [f".include {netlist}"]
     lines += [f".include {path}" for path in TOP_LEVELS]
     return "\n".join(lines) + "\n\n" + AMPLIFIER + "\n" + body.rstrip() + "\n.end\n"
+
+
+# GAIN STATE
+
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
+def gain_state(header):
+    """The GAIN state of the run, 1 (high) or 0 (low), and the lines that the decks add for it.
+
+    signoff sets SIGNOFF_GAIN and writes .param gain into the header only for --at gain or a row's
+    at, so an unset parameter means the default, high gain.
+    """
+    text = os.environ.get("SIGNOFF_GAIN")
+    try:
+        value = float(text) if text is not None else float(linearity.HIGH)
+    except ValueError:
+        value = math.nan
+    if value not in (linearity.HIGH, linearity.LOW):
+        raise MeasureError(
+            f"SIGNOFF_GAIN is {text!r}, {linearity.HIGH} (high) or {linearity.LOW} (low) expected")
+    gain = int(value)
+    try:
+        lines = Path(header).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{header}: no such header")
+    declared = [setting for line in lines if line.strip().lower().startswith(".param")
+                for name, setting in PARAMETER.findall(line) if name.lower() == "gain"]
+    if not declared:
+        return gain, [f".param gain={gain}"]
+    for entry in declared:
+        try:
+            agrees = float(entry) == value
+        except ValueError:
+            agrees = False
+        if not agrees:
+            raise MeasureError(f"{header} sets gain={entry}, SIGNOFF_GAIN {text!r}")
+    return gain, []
+
+
+def check_steering(amplifier, gain):
+    """In high gain M2c conducts and M2d carries next to nothing, and the other way round in low gain."""
+    on, off = ("m2c", "m2d") if gain == linearity.HIGH else ("m2d", "m2c")
+    always = amplifier.devices["m2a"].ids
+    if amplifier.devices[on].ids < 0.5 * always or amplifier.devices[off].ids > 1e-3 * always:
+        currents = ", ".join(f"{name} {amplifier.devices[name].ids * 1e3:.4g} mA" for name in ("m2a", on, off))
+        raise MeasureError(f"GAIN is {'high' if gain == linearity.HIGH else 'low'}, but {currents}")
 
 
 def op_body(circuit):
@@ -62,13 +111,13 @@ def op_body(circuit):
     return "\n".join(lines) + "\n"
 
 
-def write_op_deck(folder, header, netlist):
+def write_op_deck(folder, header, netlist, parameters=()):
     """Two passes: the circuit read from a bare deck names the elements whose values are printed."""
     path = Path(folder) / OP_DECK
-    path.write_text(deck_text("cutlna model: operating point and S-parameters", header, netlist, ""))
+    title = "cutlna model: operating point and S-parameters"
+    path.write_text(deck_text(title, header, netlist, "", parameters))
     circuit = cutlna_model.Circuit.from_deck(path)
-    path.write_text(deck_text("cutlna model: operating point and S-parameters", header, netlist,
-                              op_body(circuit)))
+    path.write_text(deck_text(title, header, netlist, op_body(circuit), parameters))
     return path
 
 
@@ -138,15 +187,15 @@ def linear_figures(amplifier, transistors):
 
 # IIP3
 
-def iip3_figures(amplifier, folder, header, netlist):
+def iip3_figures(amplifier, folder, header, netlist, gain, parameters=()):
     """DC sweeps around the operating point on the same deck, fitted and carried through the network."""
     voltages = cutlna_model.read_op_voltages(Path(folder) / OP_VOLTAGES)
-    body = linearity.sweep_body(voltages)
+    body = linearity.sweep_body(voltages, gain)
     deck = Path(folder) / "model_sweep.sp"
     deck.write_text(deck_text("cutlna model: DC sweeps around the operating point", header, netlist,
-                              "\n".join(body)))
+                              "\n".join(body), parameters))
     run_ngspice(deck, [])
-    fits = linearity.read_sweeps(folder)
+    fits = linearity.device_fits(amplifier, linearity.read_sweeps(folder, gain))
     return {"iip3_dbm": linearity.iip3_dbm(amplifier, fits)}
 
 
@@ -160,15 +209,17 @@ def environment(name):
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    deck = write_op_deck(folder, header, netlist)
+    gain, parameters = gain_state(header)
+    deck = write_op_deck(folder, header, netlist, parameters)
     run_ngspice(deck, [LISTING, RESISTOR_MODELS, OP_VOLTAGES, TOUCHSTONE])
 
     amplifier = cutlna_model.Amplifier.from_run(folder, OP_DECK)
     corner_kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
     if abs(amplifier.temperature - corner_kelvin) > 0.01:
         raise MeasureError(f"the devices sit at {amplifier.temperature} K, the corner at {corner_kelvin} K")
+    check_steering(amplifier, gain)
     figures = linear_figures(amplifier, read_transistor_sp(folder / TOUCHSTONE))
-    figures.update(iip3_figures(amplifier, folder, header, netlist))
+    figures.update(iip3_figures(amplifier, folder, header, netlist, gain, parameters))
     rfmeasure.print_figures(figures)
 
 

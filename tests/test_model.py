@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -180,7 +181,8 @@ def test_op_voltages(tmp_path):
     voltages = cutlna_model.read_op_voltages(tmp_path / "op.txt")
     assert voltages["vdd"] == pytest.approx(0.1)
     assert voltages["buf"] == pytest.approx(1.0)
-    assert voltages["m4_source"] == pytest.approx(1.4)
+    assert voltages["g2d"] == pytest.approx(1.3)
+    assert voltages["m4_source"] == pytest.approx(1.6)
     assert not any("#" in net for net in voltages)
 
 
@@ -229,27 +231,35 @@ def test_matched_attenuator_loss_and_noise_figure():
 
 
 # REDUCED AMPLIFIER
-# Every transistor off but M1, M2 and M3, shorts and opens from extreme values, so that
-# S21 = -2 gm1 R_T gm3 / (gm3 + 1/50) and the noise of M1, R_T and M3 reach the output alone
+# Every transistor off but M1, the on part of M2 and M3, shorts and opens from extreme values, so
+# that in high gain S21 = -2 gm1 R_T gm3 / (gm3 + 1/50) and the noise of M1, R_T and M3 reach the
+# output alone. In low gain M2a passes gm2a / (gm2a + gm2d) of M1's current to TE
 
-GM1, GM2, GM3, R_T = 0.025, 0.05, 0.03, 200.0
+GM1, GM2A, GM2C, GM2D, GM3, R_T = 0.025, 0.02, 0.04, 0.06, 0.03, 200.0
 FOUR_KT0 = 4 * BOLTZMANN * T0
 SHORT, OPEN = 1e-4, 1e12
 OPEN_COIL = {"xoutside.xtcoil.la": 1.0, "xoutside.xtcoil.lb": 1e-15, "mutual": 0.0}
 
+# The device that GAIN turns off keeps a drain junction of its own
+OFF_JUNCTION = 80e-15
+STATES = {"high": {"xcore.xm2a": GM2A, "xcore.xm2c": GM2C, "xcore.xm2d": 0.0},
+          "low": {"xcore.xm2a": GM2A, "xcore.xm2c": 0.0, "xcore.xm2d": GM2D}}
 
-def part_values(part, coil):
+
+def part_values(part, coil, state="high"):
     """Listing entries (name, block, values) for one part of the reduced amplifier."""
     label = part.label
     if part.kind == "mos":
         values = dict.fromkeys(cutlna_model.MOS_VALUES, 0.0)
         values.update({"sdint": 1.0, "tk": T0, "lp_ef": 1.0, "lp_efedge": 1.0})
         gm = {"xcore.xm1": GM1, "xcore.xm1a": GM1 / 2, "xcore.xm1b": GM1 / 2,
-              "xcore.xm2": GM2, "xcore.xm3": GM3, "xcore.xm4": 0.0}.get(label)
+              "xcore.xm3": GM3, "xcore.xm4": 0.0, **STATES[state]}.get(label)
         if gm is None:
             values["gds"] = 1e-3
         else:
             values.update({"gm": gm, "sid": FOUR_KT0 * gm})
+        if label in STATES[state] and gm == 0:
+            values["cjd"] = OFF_JUNCTION
         if label == "xcore.xm1b":
             values["sdint"] = -1.0
         return [(f"n.{label}.n{part.model}"[:21], "PSP103VA", values)]
@@ -281,13 +291,14 @@ def write_block(lines, block, names, rows, key="device"):
     lines.append("")
 
 
-def reduced_run(tmp_path, split_m1=False, coil=OPEN_COIL):
+def reduced_run(tmp_path, split_m1=False, coil=OPEN_COIL, state="high"):
     netlist = (ROOT / "cells" / "cutlna_core.sp").read_text()
     if split_m1:
         netlist, count = re.subn(r"(?m)^XM1 D1 G1 S1 VSS (\S+) .*$",
                                  r"XM1A D1 G1 S1 VSS \1 w=338u l=0.13u ng=52\n"
                                  r"XM1B S1 G1 D1 VSS \1 w=338u l=0.13u ng=52", netlist)
         assert count == 1
+    tmp_path.mkdir(exist_ok=True)
     (tmp_path / "core.sp").write_text(netlist)
     (tmp_path / "header.spice").write_text("* reduced\n.temp 16.85\n")
     deck = tmp_path / "model_op.sp"
@@ -296,7 +307,7 @@ def reduced_run(tmp_path, split_m1=False, coil=OPEN_COIL):
 
     blocks = {}
     for part in circuit.parts:
-        for name, block, values in part_values(part, coil):
+        for name, block, values in part_values(part, coil, state):
             blocks.setdefault(block, {})[name] = values
     lines, printed = [], []
     for block, entries in blocks.items():
@@ -334,6 +345,45 @@ def test_reduced_amplifier_gain(tmp_path, split_m1):
     assert (m1.drain, m1.gate, m1.source, m1.fingers) == ("d1", "g1", "s1", 2 if split_m1 else 1)
     assert m1.gm == pytest.approx(GM1)
     assert amplifier.quantities["R_T"] == pytest.approx(R_T)
+
+
+def test_reduced_amplifier_names_the_split_device(tmp_path):
+    amplifier = reduced_run(tmp_path)
+    nets = {name: (device.drain, device.gate, device.source) for name, device in amplifier.devices.items()}
+    assert nets["m2a"] == ("te", "g2", "s2")
+    assert nets["m2c"] == ("te", "g2c", "s2")
+    assert nets["m2d"] == ("vdd", "g2d", "s2")
+    assert amplifier.devices["m2c"].gm == pytest.approx(GM2C)
+    assert amplifier.devices["m2d"].gm == 0
+    for name in ("C_g2", "C_g2c", "C_g2d"):
+        assert amplifier.quantities[name] == pytest.approx(1e-6)
+
+
+def test_reduced_amplifier_in_low_gain(tmp_path):
+    # M2d takes 0.75 of M1's current into VDD, so TE gets a quarter, into R_T and the off M2c's junction
+    amplifier = reduced_run(tmp_path, state="low")
+    frequency = np.array([3.1e9, 6e9, 10.6e9])
+    te = 1 / (1 / R_T + 2j * np.pi * frequency * OFF_JUNCTION)
+    expected = -2 * GM1 * GM2A / (GM2A + GM2D) * te * GM3 / (GM3 + 1 / 50)
+    assert amplifier.s_parameters(frequency).s[:, 1, 0] == pytest.approx(expected, rel=1e-4)
+    assert amplifier.devices["m2d"].gm == pytest.approx(GM2D)
+    assert amplifier.devices["m2c"].gm == 0
+
+
+def test_off_device_loads_te_in_low_gain(tmp_path):
+    # From TE, R_T, the coil and the drain junction of the M2c that GAIN turns off
+    la, lb, mutual = 2e-9, 1e-9, -0.5e-9
+    coil = {"xoutside.xtcoil.la": la, "xoutside.xtcoil.lb": lb, "mutual": mutual}
+    frequency = np.array([2e9, 8e9])
+    omega = 2 * np.pi * frequency
+    admittance = 1 / R_T + 1 / (1j * omega * (la + lb + 2 * mutual))
+    low = reduced_run(tmp_path / "low", coil=coil, state="low")
+    expected = 1 / (admittance + 1j * omega * OFF_JUNCTION)
+    assert low.load_impedance(frequency) == pytest.approx(expected, rel=1e-4)
+
+    # M2d's junction sits on VDD in high gain and leaves TE alone
+    high = reduced_run(tmp_path / "high", coil=coil)
+    assert high.load_impedance(frequency) == pytest.approx(1 / admittance, rel=1e-4)
 
 
 def test_reduced_amplifier_solve(tmp_path):
@@ -400,3 +450,74 @@ def test_bench_command_needs_signoff():
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
     assert result.stdout == ""
+
+
+# GAIN STATE
+
+def write_header(path, *parameters):
+    path.write_text("* tt\n.temp 27\n.param vdd=1.2\n" + "".join(f"{line}\n" for line in parameters))
+    return path
+
+
+@pytest.mark.parametrize("value, header, expected", [
+    (None, (), (1, [".param gain=1"])),
+    ("0", (), (0, [".param gain=0"])),
+    ("0.0", (".param gain=0.0",), (0, [])),
+    ("1.0", (".param gain=1.0",), (1, [])),
+    ("0", (".param far_added=0 gain=0",), (0, [])),
+], ids=["unset", "low, header without it", "low", "high", "shared line"])
+def test_gain_state(tmp_path, monkeypatch, value, header, expected):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_GAIN", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_GAIN", value)
+    assert run_model.gain_state(write_header(tmp_path / "header.spice", *header)) == expected
+
+
+@pytest.mark.parametrize("value, header, message", [
+    ("0.5", (), "SIGNOFF_GAIN is '0.5'"),
+    ("high", (), "SIGNOFF_GAIN is 'high'"),
+    ("", (), "SIGNOFF_GAIN is ''"),
+    (None, (".param gain=0.0",), "sets gain=0.0"),
+    ("1", (".param gain=0",), "sets gain=0"),
+], ids=["between", "a word", "empty", "header alone", "disagreeing"])
+def test_bad_gain_state_fails(tmp_path, monkeypatch, value, header, message):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_GAIN", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_GAIN", value)
+    with pytest.raises(MeasureError, match=message):
+        run_model.gain_state(write_header(tmp_path / "header.spice", *header))
+
+
+def test_gain_state_needs_the_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_GAIN", raising=False)
+    with pytest.raises(MeasureError, match="no such header"):
+        run_model.gain_state(tmp_path / "header.spice")
+
+
+def test_deck_sets_gain_after_the_header():
+    text = run_model.deck_text("title", "header.spice", "cells.spice", "", [".param gain=0"])
+    lines = text.splitlines()
+    assert lines[1:4] == [".include header.spice", ".param gain=0", ".include cells.spice"]
+    assert "Vgain gain_drive 0 {gain*vdd}" in lines
+
+
+def steered(m2a, m2c, m2d):
+    return SimpleNamespace(devices={name: SimpleNamespace(ids=amps) for name, amps in
+                                    (("m2a", m2a), ("m2c", m2c), ("m2d", m2d))})
+
+
+@pytest.mark.parametrize("gain, currents", [(1, (3.6e-3, 7.6e-3, 3e-15)), (0, (3.6e-3, 2e-15, 7.8e-3))])
+def test_steering_matches_the_state(gain, currents):
+    run_model.check_steering(steered(*currents), gain)
+
+
+@pytest.mark.parametrize("gain, currents, message", [
+    (1, (3.6e-3, 2e-15, 7.8e-3), "GAIN is high, but m2a 3.6 mA, m2c 2e-12 mA, m2d 7.8 mA"),
+    (0, (3.6e-3, 7.6e-3, 3e-15), "GAIN is low, but m2a 3.6 mA, m2d 3e-12 mA, m2c 7.6 mA"),
+    (1, (3.6e-3, 7.6e-3, 0.1e-3), "m2d 0.1 mA"),
+], ids=["low in high", "high in low", "half steered"])
+def test_steering_against_the_state_fails(gain, currents, message):
+    with pytest.raises(MeasureError, match=message):
+        run_model.check_steering(steered(*currents), gain)
