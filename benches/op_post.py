@@ -93,6 +93,27 @@ def enable_switches(devices):
     return {name for name, (_, gate, _, _) in devices.items() if gate in gates}
 
 
+def rail_switches(devices):
+    """Devices gated by a logic net that switch a node with no other MOS on it to their own rail (an
+    NMOS to VSS, a PMOS to VDD), such as the low-gain damping switch behind its cmim. A switch from
+    S2 to VSS stays, because M2a and M1 share its node."""
+    logic = logic_nets(devices)
+    inverters = logic_devices(devices)
+    candidates = {}
+    for name, (drain, gate, source, model) in devices.items():
+        rail = "vss" if model.endswith("nmos") else "vdd"
+        if name not in inverters and gate in logic and rail in (drain, source):
+            others = {drain, source} - {rail}
+            if others:
+                candidates[name] = others.pop()
+    switched = set()
+    for name, node in candidates.items():
+        on_node = {other for other, (drain, _, source, _) in devices.items() if node in (drain, source)}
+        if on_node <= set(candidates):
+            switched.add(name)
+    return switched
+
+
 def shorted_dummies(devices):
     """Devices with drain and source on one net, such as the dummy fingers beside MB."""
     return {name for name, (drain, _, source, _) in devices.items() if drain == source}
@@ -104,9 +125,10 @@ def left_out(devices):
     The enable switches touch IBIAS, nbias and nsink, so the logic rule keeps them, and they go by
     their gates: enabled, the transmission gate conducts near Vds = 0 and the pull-downs are off.
     The shorted rule also drops a dummy tied to an analog net, which the logic rule would keep.
+    The low-gain damping switch joins the switches by its rail: on, it conducts near Vds = 0.
     """
     reasons = {}
-    for reason, names in (("dummies", shorted_dummies(devices)), ("switches", enable_switches(devices)),
+    for reason, names in (("dummies", shorted_dummies(devices)), ("switches", enable_switches(devices) | rail_switches(devices)),
                           ("logic", logic_devices(devices))):
         for name in sorted(names):
             reasons.setdefault(name, reason)

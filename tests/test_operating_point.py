@@ -314,3 +314,33 @@ def test_garbled_value_fails(tmp_path):
 def test_netlist_without_core_fails():
     with pytest.raises(rfmeasure.MeasureError, match="no subcircuit cutlna_core"):
         op_post.read_core_mos_text(SCHEMATIC.replace("cutlna_core", "other"))
+
+
+# LOW-GAIN DAMPING SWITCH
+
+DAMPING = ("XSWLG lgc g2d VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2\n"
+           "XCLG lgd lgc cap_cmim w=14u l=14u\n")
+
+
+def test_damping_switch_behind_its_cmim_is_left_out():
+    devices = op_post.read_core_mos_text(GAIN_SCHEMATIC.replace(".ends", DAMPING + ".ends"))
+    assert op_post.left_out(devices)["xswlg"] == "switches"
+    assert {"xm2a", "xm2c", "xm2d"}.isdisjoint(op_post.left_out(devices))
+
+
+def test_damping_switch_fingers_of_an_extracted_core_are_left_out():
+    # Two fingers in either orientation on an unnamed node, gated by the g2d inverter's output
+    fingers = ("X40 a_70_70# a_50_40# VSS VSS sg13_lv_nmos w=5u l=0.13u\n"
+               "X41 VSS a_50_40# a_70_70# VSS sg13_lv_nmos w=5u l=0.13u\n")
+    devices = op_post.read_core_mos_text(GAIN_EXTRACTED.replace(".ends", fingers + ".ends"))
+    reasons = op_post.left_out(devices)
+    if "a_50_40#" not in op_post.logic_nets(devices):
+        pytest.fail("the extracted case has no inverter output a_50_40#")
+    assert reasons["x40"] == "switches" and reasons["x41"] == "switches"
+
+
+def test_switch_sharing_its_node_with_an_amplifying_device_stays():
+    # The same switch on TE, which M2a drives, is no damping switch
+    devices = op_post.read_core_mos_text(GAIN_SCHEMATIC.replace(
+        ".ends", "XSWLG TE g2d VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2\n.ends"))
+    assert "xswlg" not in op_post.left_out(devices)
