@@ -15,6 +15,7 @@ LOAD_OHM = 50.0
 BAND_DB = 0.5                    # settled once the tone stays this close to its new level
 LEVEL_NS = 10.0                  # each level is the mean envelope over the end of its segment
 SETTLED_DB = 0.05                # largest departure from the level inside that window
+GUARD_NS = 0.5                   # the level window stops this short of the next edge
 ONSET_NS = 2.0                   # the tone's own start, left out of the check before the first edge
 RETURN_DB = 0.1                  # last level against the one before the first edge
 MIN_SWING_V = 0.5                # GAIN must swing this far to count as toggled
@@ -61,8 +62,14 @@ def envelope(time, output):
 
 
 def level(centres, level_db, start, end, name):
-    """Mean level over the last LEVEL_NS before end, and the largest departure from it there."""
+    """Mean level over LEVEL_NS ending GUARD_NS before end, and the largest departure from it there.
+
+    The edge is timed at the midpoint of the GAIN swing, but the pin starts to move half an edge
+    earlier and the drivers' gate edges reach RFOUT through M2's overlaps within a few ps, so the
+    window stops short of it.
+    """
     half_period = 0.5 / TONE_HZ
+    end = end - GUARD_NS * 1e-9
     window = (centres >= end - LEVEL_NS * 1e-9) & (centres + half_period <= end)
     if end - LEVEL_NS * 1e-9 < start or window.sum() < SAMPLES_PER_PERIOD:
         raise rfmeasure.MeasureError(
@@ -73,7 +80,7 @@ def level(centres, level_db, start, end, name):
 
 def settling(centres, level_db, edge, end, new_level):
     """Time from the edge to the first envelope sample after which the tone stays within BAND_DB."""
-    after = np.flatnonzero((centres >= edge) & (centres + 0.5 / TONE_HZ <= end))
+    after = np.flatnonzero((centres >= edge) & (centres + 0.5 / TONE_HZ <= end - GUARD_NS * 1e-9))
     outside = np.flatnonzero(np.abs(level_db[after] - new_level) > BAND_DB)
     if not len(outside):
         return 0.0
@@ -97,7 +104,7 @@ def measure(path):
     start = time[0] + ONSET_NS * 1e-9
     lead = f"{path}: the record before the first GAIN edge, less the tone's onset,"
     initial, _ = level(centres, level_db, start, first, lead)
-    quiet = (centres >= start) & (centres + 0.5 / TONE_HZ <= first)
+    quiet = (centres >= start) & (centres + 0.5 / TONE_HZ <= first - GUARD_NS * 1e-9)
     departure = np.abs(level_db[quiet] - initial).max()
     if departure > SETTLED_DB:
         raise rfmeasure.MeasureError(

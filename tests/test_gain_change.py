@@ -192,3 +192,19 @@ def test_cut_line_fails(tmp_path):
     write_record(tmp_path / "gain_change.dat", (3e-9, 1.5e-9))
     edit_line(tmp_path / "gain_change.dat", 5000, lambda line: line[:20])
     assert_fails("gain_change_post.py", tmp_path, "columns, 3 expected")
+
+
+# EDGE FEEDTHROUGH
+
+def test_feedthrough_ahead_of_the_edge_midpoint_is_left_out(tmp_path):
+    # The drivers' edges reach RFOUT as the GAIN ramp starts, 50 ps before its midpoint. A 0.3 dB
+    # dip from the ramp's start to the midpoint must neither spoil the level nor the settling.
+    path = tmp_path / "gain_change.dat"
+    write_record(path, (2e-9, 1e-9))
+    rows = np.loadtxt(path)
+    for ramp, edge in zip(RAMPS_S, EDGES_S):
+        ahead = (rows[:, 0] >= ramp) & (rows[:, 0] < edge)
+        rows[ahead, 2] *= 10 ** (-0.3 / 20)
+    np.savetxt(path, rows, fmt="%.10e")
+    figures = measure("gain_change_post.py", tmp_path)
+    assert figures["settle_to_low_ns"] == pytest.approx(settle_time(HIGH_V, LOW_V, 2e-9) * 1e9, abs=0.05)
