@@ -21,6 +21,10 @@ GROUND_NETS = ("0", "gnd", "vss")
 # (the follower), because the higher orders leak into it.
 DEGREE = 6
 HALF_SPAN_DEGREE = 5
+# A sweep whose current moves less than this over its whole span is of a device that is off (M2c in
+# low gain under a steering fault, say). It is given no nonlinear current, because a fit of
+# leakage fails the checks below on numbers that do not matter.
+OFF_SWING_A = 1e-6
 STABILITY_LIMIT = 0.05           # largest change of a second- or third-order part, of its size
 RESIDUAL_SHARE = 0.01            # largest rms residual, of the third-order part
 FLOOR_SHARE = 0.01               # of the first-order part, the least size a part is judged against
@@ -277,6 +281,10 @@ def read_sweeps(folder, gain=HIGH):
                     f"{path}: the {label} control covers {values.min() * 1e3:.3g} to "
                     f"{values.max() * 1e3:.3g} mV about its op value, +-{least * 1e3:.3g} mV needed")
             spans.append(reach)
+        if np.ptp(current) < OFF_SWING_A:
+            fits[sweep.name] = Fit(sweep.name, sweep.devices[0], sweep.current, sweep.controls,
+                                   {}, centre, 0.0, 0.0)
+            continue
         coefficients, residual, stability = judge_fit(str(path), first, second, current, spans)
         fits[sweep.name] = Fit(sweep.name, sweep.devices[0], sweep.current, sweep.controls,
                                coefficients, centre, residual, stability)

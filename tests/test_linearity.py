@@ -550,3 +550,20 @@ def test_record_from_before_the_split_is_refused():
     # Its op file lacks v(xcore.g2d) and v(vdd), and its M2 sweep read Lm alone
     with pytest.raises(MeasureError, match="linearity_op.dat:1: 9 columns, 11 expected"):
         linearity.read_sweeps(CASES / "linearity_tt", linearity.HIGH)
+
+
+def test_off_device_gets_no_nonlinear_current(tmp_path):
+    # M2d off in low gain, as a steering slip leaves it: a few pA of leakage moving with the sweep
+    known = dict(KNOWN, m2d={(1, 0): 2e-9, (3, 0): 1e-8})
+    write_sweeps(tmp_path, linearity.LOW, known=known)
+    fits = linearity.read_sweeps(tmp_path, linearity.LOW)
+    assert fits["m2d"].coefficients == {} and fits["m2d"].coefficient(3, 0) == 0.0
+    assert fits["tcoil"].coefficient(3, 0) == pytest.approx(KNOWN["tcoil"][(3, 0)], rel=1e-6)
+
+
+def test_device_just_above_the_off_swing_is_fitted(tmp_path):
+    # 2 uA of swing over the span is taken as a conducting device and fitted in full
+    known = dict(KNOWN, m2d={(1, 0): 2e-5, (3, 0): 1e-5})
+    write_sweeps(tmp_path, linearity.LOW, known=known)
+    fits = linearity.read_sweeps(tmp_path, linearity.LOW)
+    assert fits["m2d"].coefficient(1, 0) == pytest.approx(2e-5, rel=1e-4)

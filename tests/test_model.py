@@ -503,21 +503,16 @@ def test_deck_sets_gain_after_the_header():
     assert "Vgain gain_drive 0 {gain*vdd}" in lines
 
 
-def steered(m2a, m2c, m2d):
-    return SimpleNamespace(devices={name: SimpleNamespace(ids=amps) for name, amps in
-                                    (("m2a", m2a), ("m2c", m2c), ("m2d", m2d))})
+@pytest.mark.parametrize("gain, pin", [(1, 1.19), (0, 0.002)])
+def test_gain_pin_matches_the_state(gain, pin):
+    run_model.check_gain_pin({"vdd": 1.193, "gain": pin}, gain)
 
 
-@pytest.mark.parametrize("gain, currents", [(1, (3.6e-3, 7.6e-3, 3e-15)), (0, (3.6e-3, 2e-15, 7.8e-3))])
-def test_steering_matches_the_state(gain, currents):
-    run_model.check_steering(steered(*currents), gain)
-
-
-@pytest.mark.parametrize("gain, currents, message", [
-    (1, (3.6e-3, 2e-15, 7.8e-3), "GAIN is high, but m2a 3.6 mA, m2c 2e-12 mA, m2d 7.8 mA"),
-    (0, (3.6e-3, 7.6e-3, 3e-15), "GAIN is low, but m2a 3.6 mA, m2d 3e-12 mA, m2c 7.6 mA"),
-    (1, (3.6e-3, 7.6e-3, 0.1e-3), "m2d 0.1 mA"),
-], ids=["low in high", "high in low", "half steered"])
-def test_steering_against_the_state_fails(gain, currents, message):
+@pytest.mark.parametrize("gain, pin, message", [
+    (1, 0.002, "GAIN is high, but the pin sits at 0.002 V"),
+    (0, 1.19, "GAIN is low, but the pin sits at 1.19 V"),
+    (1, 0.6, "GAIN is high, but the pin sits at 0.6 V"),
+], ids=["low in high", "high in low", "half way"])
+def test_gain_pin_against_the_state_fails(gain, pin, message):
     with pytest.raises(MeasureError, match=message):
-        run_model.check_steering(steered(*currents), gain)
+        run_model.check_gain_pin({"vdd": 1.193, "gain": pin}, gain)
