@@ -16,7 +16,7 @@ LENGTH = 0.13
 MOS = {  # kind, total width, fingers
     "XMB": ("nmos", 6.5, 1),
     "XM1": ("nmos", 676, 104),
-    "XM2A": ("nmos", 71.5, 11),
+    "XM2A": ("nmos", 58.5, 9),
     "XM2C": ("nmos", 149.5, 23),
     "XM2D": ("nmos", 149.5, 23),
     "XM3": ("nmos", 71.5, 11),
@@ -33,26 +33,29 @@ MOS = {  # kind, total width, fingers
     "XDRVCP": ("pmos", 2, 1),
     "XDRVDN": ("nmos", 1, 1),
     "XDRVDP": ("pmos", 2, 1),
+    "XSWLG": ("nmos", 10, 2),
 }
 RESISTORS = {  # kind, width, length
-    "XRMB": ("rsil", 1, 50),
+    "XRMB": ("rppd", 4, 3),
     "XRB": ("rppd", 1, 22),
     "XRG2": ("rppd", 1, 19),
     "XRT": ("rsil", 1, 90),
     "XRG3": ("rppd", 1, 19.1),
     "XRSTOP": ("rsil", 4, 6.7),
-    "XRM4": ("rsil", 10, 16),
+    "XRM4": ("rsil", 10, 8),
     "XRSINK": ("rppd", 1, 38.4),
     "XRDAMP": ("rsil", 20, 15),
+    "XRLG": ("rsil", 1, 30),
 }
 CAPACITORS = {  # width, length
     "XCBIAS": (36.5, 36.5),
     "XCIN1": (70, 70),
     "XCIN2": (70, 70),
     "XCD1": (18.72, 18.72),
-    "XCG2": (36.5, 36.5),
-    "XCG2C": (36.5, 36.5),
-    "XCG2D": (36.5, 36.5),
+    "XCG2": (18.2, 18.2),
+    "XCG2C": (18.2, 18.2),
+    "XCG2D": (12.8, 12.8),
+    "XCLG": (14, 14),
     "XCT": (8.1, 8.1),
     "XCC": (30, 30),
     "XCOUT1": (57.5, 57.5),
@@ -573,7 +576,7 @@ def build():
 
     # CHANNEL
     # Every net that crosses between the row and the bias devices owns one Metal3 track here, except G1
-    # and TE. Their resistors reach up across the channel instead, so the two drops stop at its top.
+    # and TE. Their resistors reach up across the channel instead, so the drops stop at its top.
     raised = ["G1", "TE"]
     track_nets = ["VSS", "VDD", "mb_source", "nbias", "IBIAS", "EN", "en_b", "GAIN", "gain_b", "g2", "g2c", "g2d",
                   "nsink", "m4_source"]
@@ -683,12 +686,70 @@ def build():
         bottoms.append(caps[-1].metal5[1])
         return caps[-1].metal5[2]
 
+    def damping_column(cursor):
+        # XRLG hangs from the TE bar with XCLG below it. The switch sits under the capacitor's Metal5
+        # plate, so its drain and lgc stay a capacitor away from TE, and its g2d drop runs up the
+        # column's left edge.
+        _, width, _ = RESISTORS["XRLG"]
+        cap_width, _ = cap_span("XCLG")
+        x_cap = 2.2
+        x_resistor = snap(x_cap + cap_width - 1.5 - width)
+        x_gate = 0.6
+        start = max(cursor, anchor("TE") - x_resistor - width / 2)
+        x0 = settle([("TE", x_resistor + width / 2), ("g2d", x_gate)], start)
+
+        # Resistor
+        cell = resistor(layout, "XRLG")
+        _, pad_high = terminals(cell)
+        x = x0 + x_resistor
+        body = Placed(floor, cell, x, snap(y_raised - 2.5 - pad_high[3]))
+        low, high = body.pads()
+        paint.rect("Metal1", x, high[1], x + width, y_raised - 1.0)
+        paint.stack("Metal1", "Metal4", x, y_raised - 2.5, x + width, y_raised - 1.0)
+        below.append(("TE", x + width / 2, y_raised - 1.0))
+
+        # lgd leaves on Metal1 below the channel when the resistor is too short to clear it
+        y_link = min(low[1] - 0.2, y_bias - 1.0)
+        tab = (x - 0.35, x + width + 0.35)
+        paint.rect("Metal1", x, y_link - 2.0, x + width, low[3])
+        paint.stack("Metal1", "TopMetal1", tab[0], y_link - 2.0, tab[1], y_link)
+
+        # Capacitor
+        cap = place_cap(floor, "XCLG", x0 + x_cap, y_link - 3.0)
+        paint.rect("TopMetal1", tab[0], cap.plate[3] - 2.0, tab[1], y_link - 2.0)
+
+        # Switch
+        switch = Module(layout, "XSWLG", up="drain", up_bus=1.0, down_bus=1.0, up_reach=3.0, down_reach=3.0)
+        switch.x = snap(x0 + x_gate + 1.0)
+        y_switch = snap(cap.metal5[1] - 1.0 - switch.up_bus[3])
+        floor.place(switch.cell, switch.x, y_switch)
+        below.append(("g2d", switch.x + switch.gate_drop(), y_switch + 0.6))
+
+        drain = (switch.x + switch.up_bus[0], y_switch + switch.up_bus[1],
+                 switch.x + switch.up_bus[2], y_switch + switch.up_bus[3])
+        x_tab = max(drain[0], cap.metal5[0] + 0.5)
+        paint.stack("Metal3", "Metal5", x_tab, drain[1], drain[2], drain[3])
+        paint.rect("Metal5", x_tab, drain[1], drain[2], cap.metal5[1] + 0.1)
+
+        # Its own substrate tie, which also takes the source to the VSS spine
+        source = (switch.x + switch.down_bus[0], y_switch + switch.down_bus[1],
+                  switch.x + switch.down_bus[2], y_switch + switch.down_bus[3])
+        y_tap = snap(source[1] - 1.6)
+        Placed(floor, pcell(layout, "ptap1", {"w": um_string(snap(source[2] - source[0])), "l": "1u"}),
+               source[0], y_tap)
+        paint.rect("Metal2", source[0], y_tap, source[2], source[3])
+        paint.stack("Metal1", "Metal5", source[0], y_tap, source[2], y_tap + 1.0)
+        spine_links.append((source[0], source[2], y_tap + 0.9))
+        bottoms.append(y_tap)
+        return max(cap.metal5[2], tab[1])
+
     cursor = x_mid
     cursor = resistor_column("XRB", "G1", "nbias", cursor, y_top=y_raised) + GAP
     cursor = capacitor_column(["XCBIAS"], "nbias", cursor) + GAP
     cursor = resistor_column("XRMB", "mb_source", "VSS", cursor) + GAP
     cursor = resistor_column("XRSINK", "nbias", "nsink", cursor, align=False) + GAP
     cursor = capacitor_column(["XCG2"], "g2", cursor) + GAP
+    cursor = damping_column(cursor) + GAP
     cursor = resistor_column("XRT", "TE", "tcap", cursor, y_top=y_raised) + GAP
     cursor = resistor_column("XRG2", "g2", "VDD", cursor, align=False) + GAP
     cursor = capacitor_column(["XCG2C"], "g2c", cursor) + GAP
@@ -720,9 +781,13 @@ def build():
             paint.stack("Metal3", "Metal4", x - 0.5, low, x + 0.5, high)
     for net in raised:
         (x, y, width), = [entry[1:] for entry in above if entry[0] == net]
-        (x_end, y_end), = [entry[1:] for entry in below if entry[0] == net]
+        ends = [entry[1:] for entry in below if entry[0] == net]
+        y_end = ends[0][1]
+        if any(abs(end[1] - y_end) > 1e-6 for end in ends):
+            raise RuntimeError(f"the raised resistor tops of {net} are not level")
+        xs = [x] + [end[0] for end in ends]
         floor.drop(net, x, y, y_end - 1.5, width)
-        floor.bar(net, min(x, x_end) - 0.5, y_end - 1.5, max(x, x_end) + 0.5, y_end)
+        floor.bar(net, min(xs) - 0.5, y_end - 1.5, max(xs) + 0.5, y_end)
     floor.check_drops()
 
     # OUTPUT CAPACITORS
