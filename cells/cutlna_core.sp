@@ -55,6 +55,7 @@ XDRVDP g2d GAIN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XRLG TE lgd VSS rsil w=1u l=30u                                    ; about 200 Ohm
 XCLG lgd lgc cap_cmim w=14u l=14u                                  ; 0.2 pF
 XSWLG lgc g2d VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2              ; on in low gain, about 60 Ohm
+XRBLEED lgc VSS VSS rppd w=1u l=38.4u                             ; 10 kOhm, holds lgc at VSS while the switch is off
 
 * T-COIL TERMINATION
 XRT TE tcap VSS rsil w=1u l=90u                                    ; 630 Ohm, narrow to keep its capacitance off the far end
