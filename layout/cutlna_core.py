@@ -46,6 +46,7 @@ RESISTORS = {  # kind, width, length
     "XRSINK": ("rppd", 1, 38.4),
     "XRDAMP": ("rsil", 20, 15),
     "XRLG": ("rsil", 1, 30),
+    "XRBLEED": ("rppd", 1, 38.4),
 }
 CAPACITORS = {  # width, length
     "XCBIAS": (36.5, 36.5),
@@ -687,9 +688,9 @@ def build():
         return caps[-1].metal5[2]
 
     def damping_column(cursor):
-        # XRLG hangs from the TE bar with XCLG below it. The switch sits under the capacitor's Metal5
-        # plate, so its drain and lgc stay a capacitor away from TE, and its g2d drop runs up the
-        # column's left edge.
+        # XRLG hangs from the TE bar with XCLG below it. The switch and XRBLEED sit under the capacitor's
+        # Metal5 plate, so lgc stays a capacitor away from TE, and the g2d drop runs up the column's
+        # left edge.
         _, width, _ = RESISTORS["XRLG"]
         cap_width, _ = cap_span("XCLG")
         x_cap = 2.2
@@ -731,7 +732,22 @@ def build():
         paint.stack("Metal3", "Metal5", x_tab, drain[1], drain[2], drain[3])
         paint.rect("Metal5", x_tab, drain[1], drain[2], cap.metal5[1] + 0.1)
 
-        # Its own substrate tie, which also takes the source to the VSS spine
+        # Bleed resistor, joined to the drain tab on Metal5
+        _, bleed_width, _ = RESISTORS["XRBLEED"]
+        bleed_cell = resistor(layout, "XRBLEED")
+        _, bleed_high = terminals(bleed_cell)
+        x_bleed = snap(drain[2] + GAP)
+        bleed = Placed(floor, bleed_cell, x_bleed, snap(drain[1] - 1.0 - bleed_high[3]))
+        bleed_low, bleed_high = bleed.pads()
+        paint.rect("Metal1", x_bleed, bleed_high[1], x_bleed + bleed_width, drain[3])
+        paint.stack("Metal1", "Metal5", x_bleed, drain[1], x_bleed + bleed_width, drain[3])
+        paint.rect("Metal5", drain[2] - 0.5, drain[1], x_bleed + bleed_width, drain[3])
+        paint.rect("Metal1", x_bleed, bleed_low[1] - 2.2, x_bleed + bleed_width, bleed_low[3])
+        paint.stack("Metal1", "Metal5", x_bleed, bleed_low[1] - 2.2, x_bleed + bleed_width, bleed_low[1] - 0.2)
+        spine_links.append((x_bleed, x_bleed + bleed_width, bleed_low[1] - 2.2))
+        bottoms.append(bleed_low[1] - 2.2)
+
+        # The switch's own substrate tie, which also takes its source to the VSS spine
         source = (switch.x + switch.down_bus[0], y_switch + switch.down_bus[1],
                   switch.x + switch.down_bus[2], y_switch + switch.down_bus[3])
         y_tap = snap(source[1] - 1.6)
