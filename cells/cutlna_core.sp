@@ -70,8 +70,8 @@ XCOUT1 buf RFOUT cap_cmim w=57.5u l=57.5u                          ; 10 pF in al
 XCOUT2 buf RFOUT cap_cmim w=57.5u l=57.5u
 
 * BUFFER SINK
-XM4 buf nsink m4_source VSS sg13_lv_nmos w=221u l=0.13u ng=34      ; 34 MB fingers, about 3.1 mA
-XRM4 m4_source VSS VSS rsil w=10u l=8u                             ; 6 Ohm, copies the MB source drop at 34 x the current
+XM4 buf nsink m4_source VSS sg13_lv_nmos w=292.5u l=0.13u ng=45    ; 45 MB fingers, about 4.5 mA
+XRM4 m4_source VSS VSS rsil w=10u l=6u                             ; 4.5 Ohm, copies the MB source drop at 45 x the current
 XRSINK nbias nsink VSS rppd w=1u l=38.4u                           ; 10 kOhm, keeps the buffer signal off nbias
 XCSINK1 nsink VSS cap_cmim w=36.5u l=36.5u                         ; 2 pF each, shorts the feedback through the M4 Cgd
 XCSINK2 nsink VSS cap_cmim w=36.5u l=36.5u

@@ -85,8 +85,8 @@ schematic. The figures of the fixes come from the runs that the design notes nam
        to 20 the M1 and M4 currents fall 20 to 40% there.
      - medium
      - Branch currents are budgeted from simulation at every corner with a target of at least
-       80% of typical at the slow corners. MB and M4 carry rsil source resistors that copy the
-       DC drop of Ls, and M1 keeps 85% at ss_cold (9.59 of 11.26 mA, signoff run, extracted).
+       80% of typical at the slow corners. MB's source rppd copies the DC drop of Ls at 104 times
+       the current, and M4's rsil copies MB's drop at 34 times the current (R28).
      - The op bench prints m1_ma and buffer_ma at every corner. s21_min at ss_cold.
    * - R9
      - A 5 mA buffer puts the largest of 20 mismatch samples at 17.2 to 20.3 mW, and the power
