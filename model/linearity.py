@@ -273,6 +273,10 @@ def read_sweeps(folder, gain=HIGH):
         first, second, current = _controls_and_current(sweep, table[:, 1:].T)
         centre = _op_controls(sweep, op)
         first, second = first - centre[0], second - centre[1]
+        if np.ptp(current) < OFF_SWING_A:
+            fits[sweep.name] = Fit(sweep.name, sweep.devices[0], sweep.current, sweep.controls,
+                                   {}, centre, 0.0, 0.0)
+            continue
         spans = []
         for label, values, least in zip(("first", "second"), (first, second), sweep.control_spans):
             reach = min(-values.min(), values.max())
@@ -281,10 +285,6 @@ def read_sweeps(folder, gain=HIGH):
                     f"{path}: the {label} control covers {values.min() * 1e3:.3g} to "
                     f"{values.max() * 1e3:.3g} mV about its op value, +-{least * 1e3:.3g} mV needed")
             spans.append(reach)
-        if np.ptp(current) < OFF_SWING_A:
-            fits[sweep.name] = Fit(sweep.name, sweep.devices[0], sweep.current, sweep.controls,
-                                   {}, centre, 0.0, 0.0)
-            continue
         coefficients, residual, stability = judge_fit(str(path), first, second, current, spans)
         fits[sweep.name] = Fit(sweep.name, sweep.devices[0], sweep.current, sweep.controls,
                                coefficients, centre, residual, stability)
