@@ -5,6 +5,9 @@ The plan was reviewed once before any design work, by reading and hand calculati
 The first circuit as built was reviewed again with its signed-off Touchstone files and scratch
 runs (R11 to R15), two scratch studies asked whether the amplifier could hold its rows once drawn
 (R16), and the change of the load connection that followed was reviewed on its own (R17 to R21).
+The plan of the two modes was reviewed with scratch runs and a read of the landed project
+(R22 to R31). R22, R23, R25 and R26 belong to the mixer drive, which is not built yet, and are not
+in the table.
 Each finding shows a concrete failing case. No limit of the specification was eased. The last
 column names the specification row, bench figure or run that now covers the finding. The figures
 of the failing cases are the reviews' own, from hand calculation and scratch runs on the
@@ -86,7 +89,8 @@ schematic. The figures of the fixes come from the runs that the design notes nam
      - medium
      - Branch currents are budgeted from simulation at every corner with a target of at least
        80% of typical at the slow corners. MB's source rppd copies the DC drop of Ls at 104 times
-       the current, and M4's rsil copies MB's drop at 34 times the current (R28).
+       the current, and M4's rsil copies MB's drop at 45 times the current (R28). M1 keeps 89% at
+       ss_cold (8.75 of 9.88 mA, signoff run, extracted).
      - The op bench prints m1_ma and buffer_ma at every corner. s21_min at ss_cold.
    * - R9
      - A 5 mA buffer puts the largest of 20 mismatch samples at 17.2 to 20.3 mW, and the power
@@ -200,3 +204,60 @@ schematic. The figures of the fixes come from the runs that the design notes nam
      - The budgets are re-derived from the retuned design in the design notes. The gate-to-D1 gain
        is a design figure, and S11 and K are the rows that it protects.
      - d1_gain_max and delta_max of the sp bench, power of the op bench
+   * - R24
+     - The GAIN inverters' on devices sit at Vds near 0 and would fail the saturation row at every
+       corner, while leaving out every device gated by an inverter would also leave out M2c and
+       M2d. In low gain M2d's 7 mA bypasses La, so a buffer current read from La is wrong, and a
+       model that fits M2 from Lm's current sums M2a and M2d.
+     - medium
+     - Logic nets are EN, GAIN and the outputs of the inverters behind them, and a device is left
+       out only when its drain and source touch nothing else but supplies. The enable switches go
+       by their gates and the damping switch by its rail and lone node. The op bench takes M1's
+       current from Ls, the T-coil's from La, M2d's as the difference and the buffer's as the supply
+       less M1's and the reference. The model fits M2a with M2c from the T-coil's current and M2d
+       from Lm's less the T-coil's.
+     - saturation_corners in both GAIN states at every corner (op bench, 216 devices kept,
+       signoff run); tests of the op post script and of the model's fits in both states;
+       low_gain_iip3 (model bench)
+   * - R27
+     - A plain split at S2 (11, 23 and 23 fingers, ideal gate drives) gave a step of 7.8 to
+       11.1 dB at tt and S11 of -5.7 dB at 3.1 GHz in low gain, because S2's impedance carries a
+       share of the load through M2's low output resistance.
+     - high
+     - The match and the step were tuned over both modes together. The gate cmims of M2a and M2c
+       are 0.5 pF and M2d's 0.25 pF, a series R-C at TE is switched in by g2d in low gain, M2a is
+       9 fingers and Lg 0.95 nH. The step is 8.80 to 11.37 dB, the low-gain ripple 1.84 dB at tt
+       and the low-gain S11 at most -6.14 dB (ff_hot) (signoff run, extracted).
+     - step_min, step_max, low_gain_ripple, low_gain_s11, low_gain_k and low_gain_delta at every
+       corner (step and sp benches)
+   * - R28
+     - At ff and 105 C M2 left saturation (-23 mV at ff_hot), because MB's 350 Ohm rsil dropped
+       more than M1's source and let M1's current rise 17% above typical, and no row looked there.
+     - medium
+     - MB's source resistor is an rppd of about 200 Ohm that copies the Ls drop at 104 times the
+       current with a temperature coefficient near zero, and M4's copies MB's at 45 times. M1 now
+       rises 14.5% at ff_hot (11.31 against 9.88 mA) and M2 keeps 29.9 mV there in high gain
+       (signoff run, extracted). The rest of the rise follows M1's drain, which tracks VDD.
+     - saturation_corners at every corner in both GAIN states (op bench); ``make crossings``
+   * - R29
+     - No planted fault moved a figure of the model in CI. The sink-resistor fault was judged on
+       s21_min only.
+     - medium
+     - The steering fault, which swaps the inputs of the g2c and g2d drivers, runs a second time
+       judged on the model's low-gain IIP3. It reads -5.26 to -6.68 dBm against -5 dBm at every
+       corner (signoff run).
+     - the fault ``gain_sense_inverted_linearity`` (spec:low_gain_iip3)
+   * - R30
+     - The table said that MB's and M4's source resistors copy the drop of Ls, which the schematic
+       did not do, and the layout fault's patch claimed an LVS finding that its run never reaches,
+       since it stops at DRC.
+     - low
+     - R8 now states the present mirror, and the patch's comment claims only the DRC finding.
+     - reading; the fault ``substrate_tie_missing`` of ``signoff/cutlna_core.toml`` (caught by DRC)
+   * - R31
+     - ``make sim``, the README's first command, failed on a fresh clone, because every bench
+       judges the extracted core and only ``make check`` drew it.
+     - high
+     - ``sim``, every bench and design-bench target and ``crossings`` depend on the layout, and
+       ``.ci/run`` runs ``make sim`` before ``make check``.
+     - ``.ci/run`` on a fresh clone
