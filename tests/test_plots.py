@@ -13,19 +13,31 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "tools" / "plots.py"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 PNGS = ["cutlna_s21.png", "cutlna_s11.png", "cutlna_nf.png"]
+LOW_GAIN = "tt_gain_0"
+LOW_GAIN_LABEL = "tt, GAIN low"
 
 specification = importlib.util.spec_from_file_location("plots", SCRIPT)
 plots = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(plots)
 
 
-def make_run(folder, touchstone=CASES / "plots_flat.s2p", noise=CASES / "plots_flat_noise.dat"):
+def make_run(folder, touchstone=CASES / "plots_flat.s2p", noise=CASES / "plots_flat_noise.dat",
+             low_gain=CASES / "plots_flat_low.s2p"):
     for corner in CORNERS:
         (folder / "spec" / "sp" / corner).mkdir(parents=True)
         (folder / "spec" / "noise" / corner).mkdir(parents=True)
         shutil.copy(touchstone, folder / "spec" / "sp" / corner / "cutlna.s2p")
         shutil.copy(noise, folder / "spec" / "noise" / corner / "noise.dat")
+    (folder / "spec" / "sp" / LOW_GAIN).mkdir(parents=True)
+    shutil.copy(low_gain, folder / "spec" / "sp" / LOW_GAIN / "cutlna.s2p")
     return folder
+
+
+def write_flat(path, gain_db):
+    magnitude = 10 ** (gain_db / 20)
+    lines = ["# GHz S RI R 50"] + [f"{ghz} 0.1 0 {magnitude} 0 0.01 0 0.1 0"
+                                   for ghz in (1, 3.1, 10.6, 14)]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def run_plots(run, output):
@@ -45,6 +57,10 @@ def corner_line(figure, corner):
     return lines[0]
 
 
+def low_gain_lines(figure):
+    return [line for line in figure.axes[0].get_lines() if "GAIN low" in line.get_label()]
+
+
 # KNOWN CURVES
 
 def test_flat_amplifier_draws_its_figures(tmp_path):
@@ -62,6 +78,13 @@ def test_flat_amplifier_draws_its_figures(tmp_path):
         assert corner_line(nf, corner).get_ydata() == pytest.approx(3.0103, abs=1e-3)
         assert corner_line(s21, corner).get_xdata() == pytest.approx([1, 3.1, 6, 10.6, 14])
 
+    # The low-gain curve at tt, -2 dB, on the S21 plot only
+    low = low_gain_lines(s21)
+    assert len(low) == 1 and low[0].get_label() == LOW_GAIN_LABEL
+    assert low[0].get_ydata() == pytest.approx(-2.0, abs=1e-6)
+    assert low[0].get_xdata() == pytest.approx([1, 3.1, 6, 10.6, 14])
+    assert not low_gain_lines(s11) and not low_gain_lines(nf)
+
     limit = [line for line in s21.axes[0].get_lines() if line.get_label().startswith("limit")]
     assert limit[0].get_xdata() == pytest.approx([3.1, 10.6])
     assert limit[0].get_ydata() == pytest.approx([7, 7])
@@ -71,13 +94,20 @@ def test_flat_amplifier_draws_its_figures(tmp_path):
 def test_each_corner_reads_its_own_files(tmp_path):
     run = make_run(tmp_path / "run")
     for gain_db, corner in enumerate(CORNERS, 5):
-        magnitude = 10 ** (gain_db / 20)
-        lines = ["# GHz S RI R 50"] + [f"{ghz} 0.1 0 {magnitude} 0 0.01 0 0.1 0"
-                                       for ghz in (1, 3.1, 10.6, 14)]
-        (run / "spec" / "sp" / corner / "cutlna.s2p").write_text("\n".join(lines) + "\n")
+        write_flat(run / "spec" / "sp" / corner / "cutlna.s2p", gain_db)
     curves = plots.read_run(run)
     for gain_db, corner in enumerate(CORNERS, 5):
         assert curves[corner]["s21_db"] == pytest.approx(np.full(4, gain_db))
+
+
+@pytest.mark.parametrize("high_db, low_db", [(11, 1), (1, 11)])
+def test_low_gain_curve_reads_its_own_file(tmp_path, high_db, low_db):
+    run = make_run(tmp_path / "run")
+    write_flat(run / "spec" / "sp" / "tt" / "cutlna.s2p", high_db)
+    write_flat(run / "spec" / "sp" / LOW_GAIN / "cutlna.s2p", low_db)
+    s21 = plots.draw_s21(plots.read_run(run), plots.read_limits())
+    assert corner_line(s21, "tt").get_ydata() == pytest.approx(np.full(4, high_db))
+    assert low_gain_lines(s21)[0].get_ydata() == pytest.approx(np.full(4, low_db))
 
 
 def test_script_writes_small_plots(tmp_path):
@@ -125,6 +155,26 @@ def test_touchstone_short_of_the_band_fails(tmp_path):
     result = run_plots(run, tmp_path / "doc")
     assert_no_plots(result, tmp_path / "doc", "not the whole of 3.1e+09 to 1.06e+10 Hz")
     assert "ss_cold/cutlna.s2p" in result.stderr
+
+
+def test_missing_low_gain_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    shutil.rmtree(run / "spec" / "sp" / LOW_GAIN)
+    result = run_plots(run, tmp_path / "doc")
+    assert_no_plots(result, tmp_path / "doc", "tt_gain_0/cutlna.s2p: no such Touchstone file")
+
+
+def test_garbled_low_gain_fails(tmp_path):
+    run = make_run(tmp_path / "run", low_gain=CASES / "plots_garbled.s2p")
+    result = run_plots(run, tmp_path / "doc")
+    assert_no_plots(result, tmp_path / "doc", "tt_gain_0/cutlna.s2p: not a readable Touchstone file")
+
+
+def test_low_gain_short_of_the_band_fails(tmp_path):
+    run = make_run(tmp_path / "run", low_gain=CASES / "plots_narrow.s2p")
+    result = run_plots(run, tmp_path / "doc")
+    assert_no_plots(result, tmp_path / "doc", "not the whole of 3.1e+09 to 1.06e+10 Hz")
+    assert "tt_gain_0/cutlna.s2p" in result.stderr
 
 
 def test_garbled_noise_fails(tmp_path):

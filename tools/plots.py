@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import rfmeasure
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+LOW_GAIN = "tt_gain_0"           # the sp bench's run folder with GAIN low at tt
+LOW_GAIN_LABEL = "tt, GAIN low"
 LIMITS = ROOT / "signoff" / "cutlna.limits.toml"
 SHOWN_HZ = (1e9, 14e9)
 SIZE_INCHES = (6.0, 4.0)
@@ -44,14 +46,24 @@ def read_limits(path=LIMITS):
     return limits
 
 
-def read_corner(run, corner):
-    """S21 and S11 in dB from the sp bench, and NF in dB from the noise bench, of one corner."""
-    sp_path = run / "spec" / "sp" / corner / "cutlna.s2p"
+def read_sp(run, folder):
+    """S21 and S11 in dB from one run folder of the sp bench."""
+    sp_path = run / "spec" / "sp" / folder / "cutlna.s2p"
     network = rfmeasure.read_touchstone(sp_path)
     try:
         rfmeasure.band_mask(network.f, rfmeasure.BAND_HZ)
     except rfmeasure.MeasureError as error:
         raise rfmeasure.MeasureError(f"{sp_path}: {error}")
+    return {
+        "sp_hz": network.f,
+        "s21_db": rfmeasure.db20(network.s[:, 1, 0]),
+        "s11_db": rfmeasure.db20(network.s[:, 0, 0]),
+    }
+
+
+def read_corner(run, corner):
+    """S21 and S11 from the sp bench, and NF in dB from the noise bench, of one corner in high gain."""
+    curves = read_sp(run, corner)
 
     noise_path = run / "spec" / "noise" / corner / "noise.dat"
     table = rfmeasure.read_columns(noise_path, 2)
@@ -62,20 +74,17 @@ def read_corner(run, corner):
     except rfmeasure.MeasureError as error:
         raise rfmeasure.MeasureError(f"{noise_path}: {error}")
 
-    return {
-        "sp_hz": network.f,
-        "s21_db": rfmeasure.db20(network.s[:, 1, 0]),
-        "s11_db": rfmeasure.db20(network.s[:, 0, 0]),
-        "noise_hz": noise_hz,
-        "nf_db": nf_db,
-    }
+    curves.update({"noise_hz": noise_hz, "nf_db": nf_db})
+    return curves
 
 
 def read_run(run):
     run = Path(run)
     if not run.is_dir():
         raise rfmeasure.MeasureError(f"{run}: no such run folder")
-    return {corner: read_corner(run, corner) for corner in CORNERS}
+    curves = {corner: read_corner(run, corner) for corner in CORNERS}
+    curves[LOW_GAIN] = read_sp(run, LOW_GAIN)
+    return curves
 
 
 def new_axes(title, ylabel):
@@ -112,8 +121,12 @@ def finish(figure, axes):
 
 
 def draw_s21(curves, limits):
-    figure, axes = new_axes("cutlna S21", "S21 (dB)")
+    figure, axes = new_axes("cutlna S21, GAIN high unless marked", "S21 (dB)")
     draw_corners(axes, curves, "sp_hz", "s21_db", SHOWN_HZ)
+    low = curves[LOW_GAIN]
+    shown = (low["sp_hz"] >= SHOWN_HZ[0]) & (low["sp_hz"] <= SHOWN_HZ[1])
+    axes.plot(low["sp_hz"][shown] / 1e9, low["s21_db"][shown], color="tab:brown", linestyle="-.",
+              linewidth=1.6, label=LOW_GAIN_LABEL)
     band_limit(axes, limits["s21_min"], f"limit, at least {limits['s21_min']:g} dB")
     band_limit(axes, limits["s21_stretch"], f"stretch at tt, {limits['s21_stretch']:g} dB", "--")
     axes.set_xlim(SHOWN_HZ[0] / 1e9, SHOWN_HZ[1] / 1e9)
@@ -121,7 +134,7 @@ def draw_s21(curves, limits):
 
 
 def draw_s11(curves, limits):
-    figure, axes = new_axes("cutlna S11", "S11 (dB)")
+    figure, axes = new_axes("cutlna S11, GAIN high", "S11 (dB)")
     draw_corners(axes, curves, "sp_hz", "s11_db", SHOWN_HZ)
     band_limit(axes, limits["s11_max"], f"limit, at most {limits['s11_max']:g} dB")
     axes.set_xlim(SHOWN_HZ[0] / 1e9, SHOWN_HZ[1] / 1e9)
@@ -129,7 +142,7 @@ def draw_s11(curves, limits):
 
 
 def draw_nf(curves, limits):
-    figure, axes = new_axes("cutlna noise figure", "NF (dB)")
+    figure, axes = new_axes("cutlna noise figure, GAIN high", "NF (dB)")
     draw_corners(axes, curves, "noise_hz", "nf_db")
     band_limit(axes, limits["nf_max"], f"limit, at most {limits['nf_max']:g} dB")
     axes.plot([6.0], [limits["nf_6g_stretch"]], marker="v", color="tab:purple", linestyle="none",
@@ -144,7 +157,8 @@ PLOTS = {"cutlna_s21.png": draw_s21, "cutlna_s11.png": draw_s11, "cutlna_nf.png"
 
 
 def main():
-    parser = argparse.ArgumentParser(description="S21, S11 and NF of a signoff run at each corner")
+    parser = argparse.ArgumentParser(
+        description="S21, S11 and NF of a signoff run at each corner, and S21 with GAIN low at tt")
     parser.add_argument("run", help="signoff run folder, such as build/signoff/cutlna")
     parser.add_argument("output", help="folder for the PNG files")
     parser.add_argument("--limits", default=str(LIMITS), help="specification limits file")
