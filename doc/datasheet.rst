@@ -7,6 +7,13 @@ stagger-tuned peaking drives a source follower (M3 with the sink M4) into 50 Ohm
 from the inter-stage inductor Lm and a T-coil load with two staggered resonances. Bias comes from an
 NMOS mirror fed by a 100 uA reference, and the enable pin EN powers the amplifier down.
 
+The GAIN pin switches a gain step of about 10 dB. The common-gate device M2 is split at S2 into
+M2a (9 fingers, always on), M2c and M2d (23 fingers each). M2a and M2c drain into TE, and M2d
+drains into VDD. With GAIN high M2c is on, and with GAIN low M2d takes its place and dumps its share
+of M1's current into the supply. S2 and the input match therefore see nearly the same width in
+both modes. In low gain a switched R-C branch at TE damps the La resonance, which M2a alone would
+leave far less damped than the full M2 does.
+
 The IP is the drawn core ``cutlna_core``, which holds every transistor, resistor and capacitor, and
 the top cell ``cutlna``, which joins the core to ``cutlna_outside``. The outside cell holds the five
 inductors, an estimate of M1's gate resistance (0.5 Ohm in series with Lg) and an estimate of the
@@ -17,8 +24,8 @@ Block diagram
 -------------
 
 Names in capitals are pins of the core, and the lower-case nets are inside it. Parts in square
-brackets sit in ``cutlna_outside``. C_G2 on g2, C_BIAS on nbias and the source resistor of M4 are
-left out of the drawing.
+brackets sit in ``cutlna_outside``. The gate capacitors of M2a, M2c and M2d, C_BIAS on nbias and
+the 10 kOhm bleed resistor that holds the damping switch's node at VSS are left out of the drawing.
 
 ::
 
@@ -32,7 +39,14 @@ left out of the drawing.
                                                    |             |                    |
                         VSS --- C_T --- R_T ------ TE           VDD          nsink ---| M4
                                                    |                                  |
-                               VDD -- R_G2 -- g2 --| M2                              VSS
+           VSS -- switch -- C_LG -- R_LG ----------+                                 R_M4
+                  (gate g2d)                       |                                  |
+                                        +----------+                                 VSS
+                   VDD                  |          |
+                    |                   |          |
+              g2d --| M2d         g2c --| M2c g2 --| M2a, gate held at VDD by R_G2
+                    |                   |          |
+                    +-------------------+----------+
                                                    |
                                                   S2
                                                    |
@@ -53,6 +67,10 @@ left out of the drawing.
                                          +-- R_SINK -- nsink, 2 x 2 pF to VSS
 
    EN -- inverter -- transmission gate, pull-downs on nbias and nsink
+
+   GAIN --+-- inverter -- inverter -- g2c, high in high gain
+          |
+          +-- inverter -------------- g2d, high in low gain
 
 Ports
 -----
@@ -82,6 +100,9 @@ Ports
    * - EN
      - input
      - CMOS level. High enables the amplifier.
+   * - GAIN
+     - input
+     - CMOS level. High selects full gain, low the step of about 10 dB less.
 
 The core carries seven more pins, where the inductors of ``cutlna_outside`` attach.
 
@@ -104,13 +125,14 @@ The core carries seven more pins, where the inductors of ``cutlna_outside`` atta
      - M1 drain, padded by C_d1
      - Lm to S2
    * - S2
-     - M2 source
+     - sources of M2a, M2c and M2d
      - Lm from D1
    * - TAP
      - T-coil tap, the follower's input through C_c
      - La to VDD, Lb to TE
    * - TE
-     - far end of the T-coil, M2 drain, R_T and C_T termination
+     - far end of the T-coil, drains of M2a and M2c, R_T and C_T termination, low-gain damping
+       branch
      - Lb from TAP
 
 Operating conditions
@@ -127,7 +149,7 @@ Operating conditions
      - -40 to 105 C, 27 C typical
    * - Reference current into IBIAS
      - 100 uA from a current source on VDD
-   * - EN
+   * - EN and GAIN
      - CMOS level between VSS and VDD
    * - Source and load impedance
      - 50 Ohm
@@ -171,159 +193,305 @@ The amplifier is judged at five corners, and at tt with 20 mismatch seeds.
 Electrical characteristics
 --------------------------
 
-Every figure in this section is of the extracted core (capacitance only) with ``cutlna_outside``
-reattached. The runs are named as in the design notes:
-
-- signoff run is ``signoff run signoff/cutlna.toml`` (five corners, 20 mismatch seeds at tt).
-- ``make BENCH CORNER=c`` is ``signoff sim signoff/cutlna.toml BENCH --corner c``.
+Every figure in this datasheet comes from one run, ``signoff run signoff/cutlna.toml`` (called
+signoff run below), over the five corners with 20 mismatch seeds at tt. That run simulates the
+extracted core (capacitance only) with ``cutlna_outside`` reattached. The IIP3 rows and the load
+resonances are the model's, which the model bench builds from the same extracted core at each
+corner.
 
 The testbenches drive RFIN from 50 Ohm, load RFOUT with 50 Ohm and feed VDD through a 1 nH,
 0.5 Ohm bond wire. Least and largest are taken over the five corners, with the corner in
-parentheses. The limits are the specification's.
+parentheses. The limits are the specification's, except for the rows marked "own", which are the
+project's.
 
-.. list-table:: Extracted core, signoff run unless marked
+.. list-table:: GAIN high, extracted core, signoff run
    :header-rows: 1
    :widths: 30 18 13 11 13 8
 
    * - Figure
-     - Specification
+     - Limit
      - Least
      - Typical (tt)
      - Largest
      - Bench
    * - Least S21, 3.1 to 10.6 GHz
      - at least 7 dB, and 11 dB at tt (stretch)
-     - 9.61 dB (ff_hot)
-     - 11.05 dB
-     - 11.54 dB (ff_cold)
+     - 8.83 dB (ss_hot)
+     - 10.35 dB
+     - 10.84 dB (ff_cold)
      - sp
    * - S21 ripple, peak to peak in band
      - at most 3 dB at tt
-     - 1.23 dB (ff_hot)
-     - 1.92 dB
-     - 2.95 dB (ss_cold)
+     - 1.19 dB (tt)
+     - 1.19 dB
+     - 2.04 dB (ff_cold)
      - sp
    * - Largest S11, 3.1 to 10.6 GHz
      - at most -6 dB
-     - -8.84 dB (ff_hot)
-     - -7.57 dB
-     - -7.40 dB (ss_cold)
+     - -9.73 dB (ff_hot)
+     - -9.10 dB
+     - -9.01 dB (ff_cold)
      - sp
    * - Largest noise figure, 3.1 to 10.6 GHz
      - at most 6 dB
-     - 3.12 dB (ff_cold)
-     - 3.86 dB
-     - 5.00 dB (ss_hot)
+     - 3.53 dB (ff_cold)
+     - 4.36 dB
+     - 5.60 dB (ss_hot)
      - noise
    * - Noise figure at 6 GHz
      - at most 3.5 dB at tt (stretch)
-     - 1.98 dB (ff_cold)
-     - 2.51 dB
-     - 3.30 dB (ss_hot)
+     - 2.32 dB (ff_cold)
+     - 2.96 dB
+     - 3.93 dB (ss_hot)
      - noise
    * - Least Rollett K, 0.1 to 20 GHz
      - at least 1
-     - 2.43 (ff_hot)
-     - 2.86
-     - 3.30 (ss_hot)
+     - 2.40 (ff_cold)
+     - 2.93
+     - 3.73 (ss_hot)
      - sp
    * - Least K, 0.1 to 20 GHz, with -10 to +20 fF added on TE and on TAP
-     - at least 1
+     - at least 1 (own)
      - 1.59 (ff_cold)
-     - 1.90
-     - 2.41 (ss_hot)
+     - 2.03
+     - 2.79 (ss_hot)
      - sp
    * - Largest abs(delta), 0.1 to 20 GHz
      - at most 1
-     - 0.84 (ss_hot)
-     - 0.87
-     - 0.90 (ff_cold)
+     - 0.86 (ss_hot)
+     - 0.90
+     - 0.92 (ff_cold)
      - sp
    * - Supply power, EN high
      - at most 20 mW at tt
-     - 13.39 mW (ss_cold)
-     - 17.34 mW
-     - 22.12 mW (ff_hot, ``make op``)
+     - 13.60 mW (ss_cold)
+     - 16.96 mW
+     - 21.24 mW (ff_hot)
      - op
    * - Supply power, EN low
      - at most 20 uW
      - 0.95 uW (ss_cold)
      - 1.29 uW
-     - 7.31 uW (ff_hot)
+     - 7.71 uW (ff_hot)
      - off
    * - Least Vds - Vdsat at 1.08 V and -40 C
      - at least 0 mV
-     - 110.6 mV (ss)
-     - 145.1 mV
-     - 145.1 mV (tt)
+     - 122.5 mV (ss)
+     - 153.1 mV
+     - 153.1 mV (tt)
+     - op
+   * - Least Vds - Vdsat at each corner's own supply and temperature
+     - at least 0 mV (own)
+     - 29.9 mV (ff_hot)
+     - 157.6 mV
+     - 157.6 mV (tt)
      - op
    * - Wake-up time after EN rises
      - no limit
-     - 582 ns (ff_cold, ``make op``)
-     - 715 ns
-     - 848 ns (ss_hot, ``make op``)
+     - 566 ns (ff_hot)
+     - 702 ns
+     - 841 ns (ss_cold)
      - op
    * - IIP3 at 6 GHz, per tone, from the model
      - at least -15 dBm
-     - -10.36 dBm (ss_hot)
-     - -10.26 dBm
-     - -9.56 dBm (ff_cold)
+     - -6.68 dBm (ff_hot)
+     - -5.66 dBm
+     - -5.26 dBm (ff_cold)
      - model
    * - Largest abs(model S21 - transistor S21), 3.1 to 10.6 GHz
      - at most 1.5 dB
-     - 0.0030 dB (ff_hot)
-     - 0.0043 dB
-     - 0.0048 dB (ff_cold)
+     - 0.0036 dB (ff_hot)
+     - 0.0045 dB
+     - 0.0049 dB (ss_cold)
      - model
 
-Every row of the table with a limit is met at every corner where the specification applies it, and
-both stretch rows are met. No row of the specification is unmet. The switched-gain step and the
-on-chip mixer load, which the specification adds later, are not built. Ripple, supply power and the
-two stretch rows are held at tt only, so their other corners are given for information.
+Every row with a limit is met at every corner where it applies, in both GAIN states, and signoff
+run ends in SIGNOFF PASS. The S21 stretch row (11 dB at tt) is missed, at 10.35 dB. The noise
+stretch row (3.5 dB at 6 GHz and tt) is met, at 2.96 dB. Stretch rows gate nothing, so the miss is
+printed as a note and does not fail the run. Ripple, supply power and the two stretch rows are held
+at tt only, so their other corners are given for information. The on-chip mixer load, which the
+specification adds later, is not built.
 
-Signoff run takes the op bench at tt and at 1.08 V and -40 C with each corner's process and
-passives, which for ss_cold is the corner itself. The figures marked ``make op`` come from
-``make op CORNER=c`` on the extracted core, as recorded in the design notes (section "Branch
-currents and saturation"). These runs give 15.36 mW at ss_hot and 19.31 mW at ff_cold.
+Notes on the figures:
 
-Notes on the figures, from the same signoff run (extracted):
-
-- Least S21 falls at 3.1 GHz at ff_hot and between 8.3 and 9.0 GHz at the other corners. Largest
-  S11 falls at 3.1 GHz and largest NF at 10.6 GHz at every corner.
-- Least K falls between 10.5 and 11.4 GHz, and largest abs(delta) at 0.1 GHz, where the two DC
+- Least S21 falls in the dip between the two peaks, from 6.2 GHz (ff_hot) to 8.4 GHz (ss_hot).
+  Largest S11 falls at 3.1 GHz, except at ff_cold (9.1 GHz), and largest NF at 10.6 GHz at every
+  corner.
+- Least K falls between 10.5 and 11.1 GHz, and largest abs(delta) at 0.1 GHz, where the two DC
   blocks set it.
 - The K window adds -10 or +20 fF on TE and on TAP in all four combinations at every corner. The
   least, 1.59, is at ff_cold with 20 fF more on TE and 10 fF less on the tap.
-- The noise figure is taken from ``.noise`` with a noiseless 50 Ohm source and referred to 290 K
-  at every corner.
+- The noise figure is taken from ``.noise`` with a noiseless 50 Ohm source and referred to 290 K.
 - Supply power is averaged from 1.0 to 1.2 us into the op bench's transient, which raises EN at
   100 ns. It includes the 100 uA reference, which the testbench's PMOS current source draws from
-  the same supply. At tt, M1 carries 11.26 mA and the follower 3.09 mA.
-- The saturation row is taken at 1.08 V and -40 C with each corner's process and passives. M1
-  sets the least margin at ss and tt, and M2 at ff (130.4 mV).
-- Wake-up is the time from EN rising until M1's current is within 1% of its final value.
+  the same supply. At tt, M1 carries 9.88 mA and the follower 4.16 mA.
+- For the second saturation row the op bench runs at each corner's own supply and temperature in
+  both GAIN states. The power and wake-up figures of the corners other than tt come from those runs
+  with GAIN high. The first saturation row runs at 1.08 V and -40 C with each corner's process and
+  passives.
+- The saturation rows read every amplifying and bias device of the extracted core (216 finger
+  devices). They leave out the enable switches, the GAIN logic, the damping switch and the two
+  dummies beside MB. At 1.08 V and -40 C, M1 sets the least margin at ss and tt, and M2a with M2c
+  at ff (147.3 mV). At the corners' own conditions, M2a and M2c set the least margin at ff_hot,
+  where the coil's drop grows with M1's current.
+- Wake-up is the time from EN rising until M1's current first reaches 99% of its final value.
+
+Low gain
+--------
+
+The step bench sweeps S21 in both GAIN states and takes their difference at each frequency. The
+other rows come from the benches above, run with GAIN held low. The limits in this table are the
+project's own, not the specification's.
+
+.. list-table:: GAIN low, extracted core, signoff run
+   :header-rows: 1
+   :widths: 30 14 16 14 16 10
+
+   * - Figure
+     - Own limit
+     - Least
+     - Typical (tt)
+     - Largest
+     - Bench
+   * - Least gain step (S21 high less S21 low), 3.1 to 10.6 GHz
+     - at least 8 dB
+     - 8.80 dB at 5.2 GHz (ff_hot)
+     - 10.28 dB at 10.2 GHz
+     - 10.36 dB at 9.9 GHz (ff_cold)
+     - step
+   * - Largest gain step, 3.1 to 10.6 GHz
+     - at most 12 dB
+     - 10.38 dB at 8.8 GHz (ff_hot)
+     - 11.07 dB at 3.1 GHz
+     - 11.37 dB at 7.1 GHz (ff_cold)
+     - step
+   * - Least S21, 3.1 to 10.6 GHz
+     - no limit
+     - -2.05 dB (ss_hot)
+     - -0.58 dB
+     - -0.51 dB (ss_cold)
+     - sp
+   * - S21 ripple, peak to peak in band
+     - at most 3 dB at tt
+     - 1.84 dB (tt)
+     - 1.84 dB
+     - 2.92 dB (ss_hot)
+     - sp
+   * - Largest S11, 3.1 to 10.6 GHz
+     - at most -6 dB
+     - -6.66 dB (ss_cold)
+     - -6.36 dB
+     - -6.14 dB (ff_hot)
+     - sp
+   * - Least Rollett K, 0.1 to 20 GHz
+     - at least 1
+     - 9.38 (ff_cold)
+     - 17.48
+     - 33.08 (ss_hot)
+     - sp
+   * - Largest abs(delta), 0.1 to 20 GHz
+     - at most 1
+     - 0.86 (ss_hot)
+     - 0.89
+     - 0.92 (ff_cold)
+     - sp
+   * - Largest noise figure, 3.1 to 10.6 GHz
+     - at most 16 dB
+     - 12.41 dB (ff_cold)
+     - 13.26 dB
+     - 14.54 dB (ss_hot)
+     - noise
+   * - Noise figure at 6 GHz
+     - no limit
+     - 8.76 dB (ss_cold)
+     - 9.74 dB
+     - 10.87 dB (ss_hot)
+     - noise
+   * - IIP3 at 6 GHz, per tone, from the model
+     - at least -5 dBm
+     - 3.59 dBm (ss_hot)
+     - 4.84 dBm
+     - 6.29 dBm (ff_cold)
+     - model
+   * - Largest abs(model S21 - transistor S21), 3.1 to 10.6 GHz
+     - at most 1.5 dB
+     - 0.0044 dB (ff_cold)
+     - 0.0053 dB
+     - 0.0058 dB (ff_hot)
+     - model
+   * - Supply power, EN high
+     - no limit
+     - 13.67 mW (ss_cold)
+     - 17.07 mW
+     - 21.44 mW (ff_hot)
+     - op
+   * - Supply power, EN low
+     - at most 20 uW
+     - 0.95 uW (ss_cold)
+     - 1.30 uW
+     - 7.70 uW (ff_hot)
+     - off
+   * - Least Vds - Vdsat at each corner's own supply and temperature
+     - at least 0 mV
+     - 125.7 mV (ss_cold)
+     - 267.3 mV
+     - 373.0 mV (ff_cold)
+     - op
+   * - Settling time after a GAIN edge, the slower edge
+     - at most 100 ns
+     - 2.87 ns (ff_cold)
+     - 3.87 ns
+     - 5.21 ns (ss_hot)
+     - gain_change
+   * - Largest excursion at RFOUT after a GAIN edge
+     - no limit
+     - 38.9 mV (ss_hot)
+     - 52.4 mV
+     - 65.8 mV (ff_cold)
+     - gain_change
+
+Notes on the low-gain figures:
+
+- The gain step is least in mid-band at the hot corners and near the top of the band at the
+  others. Least S21 in low gain falls at 3.1 GHz at tt, ss_hot and ff_hot, and at 7.2 GHz (ff_cold)
+  and 7.9 GHz (ss_cold) at the cold corners.
+- Largest S11 falls at 3.1 GHz and largest NF at 10.6 GHz at every corner. Least K falls between
+  0.5 and 0.7 GHz.
+- At tt, M2d carries 7.24 mA of M1's 9.97 mA into VDD, and 2.73 mA flows through the T-coil.
+- The gain_change bench applies a 6 GHz tone at -30 dBm available from 50 Ohm and drives GAIN
+  through 1 kOhm with 0.1 ns edges, low at 15 ns and high again at 65 ns. Settling is the time from
+  the edge (the midpoint of GAIN's swing) until the tone's envelope stays within 0.5 dB of its new
+  level, which is its mean over the last 10 ns of the segment. The edge to low gain is the slower
+  one at every corner.
+- The excursion is the largest abs(v(RFOUT)) from an edge to the next edge or the end of the
+  record. It is 1.2 to 1.9 times the steady tone at high gain (35.2 mV at tt), and the largest
+  follows the edge to high gain at tt and at ff.
 
 Curves
 ------
 
 .. figure:: cutlna_s21.png
 
-   S21 at the five corners, extracted core (signoff run). The shaded band is 3.1 to 10.6 GHz. The
-   solid line is the 7 dB limit and the dashed line the 11 dB stretch row at tt.
+   S21 with GAIN high at the five corners and with GAIN low at tt, extracted core (signoff run).
+   The shaded band is 3.1 to 10.6 GHz. The solid line is the 7 dB limit and the dashed line the
+   11 dB stretch row at tt, both for high gain.
 
 .. figure:: cutlna_s11.png
 
-   S11 at the five corners, extracted core (signoff run), with the -6 dB limit over the band.
+   S11 with GAIN high at the five corners, extracted core (signoff run), with the -6 dB limit over
+   the band.
 
 .. figure:: cutlna_nf.png
 
-   Noise figure at the five corners, extracted core (signoff run), with the 6 dB limit and the
-   3.5 dB stretch row at 6 GHz.
+   Noise figure with GAIN high at the five corners, extracted core (signoff run), with the 6 dB
+   limit and the 3.5 dB stretch row at 6 GHz.
 
 The curves are drawn by ``make plots`` from the Touchstone and noise files of the last signoff run.
 
 Mismatch
 --------
+
+The mismatch seeds are run with GAIN high.
 
 .. list-table:: 20 mismatch seeds at tt, extracted core (signoff run)
    :header-rows: 1
@@ -335,88 +503,102 @@ Mismatch
      - Largest
    * - Least S21, 3.1 to 10.6 GHz
      - at least 7 dB
-     - 10.80 dB (seed 20)
-     - 11.05 dB
-     - 11.33 dB (seed 6)
+     - 9.96 dB (seed 7)
+     - 10.35 dB
+     - 10.60 dB (seed 5)
    * - Supply power, EN high
      - at most 20 mW
-     - 16.51 mW (seed 14)
-     - 17.34 mW
-     - 18.69 mW (seed 6)
+     - 15.57 mW (seed 7)
+     - 16.96 mW
+     - 18.03 mW (seed 5)
    * - M1 current
      - no limit
-     - 10.72 mA (seed 14)
-     - 11.26 mA
-     - 12.19 mA (seed 6)
+     - 9.07 mA (seed 7)
+     - 9.88 mA
+     - 10.51 mA (seed 5)
+   * - Follower current
+     - no limit
+     - 3.81 mA (seed 7)
+     - 4.16 mA
+     - 4.42 mA (seed 5)
 
 Linearity
 ---------
 
-IIP3 is the model's, built by the model bench from the operating point and DC sweeps of M1, M2
-and the follower on the extracted core at each corner, and carried through the small-signal
-network by the method of nonlinear currents (design notes, section "Linearity"). It is quoted per
-tone in available source power. A schematic two-tone at tt checks it once.
+IIP3 is the model's. The model bench sweeps M1, the cascode devices that feed TE (M2a with M2c in
+high gain, M2a alone in low gain), M2d in low gain and the follower around their operating point on
+the extracted core at each corner. It fits each sweep with a polynomial and carries the fits through
+the small-signal network by the method of nonlinear currents (design notes, section "Linearity").
+IIP3 is quoted per tone in available source power, for tones at 5.975 and 6.025 GHz.
 
-.. list-table:: IIP3 at 6 GHz and typical, tones at 5.975 and 6.025 GHz
-   :header-rows: 1
-
-   * - Source
-     - Core
-     - IIP3
-     - Run
-   * - model
-     - extracted
-     - -10.26 dBm
-     - signoff run
-   * - two-tone, -35 and -30 dBm per tone
-     - schematic
-     - -11.83 dBm, IM3 slope 3.005
-     - ``make two_tone``
-   * - model
-     - schematic
-     - -11.55 dBm
-     - ``signoff sim signoff/cutlna.toml model --corner tt --schematic --samples 0``
-
-The model reads 0.29 dB above the two-tone on the same schematic. The follower and M2, through
-the swing on TE, set IIP3, and M1 adds little.
+The schematic two-tone bench (``make two_tone``) is no part of signoff run, so this datasheet gives
+no two-tone figure for the design with the gain step. The model's S21 agrees
+with the transistors' in both states (the model rows above), which checks its small-signal part
+only.
 
 Load resonances
 ---------------
 
 M2's drain sees the driving-point impedance of the load at TE, which has two resonances. The low
-one is La with the whole load, a parallel resonance that R_T damps to a Q near 1. The high one is
-Lb in series with the tap and the follower's input, the stagger that lifts the top of the band.
+one is La with the whole load, a parallel resonance that R_T and M2's output damp to a Q near 1.
+The high one is Lb in series with the tap and the follower's input, the stagger that lifts the top
+of the band. Signoff run has no load bench, so the figures below are the model bench's of that run
+(``resonance_low_ghz``, ``_q``, ``resonance_high_ghz``, ``_q``). The model takes the impedance into
+TE with the amplifier biased and both ports terminated, so M2's own output and, in low gain, the
+damping branch are part of it.
 
-.. list-table:: Extracted core (``make load CORNER=c``, from the design notes, section "The new load")
+.. list-table:: Model bench, extracted core (signoff run)
    :header-rows: 1
 
    * - Figure
+     - GAIN
      - Least
      - Typical (tt)
      - Largest
    * - Low resonance
-     - 4.23 GHz (ff_hot)
-     - 4.45 GHz
-     - 4.51 GHz (ss_hot)
+     - high
+     - 4.03 GHz (ff_cold)
+     - 4.21 GHz
+     - 4.31 GHz (ss_hot)
    * - Low resonance Q
-     - 0.59 (ff_hot)
-     - 0.87
-     - 1.01 (ss_cold)
+     - high
+     - 0.56 (ff_hot)
+     - 0.71
+     - 0.80 (ss_hot)
    * - High resonance
-     - 9.56 GHz (ss_cold, ff_cold)
+     - high
+     - 9.55 GHz (ss_hot)
      - 9.58 GHz
-     - 9.58 GHz (ss_hot, ff_hot)
+     - 9.58 GHz (ff_cold)
    * - High resonance Q
-     - 11.0 (ss_hot)
-     - 14.7
-     - 18.4 (ff_cold)
-   * - Tap impedance peak
-     - 10.30 GHz, 207 Ohm (ff_hot)
-     - 10.93 GHz, 249 Ohm
-     - 11.10 GHz, 281 Ohm (ss_cold)
+     - high
+     - 12.8 (ss_hot)
+     - 18.3
+     - 24.4 (ff_cold)
+   * - Low resonance
+     - low
+     - 3.89 GHz (ff_cold)
+     - 4.32 GHz
+     - 4.57 GHz (ss_hot)
+   * - Low resonance Q
+     - low
+     - 0.69 (ff_cold)
+     - 0.78
+     - 1.01 (ss_hot)
+   * - High resonance
+     - low
+     - 9.55 GHz (ss_hot)
+     - 9.58 GHz
+     - 9.59 GHz (ff_cold)
+   * - High resonance Q
+     - low
+     - 12.8 (ss_hot)
+     - 18.0
+     - 23.8 (ss_cold)
 
-In the Touchstone files of signoff run, the lower S21 peak sits between 4.4 and 4.9 GHz and the
-upper one between 9.8 GHz (ff_hot) and 10.8 GHz (ss_cold).
+In the Touchstone files of signoff run, the lower S21 peak sits between 4.0 and 4.6 GHz and the
+upper one between 10.0 GHz (ff_hot) and 10.5 GHz (ss_cold) in high gain. In low gain they sit
+between 3.9 and 5.0 GHz and between 10.2 and 10.5 GHz.
 
 Layout
 ------
@@ -427,13 +609,13 @@ Layout
    The drawn core ``cutlna_core``, with the RF path from RFIN on the left to RFOUT on the right and
    the decoupling and bias capacitors in the row below.
 
-The core measures 524.8 x 225.0 um (118,075 um2), the bounding box of its GDS as read with
-KLayout's Python module. The same area is recorded by ``signoff run signoff/cutlna_core.toml``.
-That run reports no DRC violation and an LVS match of 40 devices and 13 ports. It does not run the
-density rules on this cell or the antenna rules.
+The core measures 569.1 x 225.0 um (128,054 um2), the bounding box of its GDS as read with
+KLayout's Python module. ``signoff run signoff/cutlna_core.toml`` records the same area
+(1.2805e+05 um2), no DRC violation and an LVS match. That run does not apply the density rules to
+this cell, and it does not run the antenna rules.
 
-The pins are labels in the core's coordinates, which run from x = 0 to 524.755 um and from
-y = -225.01 to 0 um.
+The pins are labels on the pin datatype of their metal, in the core's coordinates, which run from
+x = 0 to 569.105 um and from y = -225.01 to 0 um.
 
 .. list-table::
    :header-rows: 1
@@ -464,19 +646,19 @@ y = -225.01 to 0 um.
      - -3.00
    * - S2
      - Metal3
-     - 268.125
+     - 259.71
      - -4.00
    * - TE
      - Metal3
-     - 268.125
+     - 259.71
      - -16.90
    * - TAP
      - TopMetal1
-     - 295.045
+     - 291.815
      - -15.60
    * - RFOUT
      - Metal5
-     - 524.455
+     - 568.805
      - -29.35
    * - VSS
      - Metal3
@@ -494,6 +676,10 @@ y = -225.01 to 0 um.
      - Metal3
      - 148.90
      - -48.70
+   * - GAIN
+     - Metal3
+     - 148.90
+     - -52.30
 
 Integration
 -----------
@@ -508,7 +694,7 @@ The figures above hold with these parts outside the core:
      - Value
    * - Lg
      - GL and G1
-     - 0.9 nH, in series with 0.5 Ohm for M1's gate resistance
+     - 0.95 nH, in series with 0.5 Ohm for M1's gate resistance
    * - Ls
      - S1 and VSS
      - 0.5 nH
@@ -522,17 +708,22 @@ The figures above hold with these parts outside the core:
      - each inductor pin, RFIN, RFOUT
      - 5 fF on each inductor pin, 10 fF on RFIN and on RFOUT
 
-Each inductor carries a series resistance that gives Q = 10 at 6 GHz. We note three points for the
+Each inductor carries a series resistance that gives Q = 10 at 6 GHz. We note four points for the
 integration:
 
-- With 10 fF less on TE, the tap costs about 0.04 dB of least S21 per fF at tt and 0.09 dB per fF at
-  the fast, hot crossing with wcs passives (the ``k_window`` runs of signoff run and of
-  ``make crossings``, extracted, as given in the design notes, section "Open risks"). The T-coil's own
-  winding capacitance is in no netlist, so it must be budgeted before the coil is laid out.
-- At ff and 105 C, M2 leaves saturation at 1.32 V (Vds - Vdsat of -23 mV at ff_hot,
-  ``make op CORNER=ff_hot``, design notes). The gain rows still hold there, and the specification's
-  saturation row applies at 1.08 V and -40 C.
+- The tap's capacitance costs gain. With 10 fF less on TE, each fF more on the tap takes 0.045 dB
+  of least S21 at tt and 0.058 dB at ff_hot in high gain. Over the K window's four combinations
+  least S21 falls to 7.11 dB, at ss_hot with 10 fF less on TE and 20 fF more on the tap (the
+  ``k_window`` runs of signoff run, extracted). The T-coil's own winding capacitance is in no
+  netlist, so it must be budgeted before the coil is laid out.
+- M2a and M2c keep 29.9 mV of Vds - Vdsat at ff_hot in high gain, the least margin of any corner.
+  The lumped coil's series resistance (33 Ohm from VDD to TE) also holds at DC, and 11.3 mA flows
+  through it at ff_hot, so each added Ohm of DC resistance in the real coil takes about 11 mV of
+  this margin (a hand estimate from the op bench's current).
 - EN low opens the transmission gate between IBIAS and MB and pulls nbias and nsink to VSS. The
   power with EN low counts on a reference whose current stops when the pin is released, as that of
   a PMOS current source on VDD does. A reference that kept 100 uA flowing from VDD would add 108 to
   132 uW (100 uA times the supply range).
+- GAIN drives only the gates of two inverters on VDD, so it draws gate leakage alone. It may
+  change while the amplifier runs, and the tone at RFOUT settles within the time given under Low
+  gain.
