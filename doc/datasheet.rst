@@ -9,10 +9,10 @@ NMOS mirror fed by a 100 uA reference, and the enable pin EN powers the amplifie
 
 The GAIN pin switches a gain step of about 10 dB. The common-gate device M2 is split at S2 into
 M2a (9 fingers, always on), M2c and M2d (23 fingers each). M2a and M2c drain into TE, and M2d
-drains into VDD. With GAIN high M2c is on, and with GAIN low M2d takes its place and dumps its share
-of M1's current into the supply. S2 and the input match therefore see nearly the same width in
-both modes. In low gain a switched R-C branch at TE damps the La resonance, which M2a alone would
-leave far less damped than the full M2 does.
+drains into VDD. With GAIN high M2c is on, and with GAIN low M2d takes its place and dumps its
+share of M1's current into the supply, so S2 sees nearly the same width in both modes. In low gain
+a switched R-C branch at TE damps the La resonance, which M2a alone would leave far less damped
+than the full M2 does.
 
 The IP is the drawn core ``cutlna_core``, which holds every transistor, resistor and capacitor, and
 the top cell ``cutlna``, which joins the core to ``cutlna_outside``. The outside cell holds the five

@@ -9,23 +9,31 @@ The T-coil runs from VDD through La to the tap, which feeds the buffer, and thro
 end (TE), where M2's drain and the R_T, C_T termination sit. Lb keeps M2's drain capacitance off
 the buffer's input, and its series resonance with the tap lifts the top of the band.
 
+The GAIN pin switches a gain step of about 10 dB. M2 is split at S2 into M2a (9 fingers, always
+on, gate at VDD), M2c and M2d (23 fingers each). In high gain M2c joins M2a at TE. In low gain M2d
+takes its place and dumps its share of M1's current into VDD, so S2 sees nearly the same width in
+both modes. A switched R-C branch at TE damps the La resonance in low gain, which M2a alone leaves
+far less damped.
+
 ```
-                                                                         VDD
-                                                                          |
-                                                                          La
-                                                                          |
-  RFIN --C_in-- GL --Lg-- G1 -+-- M1 --- D1 --Lm-- S2 --- M2 --- TE --Lb-- TAP --C_c-- R_stop -- M3 gate
-                              |   |      |                |      |
-                nbias --R_B---+   Ls    C_d1             g2     R_T
-                                  |      |                       |
-                                 VSS    VSS                     C_T --- VSS
+                                                                                 VDD
+                                                                                  |
+                                                                                  La
+                                                                                  |
+  RFIN --C_in-- GL --Lg-- G1 -+-- M1 --- D1 --Lm-- S2 -+-- M2a --+---- TE --Lb-- TAP --C_c-- R_stop -- M3 gate
+                              |   |      |             |         |      |
+                nbias --R_B---+   Ls    C_d1           +-- M2c --+      +-- R_T -- C_T -- VSS
+                                  |      |             |                |
+                                 VSS    VSS            +-- M2d -- VDD   +-- R_LG -- C_LG -- switch -- VSS
 
   M3 (follower, gate held at VDD by R_G3) --- buf --C_out-- RFOUT
                                                |
-                                               M4 (sink) --- VSS
+                                               M4 (sink) --- R_M4 --- VSS
 
-  IBIAS --transmission gate-- MB (diode) --- nbias --- M1 gate through R_B, M4 gate through a filter
+  IBIAS --transmission gate-- MB (diode, R_MB) --- nbias --- M1 gate through R_B, M4 gate through a filter
   EN --- inverter --- transmission gate, pull-downs on the bias lines
+  GAIN --- two inverters --- M2c gate (on in high gain)
+  GAIN --- one inverter ---- M2d gate and the damping switch (on in low gain)
 ```
 
 The transistors, resistors and capacitors form the drawn core `cutlna_core`. The five inductors
@@ -37,36 +45,58 @@ gate-resistance estimate and the estimate of the wires from the core's pins to t
 
 Every figure below is from the extracted core with the inductors reattached, made by
 `signoff run signoff/cutlna.toml` over the five corners (tt is 1.2 V and 27 C) and 20 mismatch
-seeds at tt. The branch currents, resonances, crossings, noise contributions and the schematic
-against the extracted core are in `doc/design_notes.rst`.
-The datasheet, with the S21, S11 and noise curves at every corner, is `doc/datasheet.rst`.
+seeds at tt. That run ends in SIGNOFF PASS. The datasheet `doc/datasheet.rst` gives every figure
+at least, typical and largest, with the S21, S11 and noise curves, and the design notes are in
+`doc/design_notes.rst`.
 
-| Figure | Limit | Typical | Worst corner | Bench |
+With GAIN high the limits are the specification's, except for the rows marked "own".
+
+| Figure | Limit | Typical | Worst | Bench |
 |---|---|---|---|---|
-| least S21, 3.1 to 10.6 GHz | at least 7 dB | 11.05 dB | 9.61 dB (ff_hot) | sp |
-| least S21 over 20 mismatch seeds | at least 7 dB | 10.80 dB | | sp |
-| S21 ripple | at most 3 dB, typical | 1.92 dB | | sp |
-| largest S11 | at most -6 dB | -7.57 dB | -7.40 dB (ss_cold) | sp |
-| largest noise figure | at most 6 dB | 3.86 dB | 5.00 dB (ss_hot) | noise |
-| least Rollett K, 0.1 to 20 GHz | above 1 | 2.86 | 2.43 (ff_hot) | sp |
-| least K with -10 to +20 fF on TE and the tap | above 1 | 1.90 | 1.59 (ff_cold) | sp |
-| largest abs(delta), 0.1 to 20 GHz | below 1 | 0.87 | 0.90 (ff_cold) | sp |
-| supply power, enabled | at most 20 mW, typical | 17.34 mW | 18.69 mW (largest of 20 seeds) | op |
-| least Vds - Vdsat at 1.08 V, -40 C | above 0 | 145 mV | 111 mV (M1, ss) | op |
-| supply power, EN low | at most 20 uW | 1.3 uW | 7.3 uW (ff_hot) | off |
-| IIP3 at 6 GHz, model | at least -15 dBm | -10.26 dBm | -10.36 dBm (ss_hot) | model |
-| model S21 against transistors | at most 1.5 dB | 0.004 dB | 0.005 dB (ff_cold) | model |
-| noise figure at 6 GHz | stretch, under 3.5 dB | 2.51 dB | | noise |
-| least S21 | stretch, above 11 dB at typical | 11.05 dB | | sp |
+| least S21, 3.1 to 10.6 GHz | at least 7 dB | 10.35 dB | 8.83 dB (ss_hot) | sp |
+| least S21 over 20 mismatch seeds | at least 7 dB | 10.35 dB | 9.96 dB (seed 7) | sp |
+| S21 ripple | at most 3 dB, typical | 1.19 dB | | sp |
+| largest S11 | at most -6 dB | -9.10 dB | -9.01 dB (ff_cold) | sp |
+| largest noise figure | at most 6 dB | 4.36 dB | 5.60 dB (ss_hot) | noise |
+| least Rollett K, 0.1 to 20 GHz | at least 1 | 2.93 | 2.40 (ff_cold) | sp |
+| least K with -10 to +20 fF on TE and the tap | at least 1 (own) | 2.03 | 1.59 (ff_cold) | sp |
+| largest abs(delta), 0.1 to 20 GHz | at most 1 | 0.90 | 0.92 (ff_cold) | sp |
+| supply power, enabled | at most 20 mW, typical | 16.96 mW | 18.03 mW (largest of 20 seeds) | op |
+| least Vds - Vdsat at 1.08 V, -40 C | at least 0 | 153 mV | 122 mV (M1, ss) | op |
+| least Vds - Vdsat at each corner's own supply and temperature | at least 0 (own) | 158 mV | 30 mV (M2a and M2c, ff_hot) | op |
+| supply power, EN low | at most 20 uW | 1.3 uW | 7.7 uW (ff_hot) | off |
+| IIP3 at 6 GHz, model | at least -15 dBm | -5.66 dBm | -6.68 dBm (ff_hot) | model |
+| model S21 against transistors | at most 1.5 dB | 0.004 dB | 0.005 dB (ss_cold) | model |
+| noise figure at 6 GHz | stretch, at most 3.5 dB at typical | 2.96 dB | | noise |
+| least S21 | stretch, at least 11 dB at typical | 10.35 dB, missed | | sp |
 
-Both stretch rows are met. The IIP3 row is the model's, built at each corner from the operating
-point and DC sweeps of the extracted core. A schematic two-tone at tt (`make two_tone`) gives
--11.83 dBm, 0.29 dB below the model on the same schematic. What is not built yet is listed in
+With GAIN low every limit is the project's own.
+
+| Figure | Limit | Typical | Worst | Bench |
+|---|---|---|---|---|
+| least gain step (S21 high less S21 low) | at least 8 dB | 10.28 dB | 8.80 dB (ff_hot) | step |
+| largest gain step | at most 12 dB | 11.07 dB | 11.37 dB (ff_cold) | step |
+| least S21, 3.1 to 10.6 GHz | none | -0.58 dB | -2.05 dB (ss_hot) | sp |
+| S21 ripple | at most 3 dB, typical | 1.84 dB | | sp |
+| largest S11 | at most -6 dB | -6.36 dB | -6.14 dB (ff_hot) | sp |
+| least Rollett K, 0.1 to 20 GHz | at least 1 | 17.5 | 9.38 (ff_cold) | sp |
+| largest abs(delta), 0.1 to 20 GHz | at most 1 | 0.89 | 0.92 (ff_cold) | sp |
+| largest noise figure | at most 16 dB | 13.26 dB | 14.54 dB (ss_hot) | noise |
+| IIP3 at 6 GHz, model | at least -5 dBm | 4.84 dBm | 3.59 dBm (ss_hot) | model |
+| model S21 against transistors | at most 1.5 dB | 0.005 dB | 0.006 dB (ff_hot) | model |
+| supply power, EN low | at most 20 uW | 1.3 uW | 7.7 uW (ff_hot) | off |
+| least Vds - Vdsat at each corner's own supply and temperature | at least 0 | 267 mV | 126 mV (ss_cold) | op |
+| settling of a 6 GHz tone after a GAIN edge, the slower edge | at most 100 ns | 3.87 ns | 5.21 ns (ss_hot) | gain_change |
+
+The noise stretch row is met. The S21 stretch row is missed, at 10.35 dB against 11 dB, and
+stretch rows gate nothing. The IIP3 rows are the model's, built at each corner from the operating
+point and DC sweeps of the extracted core. No two-tone figure of the present design is given,
+because signoff run does not include the two-tone bench. What is not built yet is listed in
 `signoff/pending`, which the check prints.
 
 ![cutlna_core layout](doc/cutlna_core_layout.png)
 
-The core measures 524.8 x 225.0 um, clean in DRC and matched in LVS
+The core measures 569.1 x 225.0 um, clean in DRC and matched in LVS
 (`signoff run signoff/cutlna_core.toml`).
 
 ## Ports
@@ -79,32 +109,35 @@ The core measures 524.8 x 225.0 um, clean in DRC and matched in LVS
 | VSS | ground | substrate |
 | IBIAS | input | 100 uA sunk by the mirror, from a PMOS current source on VDD, released when EN is low |
 | EN | input | CMOS level, high enables |
+| GAIN | input | CMOS level, high for full gain, low for the step of about 10 dB less |
 
 ## Use
 
 Two commands do everything on a fresh machine:
 
 ```
-make sim      # simulates the amplifier at typical and prints its figures
+make sim      # draws the core, simulates the amplifier at typical and prints its figures
 make check    # tests, layout, rule script, signoff run on each configuration in signoff/, pending list
 ```
 
-`make sim CORNER=ss_hot` takes another corner, and `make sp CORNER=ff_cold` runs one bench. Both
-make a Python environment in `build/venv` from `requirements.txt` on first use. CI runs
-`.ci/run`, which calls `make check`. Other targets:
+`make sim CORNER=ss_hot` takes another corner, and `make sp CORNER=ff_cold` runs one bench. Every
+bench judges the extracted core, so both draw the core first, and a bench runs in both GAIN states
+wherever a row asks for GAIN low. Both make a Python environment in `build/venv` from
+`requirements.txt` on first use. CI runs `.ci/run`, which calls `make sim` and then `make check`.
+Other targets:
 
 | Target | Does |
 |---|---|
 | `make layout` | draws the core into build/gds/cutlna_core.gds with the kit's PCells |
 | `make rules` | our own check of the substrate-tie reach (LU.b), wide-metal spacing and finger counts |
 | `make plots-layout` | redraws doc/cutlna_core_layout.png |
-| `make plots` | redraws the datasheet's S21, S11 and NF curves from the last signoff run, and the layout plot |
-| `make model CORNER=c` | the Python model at one corner: IIP3, its S21 against the transistors, NF and resonances |
-| `make two_tone` | schematic two-tone IIP3 at 6 GHz and typical (about 40 s) |
+| `make plots` | redraws the datasheet's S21 (both GAIN states), S11 and NF curves from the last signoff run, and the layout plot |
+| `make model CORNER=c` | the Python model at one corner in both GAIN states: IIP3, its S21 against the transistors, NF and resonances |
+| `make two_tone` | schematic two-tone IIP3 at 6 GHz and typical |
 | `make load CORNER=c` | frequency and Q of the two load resonances (design bench) |
 | `make kick CORNER=c` | decay of a current kick into the tap (design bench) |
 | `make noise_terms CORNER=c` | shares of the output noise at 10.6 GHz (design bench) |
-| `make crossings` | each bench once at the crossings of the ranges, outside CI, on the extracted core (about 6 minutes) |
+| `make crossings` | each bench once at the crossings of the ranges, outside CI, on the extracted core |
 
 The project needs `signoff`, the sign-off command on this machine's PATH, besides ngspice 45,
 KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` judges each row of the specification
@@ -116,7 +149,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | Folder | Holds |
 |---|---|
 | cells/ | hand-written SPICE: the core, the top cell with its outside parts, the inductor and T-coil models, the outside-wire estimate |
-| benches/ | ngspice decks (sp, noise, noise_terms, op, off, load, kick, two_tone), their post scripts and the bench reference |
+| benches/ | ngspice decks (sp, step, noise, noise_terms, op, off, gain_change, load, kick, two_tone), their post scripts and the bench reference |
 | layout/ | the core's klayout.db script, its plot script and our rule script |
 | signoff/ | the configurations, the locked limits and corners, the pending list, and the crossings configuration |
 | model/ | the Python model (small-signal network, noise, resonances) and its nonlinearity from DC sweeps, with the model bench's command |
