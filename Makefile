@@ -26,8 +26,8 @@ $(BENCHES): $(VENV)/installed layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Every bench at one corner
-# A row that applies elsewhere (a stretch row, or power at tt) makes signoff sim exit 1, so the
-# loop goes on and fails at the end
+# A row held at tt only (power) is judged at the chosen corner as well, and a miss makes signoff
+# sim exit 1, so the loop goes on and fails at the end. A missed stretch row does not
 sim: $(VENV)/installed layout
 	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; done; exit $$status
 

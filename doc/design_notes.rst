@@ -19,6 +19,12 @@ outside-wire estimate reattached in ``cutlna_outside``. The runs are named as fo
 - A tuning run is ``signoff sim`` in a scratch copy of the project with the sizes changed there.
   Such copies are not kept, and their figures are labelled so.
 
+The gain step (GAIN pin) changed the cascode, the mirror and the sink. Signoff run and the other
+named runs are of the present design. The sections Parasitic estimate and floorplan, Retune and
+the schematic-against-extracted table record how the high-gain amplifier was reached before the
+gain step, and their figures are of that earlier design (M2 as one 34-finger device, MB's 350 Ohm
+rsil, a 34-finger sink), as each of them says.
+
 Sizes
 -----
 
@@ -91,9 +97,9 @@ and the ``load`` design bench prints the frequency and Q of each from the phase 
   zero). R_T damps it to a Q near 1.
 - The high one is Lb in series with the tap and the follower's input admittance, a series
   resonance (the phase rises through zero). It is the stagger that lifts the top of the band, and
-  the voltage at the tap peaks a little above it, between 10.3 and 11.1 GHz.
+  the voltage at the tap peaks a little above it, between 10.3 and 10.9 GHz.
 
-.. list-table:: Resonances of the load, extracted core (``make load CORNER=c``)
+.. list-table:: Resonances of the load, extracted core, GAIN high (``signoff sim signoff/cutlna.toml load --corner c --samples 0``)
    :header-rows: 1
 
    * - Corner
@@ -104,50 +110,50 @@ and the ``load`` design bench prints the frequency and Q of each from the phase 
      - Tap peak, GHz
      - Tap peak, Ohm
    * - tt
-     - 4.45
-     - 0.87
+     - 4.21
+     - 0.71
      - 9.58
-     - 14.7
-     - 10.93
-     - 249
+     - 18.3
+     - 10.65
+     - 242
    * - ss_hot
-     - 4.51
-     - 0.94
-     - 9.58
-     - 11.0
-     - 11.09
-     - 244
-   * - ss_cold
-     - 4.46
-     - 1.01
-     - 9.56
-     - 18.2
-     - 11.10
-     - 281
-   * - ff_cold
      - 4.31
-     - 0.84
+     - 0.80
+     - 9.55
+     - 12.8
+     - 10.73
+     - 233
+   * - ss_cold
+     - 4.24
+     - 0.79
      - 9.56
-     - 18.4
-     - 10.78
-     - 254
-   * - ff_hot
-     - 4.23
-     - 0.59
+     - 24.2
+     - 10.81
+     - 265
+   * - ff_cold
+     - 4.03
+     - 0.66
      - 9.58
-     - 11.8
-     - 10.30
-     - 207
+     - 24.4
+     - 10.56
+     - 250
+   * - ff_hot
+     - 4.06
+     - 0.56
+     - 9.57
+     - 14.3
+     - 10.34
+     - 216
 
-So the resonances sit near 4.4 GHz and 9.6 GHz, as the specification asks. The S21 peak of the
-upper one falls between 9.8 and 10.8 GHz (read from the Touchstone files of signoff run), because
-the gain follows the tap voltage.
+So the resonances sit near 4.0 to 4.3 GHz and 9.6 GHz, as the specification asks. The S21 peak
+of the upper one falls between 10.0 and 10.5 GHz (read from the Touchstone files of signoff run,
+GAIN high), because the gain follows the tap voltage.
 
 Parasitic estimate and floorplan
 --------------------------------
 
 The floorplan puts the RF path in one row: RFIN and C_in on the left, M1 with MB between dummy
-fingers, D1 with C_d1, M2 with room beside it for a later steering device, TE with R_T and C_T,
+fingers, D1 with C_d1, M2 (now M2d, M2c and M2a side by side), TE with R_T and C_T,
 then C_c, the stopper and M3 on the tap, M4 and C_out to RFOUT. The decoupling and bias cmim sit
 in a row below. Before the core was drawn, the schematic carried an estimate of the drawn core in
 two parts.
@@ -164,9 +170,10 @@ two parts.
 Retune
 ------
 
-Each attempt below is a set of changes judged at every corner. Attempts 1 to 3 are tuning runs on
-the schematic with the in-core estimate. Attempt 4 is a tuning run on the extracted first layout,
-and attempt 5, on the redrawn buffer gate, is the design as extracted in signoff run. The K window
+Each attempt below is a set of changes judged at every corner, before the gain step. Attempts 1 to
+3 are tuning runs on the schematic with the in-core estimate. Attempt 4 is a tuning run on the
+extracted first layout, and attempt 5, on the redrawn buffer gate, was the design as extracted in
+the signoff run of that time. The K window
 is the least Rollett K with -10 and +20 fF added on TE and on the tap.
 
 .. list-table::
@@ -217,14 +224,14 @@ is the least Rollett K with -10 and +20 fF added on TE and on the tap.
 
 Attempt 3 met every budget of the plan on the schematic (S11 -8.19 dB, power 17.07 mW), so the
 core was drawn with its sizes. The first extraction of that core, with no change, gave 10.08 dB
-at tt and 8.50 dB at ss_hot (tuning run). Attempt 5 is the design, and its figures are those of
-``signoff run``.
+at tt and 8.50 dB at ss_hot (tuning run). Attempt 5 became the high-gain design that the gain step
+started from.
 
 Budgets, re-derived
 -------------------
 
-The plan's budgets were set for the schematic before drawing. With the core drawn, they read as
-follows, from ``signoff run`` on the extracted core.
+The plan's budgets were set for the schematic before drawing. With the core drawn and the gain
+step in place, they read as follows in high gain, from ``signoff run`` on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -234,64 +241,65 @@ follows, from ``signoff run`` on the extracted core.
      - Limit
      - Where
    * - least S21
-     - 11.05 dB at tt, 9.61 dB worst
+     - 10.35 dB at tt, 8.83 dB worst
      - 7 dB
-     - worst at ff_hot, 3.1 GHz
+     - worst at ss_hot, 8.4 GHz
    * - least S21 over 20 seeds
-     - 10.80 dB
+     - 9.96 dB
      - 7 dB
-     - tt, seed 20
+     - tt, seed 7
    * - ripple
-     - 1.92 dB
+     - 1.19 dB
      - 3 dB
      - tt
    * - largest S11
-     - -7.40 dB
+     - -9.01 dB
      - -6 dB
-     - ss_cold, 3.1 GHz
+     - ff_cold, 9.1 GHz
    * - largest NF
-     - 5.00 dB
+     - 5.60 dB
      - 6 dB
      - ss_hot, 10.6 GHz
    * - least K, and in the window
-     - 2.43, 1.59
+     - 2.40, 1.59
      - 1
-     - ff_hot; ff_cold with +20 fF on TE and -10 fF on the tap
+     - ff_cold; ff_cold with +20 fF on TE and -10 fF on the tap
    * - largest abs(delta)
-     - 0.900
+     - 0.919
      - 1
      - ff_cold, 0.1 GHz
    * - supply power
-     - 17.34 mW, 18.69 mW over 20 seeds
+     - 16.96 mW, 18.03 mW over 20 seeds
      - 20 mW
      - tt
    * - Vds - Vdsat at 1.08 V and -40 C
-     - 110.6 mV
+     - 122.5 mV
      - 0 mV
-     - M1 at ss process
+     - ss_hot process
    * - power with EN low
-     - 7.3 uW
+     - 7.7 uW
      - 20 uW
      - ff_hot
    * - IIP3 at 6 GHz, model
-     - -10.26 dBm at tt, -10.36 dBm worst
+     - -5.66 dBm at tt, -6.68 dBm worst
      - -15 dBm
-     - ss_hot
+     - ff_hot
    * - model S21 against transistors
      - 0.005 dB
      - 1.5 dB
-     - ff_cold, 10.6 GHz
+     - ss_cold
 
-The gate-to-D1 gain is 2.5 to 3.5 in band (``d1_gain_max``, signoff run), well above the 1.5
-of the first plan. S11 and K are the rows that it threatens, and both hold with margin, so we keep
-it as a design figure only. The least Re(Zin) is 18 to 20 Ohm near 2 GHz (signoff run).
+The gate-to-D1 gain is 2.6 to 3.4 in band (``d1_gain_max``, signoff run, GAIN high), well above
+the 1.5 of the first plan. S11 and K are the rows that it threatens, and both hold with margin, so
+we keep it as a design figure only. The least Re(Zin) is 17.7 to 20.1 Ohm between 0.5 and 1.6 GHz
+(signoff run).
 
 Stability
 ---------
 
-K at the ports is at least 2.43 (signoff run), and the ``k_window`` row holds it above 1 with
--10 and +20 fF added on TE and on the tap at every corner. The least K there is 1.59, at
-ff_cold with 20 fF more on TE and 10 fF less on the tap. The mode that sets it is the Lb and tap
+K at the ports is at least 2.40 in high gain and 9.38 in low gain (signoff run, extracted), and
+the ``k_window`` row holds it above 1 with -10 and +20 fF added on TE and on the tap at every
+corner. The least K there is 1.59, at ff_cold with 20 fF more on TE and 10 fF less on the tap. The mode that sets it is the Lb and tap
 resonance near 11 GHz, where the follower's input resistance is negative. TE nulls on that mode,
 so R_T cannot damp it. The 14 Ohm stopper and the tighter coupling (k = -0.55) do.
 
@@ -299,25 +307,32 @@ The ports cannot see a mode that does not reach them, so the ``kick`` design ben
 20 ps current pulse into the tap and follows the tap and TE with steps of at most 0.5 ps, where
 gear integration cannot damp an 11 GHz ring.
 
-.. list-table:: Kick into the tap, extracted core (``make kick CORNER=c``)
+.. list-table:: Kick into the tap, extracted core (``signoff sim signoff/cutlna.toml kick --corner c --samples 0 --at gain=0,1``)
    :header-rows: 1
 
-   * - Corner
+   * - Corner, GAIN
      - Ring, GHz
      - Decay time, ns
      - Last quarter over first peak
-   * - tt
-     - 11.38
-     - 0.103
-     - 6.1e-5
-   * - ff_cold
-     - 11.14
-     - 0.116
-     - 1.4e-4
+   * - tt, high
+     - 11.01
+     - 0.110
+     - 5.1e-5
+   * - tt, low
+     - 10.88
+     - 0.124
+     - 5.2e-5
+   * - ff_cold, high
+     - 10.88
+     - 0.125
+     - 1.1e-4
+   * - ff_cold, low
+     - 10.59
+     - 0.135
+     - 1.3e-4
 
-The ring decays with a Q near 4 at both corners (pi times frequency times decay time). At tt
-(``make kick CORNER=tt``, extracted), about 1 uV is left in the last nanosecond of the record,
-against 15 mV just after the kick.
+The ring decays with a Q near 4 to 4.5 at both corners in both states (pi times frequency times
+decay time). Low gain rings a little longer, because M2c's output resistance no longer loads TE.
 
 Noise and gate resistance
 -------------------------
@@ -329,43 +344,48 @@ poly at up to 7.8 Ohm/sq is 390 Ohm end to end, which contacted at both ends giv
 ``cutlna_outside``, so every bench carries it. The kit's RF MOS mode is not used, because its
 fixed 40 Ohm per instance belongs to the kit's RF test cell.
 
-With the estimate, NF at ss_hot is 5.00 dB at 10.6 GHz (signoff run, extracted). Tuning runs of the
-noise bench on the extracted core with the resistor at 1 mOhm and at 2 Ohm gave 4.93 and 5.18 dB,
-so even four times the estimate leaves 0.8 dB of margin.
+With the estimate, NF at ss_hot is 5.60 dB at 10.6 GHz (signoff run, extracted), up from 5.00 dB
+before the gain step, mostly because M1 runs 9.1 mA there in place of 11.3 mA. Before the gain step,
+tuning runs of the noise bench on the extracted core with the resistor at 1 mOhm and at 2 Ohm
+moved NF by -0.07 and +0.18 dB, which was not run again.
 
-The shares of the output noise at 10.6 GHz at ss_hot (``make noise_terms CORNER=ss_hot``,
-extracted, fingers summed by the nets that they join) are:
+The shares of the output noise at 10.6 GHz at ss_hot in high gain (``make noise_terms
+CORNER=ss_hot``, extracted, fingers summed by the nets that they join, 95% of the total shown) are:
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Share
-   * - M2
-     - 33.8%
+   * - M2c
+     - 21.3%
    * - M1
-     - 15.8%
+     - 15.4%
+   * - M2a
+     - 8.5%
    * - Lm series loss
-     - 9.8%
+     - 8.2%
    * - T-coil series loss
-     - 6.7%
+     - 7.4%
    * - M3
-     - 6.3%
+     - 6.4%
    * - gate stopper
-     - 5.4%
-   * - Lg series loss
-     - 4.8%
-   * - R_T
-     - 4.5%
+     - 6.2%
    * - M4
-     - 3.6%
+     - 5.9%
+   * - R_T
+     - 4.3%
+   * - Lg series loss
+     - 4.1%
    * - M4 source rsil
-     - 3.0%
+     - 2.8%
+   * - R_G3
+     - 2.3%
    * - Ls series loss
-     - 2.6%
+     - 2.1%
 
-M2 still dominates at the top of the band. Widening it from 26 to 34 fingers took 0.3 dB off the
-largest NF in attempt 2.
+M2 (M2a with M2c, 29.8%) still dominates at the top of the band. Widening it from 26 to 34
+fingers took 0.3 dB off the largest NF in attempt 2, before the gain step.
 
 The gain step
 -------------
