@@ -531,10 +531,10 @@ the extracted core at each corner. It fits each sweep with a polynomial and carr
 the small-signal network by the method of nonlinear currents (design notes, section "Linearity").
 IIP3 is quoted per tone in available source power, for tones at 5.975 and 6.025 GHz.
 
-The schematic two-tone bench (``make two_tone``) is no part of signoff run, so this datasheet gives
-no two-tone figure for the design with the gain step. The model's S21 agrees
-with the transistors' in both states (the model rows above), which checks its small-signal part
-only.
+The schematic two-tone bench at tt (``signoff sim signoff/cutlna.toml two_tone --corner tt
+--schematic --samples 0 --at gain=0,1``, tones at -35 and -30 dBm) gives -7.18 dBm in high gain and
+4.70 dBm in low gain. The model on the same schematic gives -6.78 and 4.42 dBm, within 0.4 dB of
+the two-tone in both states.
 
 Load resonances
 ---------------

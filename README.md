@@ -90,8 +90,9 @@ With GAIN low every limit is the project's own.
 
 The noise stretch row is met. The S21 stretch row is missed, at 10.35 dB against 11 dB, and
 stretch rows gate nothing. The IIP3 rows are the model's, built at each corner from the operating
-point and DC sweeps of the extracted core. No two-tone figure of the present design is given,
-because signoff run does not include the two-tone bench. What is not built yet is listed in
+point and DC sweeps of the extracted core. A schematic two-tone at tt (`make two_tone`, and
+`--at gain=0` for low gain) gives -7.18 dBm in high gain and 4.70 dBm in low gain, against
+-6.78 and 4.42 dBm from the model on the same schematic. What is not built yet is listed in
 `signoff/pending`, which the check prints.
 
 ![cutlna_core layout](doc/cutlna_core_layout.png)
