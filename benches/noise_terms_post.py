@@ -31,7 +31,7 @@ def core_groups(text):
 
 
 def device_name(vector, groups):
-    # onoise_n.xdut.xcore.xm2.nsg13_lv_nmos: the model's inner element is dropped
+    # onoise_n.xdut.xcore.xm2a.nsg13_lv_nmos: the model's inner element is dropped
     path = [part for part in vector[len("onoise_"):].split(".")[1:-1] if part != "xdut"]
     if path and path[0] == "xcore" and len(path) > 1:
         if path[1] not in groups:

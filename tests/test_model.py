@@ -454,6 +454,14 @@ def test_bench_command_needs_signoff():
 
 # GAIN STATE
 
+def set_gain(monkeypatch, value):
+    """SIGNOFF_GAIN as signoff sets it, or unset for None."""
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_GAIN", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_GAIN", value)
+
+
 def write_header(path, *parameters):
     path.write_text("* tt\n.temp 27\n.param vdd=1.2\n" + "".join(f"{line}\n" for line in parameters))
     return path
@@ -467,10 +475,7 @@ def write_header(path, *parameters):
     ("0", (".param far_added=0 gain=0",), (0, [])),
 ], ids=["unset", "low, header without it", "low", "high", "shared line"])
 def test_gain_state(tmp_path, monkeypatch, value, header, expected):
-    if value is None:
-        monkeypatch.delenv("SIGNOFF_GAIN", raising=False)
-    else:
-        monkeypatch.setenv("SIGNOFF_GAIN", value)
+    set_gain(monkeypatch, value)
     assert run_model.gain_state(write_header(tmp_path / "header.spice", *header)) == expected
 
 
@@ -482,10 +487,7 @@ def test_gain_state(tmp_path, monkeypatch, value, header, expected):
     ("1", (".param gain=0",), "sets gain=0"),
 ], ids=["between", "a word", "empty", "header alone", "disagreeing"])
 def test_bad_gain_state_fails(tmp_path, monkeypatch, value, header, message):
-    if value is None:
-        monkeypatch.delenv("SIGNOFF_GAIN", raising=False)
-    else:
-        monkeypatch.setenv("SIGNOFF_GAIN", value)
+    set_gain(monkeypatch, value)
     with pytest.raises(MeasureError, match=message):
         run_model.gain_state(write_header(tmp_path / "header.spice", *header))
 
