@@ -5,7 +5,7 @@
 * MB is one M1 finger. Its source resistor copies the drop of Ls at 104 times the current, and is
 * rppd because Ls's loss has no temperature coefficient while rsil's is 3100 ppm/K
 XMB nbias nbias mb_source VSS sg13_lv_nmos w=6.5u l=0.13u ng=1     ; one 6.5 um finger of M1
-XRMB mb_source VSS VSS rppd w=4u l=3u                              ; about 200 Ohm, 104 x the 1.9 Ohm of Ls
+XRMB mb_source VSS VSS rppd w=4u l=3u                              ; 210 Ohm, near 104 x the 1.9 Ohm of Ls
 XCBIAS nbias VSS cap_cmim w=36.5u l=36.5u                          ; 2 pF, AC ground behind R_B
 
 * ENABLE
@@ -20,7 +20,7 @@ XPDSINK nsink en_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1          ; holds M4 of
 XCIN1 RFIN GL cap_cmim w=70u l=70u                                 ; 7.4 pF each, near the largest single cmim
 XCIN2 RFIN GL cap_cmim w=70u l=70u                                 ; 14.7 pF in all, 3.5 Ohm at 3.1 GHz
 XRB nbias G1 VSS rppd w=1u l=22u                                   ; 5.7 kOhm, above 5 kOhm at bcs, for a short wake-up
-XM1 D1 G1 S1 VSS sg13_lv_nmos w=676u l=0.13u ng=104                ; 104 MB fingers, about 11.3 mA
+XM1 D1 G1 S1 VSS sg13_lv_nmos w=676u l=0.13u ng=104                ; 104 MB fingers, about 9.9 mA
 
 * CASCODE NODE PADDING
 XCD1 D1 VSS cap_cmim w=18.72u l=18.72u                             ; 0.53 pF, holds the Lm peak low-Q
@@ -28,7 +28,7 @@ XCD1 D1 VSS cap_cmim w=18.72u l=18.72u                             ; 0.53 pF, ho
 * COMMON-GATE DEVICE
 * Split at S2 for the gain step. M2a and M2c feed TE in high gain. In low gain M2d, as wide as
 * M2c, dumps its share into VDD, so S2 and the input match see nearly the same width in both modes
-XM2A TE g2 S2 VSS sg13_lv_nmos w=58.5u l=0.13u ng=9                ; always on, a 10.5 dB step at typical
+XM2A TE g2 S2 VSS sg13_lv_nmos w=58.5u l=0.13u ng=9                ; always on, 10.3 to 11.1 dB of step at typical
 XM2C TE g2c S2 VSS sg13_lv_nmos w=149.5u l=0.13u ng=23             ; on in high gain
 XM2D VDD g2d S2 VSS sg13_lv_nmos w=149.5u l=0.13u ng=23            ; on in low gain
 XRG2 VDD g2 VSS rppd w=1u l=19u                                    ; 5 kOhm, no DC flows
@@ -54,7 +54,7 @@ XDRVDP g2d GAIN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * high gain TE sees only its drain junction through 200 Ohm
 XRLG TE lgd VSS rsil w=1u l=30u                                    ; about 200 Ohm
 XCLG lgd lgc cap_cmim w=14u l=14u                                  ; 0.2 pF
-XSWLG lgc g2d VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2              ; on in low gain, about 60 Ohm
+XSWLG lgc g2d VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2              ; on in low gain, a few tens of Ohm
 XRBLEED lgc VSS VSS rppd w=1u l=38.4u                             ; 10 kOhm, holds lgc at VSS while the switch is off
 
 * T-COIL TERMINATION
@@ -70,8 +70,8 @@ XCOUT1 buf RFOUT cap_cmim w=57.5u l=57.5u                          ; 10 pF in al
 XCOUT2 buf RFOUT cap_cmim w=57.5u l=57.5u
 
 * BUFFER SINK
-XM4 buf nsink m4_source VSS sg13_lv_nmos w=292.5u l=0.13u ng=45    ; 45 MB fingers, about 4.5 mA
-XRM4 m4_source VSS VSS rsil w=10u l=6u                             ; 4.5 Ohm, copies the MB source drop at 45 x the current
+XM4 buf nsink m4_source VSS sg13_lv_nmos w=292.5u l=0.13u ng=45    ; 45 MB fingers, about 4.2 mA
+XRM4 m4_source VSS VSS rsil w=10u l=6u                             ; 5 Ohm, copies the MB source drop at 45 x the current
 XRSINK nbias nsink VSS rppd w=1u l=38.4u                           ; 10 kOhm, keeps the buffer signal off nbias
 XCSINK1 nsink VSS cap_cmim w=36.5u l=36.5u                         ; 2 pF each, shorts the feedback through the M4 Cgd
 XCSINK2 nsink VSS cap_cmim w=36.5u l=36.5u

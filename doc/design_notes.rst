@@ -71,11 +71,11 @@ Sizes
      - 14.7 pF, 10 pF
      - C_in keeps 3.1 GHz matched, and C_out holds abs(delta) at 0.1 GHz
    * - MB
-     - one 6.5 um finger, rppd of 4 x 3 um (about 200 Ohm) in its source
+     - one 6.5 um finger, rppd of 4 x 3 um (210 Ohm at typical) in its source
      - copies the drop of Ls at 104 times the current (9.88 mA at typical, signoff run), and sits
        in the M1 row between dummy fingers
    * - R_M4
-     - rsil of 10 x 6 um (about 4.5 Ohm)
+     - rsil of 10 x 6 um (5 Ohm at typical)
      - copies MB's drop at 45 times the current
    * - M1 gate resistance
      - 0.5 Ohm, in series with Lg
@@ -480,8 +480,9 @@ largest excursion at RFOUT is 65.8 mV (ff_cold, going to high gain), against a s
 before the midpoint of the pin's swing, so the post script takes each level 0.5 ns clear of the
 next edge.
 
-The mirror now copies the drop of M1's source. MB's source resistor is an rppd of 4 x 3 um (about
-200 Ohm), which drops what Ls's 1.9 Ohm drops at 104 times the current. rppd has a temperature
+The mirror now copies the drop of M1's source. MB's source resistor is an rppd of 4 x 3 um (210
+Ohm at tt, from the model's listing of signoff run), which drops about what Ls's 1.9 Ohm drops at
+104 times the current. rppd has a temperature
 coefficient near zero like Ls's loss model, where rsil's is 3100 ppm/K. M4's rsil copies MB's drop
 at 45 times the current. M1 runs 9.88 mA at tt and 11.31 mA at ff_hot (14.5% above typical, from
 16.6% with the old 350 Ohm rsil), and M2 keeps 29.9 mV at ff_hot in high gain (from -23 mV). The

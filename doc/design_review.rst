@@ -234,7 +234,7 @@ schematic. The figures of the fixes come from the runs that the design notes nam
      - At ff and 105 C M2 left saturation (-23 mV at ff_hot), because MB's 350 Ohm rsil dropped
        more than M1's source and let M1's current rise 17% above typical, and no row looked there.
      - medium
-     - MB's source resistor is an rppd of about 200 Ohm that copies the Ls drop at 104 times the
+     - MB's source resistor is an rppd of 210 Ohm that copies the Ls drop at 104 times the
        current with a temperature coefficient near zero, and M4's copies MB's at 45 times. M1 now
        rises 14.5% at ff_hot (11.31 against 9.88 mA) and M2 keeps 29.9 mV there in high gain
        (signoff run, extracted). The rest of the rise follows M1's drain, which tracks VDD.
