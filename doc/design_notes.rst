@@ -671,10 +671,11 @@ ripple at tt below both schematic columns, and a K between the two.
 Crossings
 ---------
 
-``make crossings`` runs each bench once, with no mismatch samples, at the crossings of the
-specification's ranges that the five corners leave out (``signoff/crossings/cutlna_crossings.toml``,
-extracted core, 338 s). Slow and cold (ss_cold) is run again. The ff_low_hot corner has bcs
-passives like the other fast corners.
+``make crossings`` runs the sp, noise, op and off benches once, with no mismatch samples and in both
+GAIN states, at the crossings of the specification's ranges that the five corners leave out
+(``signoff/crossings/cutlna_crossings.toml``, extracted core, 1108 s). Slow and cold (ss_cold) is
+run again. The ff_low_hot corner has bcs passives like the other fast corners. The saturation
+columns are at each crossing's own supply and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -682,66 +683,79 @@ passives like the other fast corners.
    * - Crossing
      - S21 min, dB
      - S11 max, dB
+     - S11 max, dB, GAIN low
      - K min
      - NF max, dB
-     - Sat. at 1.08 V, -40 C, mV
+     - Sat., mV, GAIN high
+     - Sat., mV, GAIN low
      - Power, mW
    * - ss_cold (ss, 1.08 V, -40 C, wcs)
-     - 10.93
-     - -7.40
-     - 3.11
-     - 3.41
-     - 110.6
-     - 13.39
+     - 10.45
+     - -9.14
+     - -6.66
+     - 3.03
+     - 3.75
+     - 122.5
+     - 125.7
+     - 13.60
    * - ff_low_hot (ff, 1.08 V, 105 C, bcs)
-     - 9.17
-     - -8.17
-     - 2.75
-     - 4.76
-     - 130.4
-     - 16.10
+     - 8.72
+     - -9.28
+     - -6.18
+     - 3.02
+     - 5.35
+     - 47.1
+     - 205.8
+     - 15.34
    * - ss_bcs_cold (ss, 1.08 V, -40 C)
-     - 10.38
-     - -7.19
-     - 2.99
-     - 3.36
-     - 126.0
-     - 12.66
+     - 9.75
+     - -8.89
+     - -6.54
+     - 2.80
+     - 3.74
+     - 129.5
+     - 129.5
+     - 13.27
    * - ss_bcs_hot (ss, 1.08 V, 105 C)
-     - 9.33
-     - -7.26
-     - 3.17
-     - 4.86
-     - 126.0
-     - 14.32
+     - 8.39
+     - -8.86
+     - -6.45
+     - 3.38
+     - 5.50
+     - 130.7
+     - 138.0
+     - 13.52
    * - ff_wcs_cold (ff, 1.32 V, -40 C)
-     - 12.12
-     - -8.05
-     - 2.67
-     - 3.16
-     - 108.5
-     - 20.32
+     - 11.61
+     - -9.52
+     - -6.37
+     - 2.63
+     - 3.53
+     - 118.4
+     - 373.4
+     - 20.86
    * - ff_wcs_hot (ff, 1.32 V, 105 C)
-     - 9.40
-     - -10.21
-     - 2.44
-     - 4.91
-     - 108.5
-     - 23.58
+     - 9.71
+     - -10.47
+     - -6.29
+     - 2.98
+     - 5.32
+     - 20.1
+     - 260.1
+     - 21.54
 
-Every row that the specification applies at these conditions holds at every crossing. The K
-window holds too, at least 1.65 (ff_wcs_cold). Power with EN low is at most 7.7 uW (ff_wcs_hot).
-The run's own table marks supply power and the S21 stretch row missed at some crossings, because
-it judges them there too, while the specification holds both at typical only. Two facts stand out:
+Every row that the specification and our own rows apply at these conditions holds at every
+crossing. The K window holds too, at least 1.72 (ff_wcs_cold). Power with EN low is at most
+8.1 uW (ff_wcs_hot), and the low-gain NF at most 14.5 dB (ss_bcs_hot). At 1.08 V and -40 C the
+least margin is 122.5 mV (ss_cold). The run's own table marks supply power and the S21 stretch row
+missed at some crossings, because it judges them there too, while the specification holds both at
+typical only.
 
-- At ff and 105 C, at the crossing's own supply, M2 leaves saturation: Vds - Vdsat is -1.2 mV at
-  ff_low_hot, -56 mV at ff_wcs_hot (and -23 mV at the ff_hot corner, ``make op CORNER=ff_hot``). The
-  mirror delivers 11.6 to 14.3 mA to M1 there (``make crossings``, extracted), and the coil's 33 Ohm
-  of series resistance (La and Lb at Q = 10) then drops more than M2's threshold, since M2's gate
-  sits at VDD. The gain rows still hold (9.40 dB at ff_wcs_hot), and the specification's saturation
-  row applies at 1.08 V and -40 C, where the least margin is 108.5 mV. So nothing was mended, and
-  the case is listed under open risks.
-- Power reaches 23.6 mW at ff_wcs_hot. The specification limits power at typical only.
+- M2 now keeps 20.1 mV at ff_wcs_hot and 47.1 mV at ff_low_hot in high gain, where it read -56 and
+  -1.2 mV before the mirror copied the Ls drop. M1 runs 11.67 mA at ff_wcs_hot. The margin is
+  thin, so it stands under open risks.
+- Power reaches 21.5 mW at ff_wcs_hot. The specification limits power at typical only.
+- The low-gain S11 is -6.18 dB at ff_low_hot, 0.18 dB inside the row.
 
 The model
 ---------
@@ -1070,21 +1084,39 @@ The gain step's failures come first.
 Open risks
 ----------
 
-- M2 leaves saturation at ff and 105 C (crossings above). The margin follows M1's current, which
-  the mirror lets rise 17% above typical at ff_hot (``make op CORNER=ff_hot``) and 27% at
-  ff_wcs_hot (``make crossings``), both extracted. MB's source resistor sets M1 near 113 times
-  IBIAS, above the finger ratio of 104, and its spread with the resistor corners adds to the
-  process spread. A resistor that copied only the Ls drop has not been simulated.
-- With 10 fF less on TE, the tap costs 0.04 dB of least S21 per fF at tt and 0.09 dB per fF at
-  ff_wcs_hot, from -10 to +20 fF on the tap (the ``k_window`` runs of signoff run and of
-  ``make crossings``, extracted). With 20 fF more on TE, least S21 at tt rises a little with the
-  tap (10.21 to 10.32 dB), while ff_wcs_hot still loses 0.065 dB per fF. The T-coil's own winding
-  capacitance is in no netlist, because the inductor model has none, and 20 fF more on the tap
-  with 10 fF less on TE takes least S21 at ff_wcs_hot to 6.55 dB. The coil's drawn capacitance
-  must be budgeted before it is laid out.
-- The least S21 at typical is 11.05 dB (signoff run, extracted), 0.05 dB above the stretch row.
-- The M2 buses carry 11.3 mA (``make op``) on 4 um of Metal2 and Metal3 together, which the kit's
-  electromigration figure (2 mA/um each) allows only with the current shared between both layers.
-- The op bench averages power from 1.0 us, and the bias settles 848 ns after EN rises at ss_hot
-  (``make op CORNER=ss_hot``, extracted).
-- abs(delta) is 0.90 at 0.1 GHz (ff_cold, signoff run, extracted), set by the two DC blocks.
+- M2 keeps only 29.9 mV of Vds - Vdsat at ff_hot in high gain (signoff run) and 20.1 mV at
+  ff_wcs_hot (``make crossings``), both extracted. The margin is set by M1's current through the
+  coil's 33 Ohm of DC resistance, and M1 still rises 14.5% above typical at ff_hot, mostly because
+  its drain follows VDD while MB's does not. A mirror whose reference device sees M1's drain
+  voltage would take most of the rest out.
+- The least S21 at typical is 10.35 dB (signoff run, extracted), 0.65 dB under the stretch row,
+  which gates nothing. Three recorded attempts did not reach 11 dB without spending a row's
+  margin:
+
+  1. Retuning the outside inductors one at a time on the extracted core (Lg 0.85 to 0.9 nH, Ls
+     0.45 nH, Lm 0.4 and 0.6 nH, Lb 3.5 nH, La 6.0 nH, k -0.5 and -0.6) moved least S21 at tt by at
+     most +0.17 dB (tuning runs, extracted, tt).
+  2. A wider follower (M3 of 14 fingers) with the 45-finger sink read 11.54 dB at tt on the
+     schematic but 10.05 dB extracted, limited at 10.6 GHz by the drawn device's capacitance on the
+     tap (tuning runs).
+  3. A narrower MB finger (6.0 um, about 8% more current in M1), M2 at 7, 17 and 17 fingers to keep
+     M2's headroom, and the 45-finger sink reached 10.63 dB at tt, with M2 at 29.9 mV at ff_hot,
+     low-gain S11 of -6.39 dB at ff_hot and power of 17.95 mW at tt (tuning runs, extracted). The
+     mirror then no longer copies the Ls drop, so it was not kept.
+
+  More gain at tt needs more current in M1, and the coil's drop at ff_hot takes it from M2's
+  headroom, so the next step is the mirror above.
+- The low-gain S11 is -6.14 dB at ff_hot (signoff run) and -6.18 dB at ff_low_hot
+  (``make crossings``), both extracted, at 3.1 GHz. In low gain M2d holds S2 low, so D1 swings less
+  and the Miller part of the input match at the bottom of the band shrinks.
+- With 10 fF less on TE and 20 fF more on the tap, least S21 falls to 6.92 dB at ff_low_hot and
+  7.13 dB at ss_bcs_hot (``make crossings``, extracted), while the K window's row looks only at K.
+  The T-coil's own winding capacitance is in no netlist, because the inductor model has none, so
+  the coil's drawn capacitance must be budgeted before it is laid out.
+- The M2 buses carry 11.3 mA at ff_hot on 4 um of Metal2 and Metal3 together, and in low gain
+  M2d's 7 to 8.6 mA also flows on the 3 um VDD track of Metal3. The kit's electromigration figure
+  (2 mA/um each) allows that only with the current shared between layers, and neither signoff nor
+  our rule script checks current density.
+- The op bench averages power from 1.0 us, and the bias settles 841 ns after EN rises at ss_cold
+  (signoff run, extracted).
+- abs(delta) is 0.92 at 0.1 GHz (ff_cold, signoff run, extracted), set by the two DC blocks.
