@@ -14,7 +14,7 @@ Xdut rfin rfout vdd 0 ibias en gain cutlna
 
 * GAIN EDGES
 * 15 ns of settled tone, then 50 ns after each edge. The post script takes each new level from
-* the last 10 ns before the next edge or the end of the record.
+* the 10 ns that end 0.5 ns before the next edge or before the end of the record
 Vgain gain_drive 0 dc {vdd} pwl(0 {vdd} 15n {vdd} 15.1n 0 65n 0 65.1n {vdd})
 Rgain gain_drive gain 1k
 
