@@ -10,13 +10,16 @@ cutlna gain change: a 6 GHz tone through a GAIN edge each way
 Venable enable 0 {vdd}
 Renable enable en 1k
 Rout rfout 0 50
-Xdut rfin rfout vdd 0 ibias en gain cutlna
+Xdut rfin rfout vdd 0 ibias en gain pad cutlna
 
 * GAIN EDGES
 * 15 ns of settled tone, then 50 ns after each edge. The post script takes each new level from
 * the 10 ns that end 0.5 ns before the next edge or before the end of the record
 Vgain gain_drive 0 dc {vdd} pwl(0 {vdd} 15n {vdd} 15.1n 0 65n 0 65.1n {vdd})
 Rgain gain_drive gain 1k
+.param pad=1
+Vpad pad_drive 0 {pad*vdd}
+Rpad pad_drive pad 1k
 
 * TONE
 * 6 GHz at -30 dBm available from 50 Ohm

@@ -5,6 +5,7 @@ cutlna kick: a small charge into the tap and the ring that follows
 .include cells/cutlna_tcoil.sp
 .include cells/cutlna_wires.sp
 .include benches/bench_iref.sp
+.include benches/bench_mixer.sp
 .include benches/fixture.inc
 
 Venable enable 0 {vdd}
@@ -12,9 +13,12 @@ Renable enable en 1k
 .param gain=1
 Vgain gain_drive 0 {gain*vdd}
 Rgain gain_drive gain 1k
+.param pad=1
+Vpad pad_drive 0 {pad*vdd}
+Rpad pad_drive pad 1k
 Rin rfin 0 50
-Rout rfout 0 50
-Xcore rfin rfout vdd 0 ibias en gain gl g1 s1 d1 s2 tap te cutlna_core
+.include benches/output_load.inc
+Xcore rfin rfout vdd 0 ibias en gain pad gl g1 s1 d1 s2 tap te cutlna_core
 Xoutside rfin rfout vdd 0 gl g1 s1 d1 s2 tap te cutlna_outside
 
 * 2 fC into the tap at 0.2 ns, about 15 mV there

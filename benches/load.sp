@@ -12,9 +12,12 @@ Renable enable en 1k
 .param gain=1
 Vgain gain_drive 0 {gain*vdd}
 Rgain gain_drive gain 1k
+.param pad=1
+Vpad pad_drive 0 {pad*vdd}
+Rpad pad_drive pad 1k
 Rin rfin 0 50
 Rout rfout 0 50
-Xcore rfin rfout vdd 0 ibias en gain gl g1 s1 d1 s2 tap te cutlna_core
+Xcore rfin rfout vdd 0 ibias en gain pad gl g1 s1 d1 s2 tap te cutlna_core
 Xoutside rfin rfout vdd 0 gl g1 s1 d1 s2 tap te cutlna_outside
 
 * One ampere into TE, so V(TE) reads as Z_e and V(TAP) as the transimpedance to the tap

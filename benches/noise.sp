@@ -13,5 +13,8 @@ Renable enable en 1k
 .param gain=1
 Vgain gain_drive 0 {gain*vdd}
 Rgain gain_drive gain 1k
-Xdut rfin rfout vdd 0 ibias en gain cutlna
+.param pad=1
+Vpad pad_drive 0 {pad*vdd}
+Rpad pad_drive pad 1k
+Xdut rfin rfout vdd 0 ibias en gain pad cutlna
 .end

@@ -5,6 +5,7 @@ cutlna operating point: supply ramp, enable, settle
 .include cells/cutlna_tcoil.sp
 .include cells/cutlna_wires.sp
 .include benches/bench_iref.sp
+.include benches/bench_mixer.sp
 .include benches/fixture.inc
 
 Venable enable 0 pwl(0 0 100n 0 100.1n {vdd})
@@ -12,9 +13,12 @@ Renable enable en 1k
 .param gain=1
 Vgain gain_drive 0 {gain*vdd}
 Rgain gain_drive gain 1k
+.param pad=1
+Vpad pad_drive 0 {pad*vdd}
+Rpad pad_drive pad 1k
 Rin rfin 0 50
-Rout rfout 0 50
-Xdut rfin rfout vdd 0 ibias en gain cutlna
+.include benches/output_load.inc
+Xdut rfin rfout vdd 0 ibias en gain pad cutlna
 
 * Branch currents come from elements outside the core, so the deck reads the extracted core too
 .options method=gear reltol=1e-4

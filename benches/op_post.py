@@ -11,7 +11,7 @@ CORE_PATH = "n.xdut.xcore."
 LISTED = ("vds", "vdss", "vsat", "ids")
 MOS_MODELS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$")
 SUPPLIES = {"vdd", "vss"}
-CONTROL_PINS = {"en", "gain"}
+CONTROL_PINS = {"en", "gain", "pad"}
 BRANCH_CURRENTS = ("m1_a", "tcoil_a", "supply_a", "reference_a")
 
 

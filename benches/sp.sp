@@ -12,11 +12,14 @@ Renable enable en 1k
 .param gain=1
 Vgain gain_drive 0 {gain*vdd}
 Rgain gain_drive gain 1k
+.param pad=1
+Vpad pad_drive 0 {pad*vdd}
+Rpad pad_drive pad 1k
 Vin rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 * The core and its outside parts apart, so the window of added capacitance reaches the tap and TE
-Xcore rfin rfout vdd 0 ibias en gain gl g1 s1 d1 s2 tap te cutlna_core
+Xcore rfin rfout vdd 0 ibias en gain pad gl g1 s1 d1 s2 tap te cutlna_core
 Xoutside rfin rfout vdd 0 gl g1 s1 d1 s2 tap te cutlna_outside
 .param tap_added=0 far_added=0
 Ctap_added tap 0 {tap_added}

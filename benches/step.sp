@@ -11,9 +11,12 @@ Venable enable 0 {vdd}
 Renable enable en 1k
 Vgain gain_drive 0 {vdd}
 Rgain gain_drive gain 1k
+.param pad=1
+Vpad pad_drive 0 {pad*vdd}
+Rpad pad_drive pad 1k
 Vin rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vout rfout 0 dc 0 ac 0 portnum 2 z0 50
-Xdut rfin rfout vdd 0 ibias en gain cutlna
+Xdut rfin rfout vdd 0 ibias en gain pad cutlna
 
 .csparam Rbase=50
 .control

@@ -12,8 +12,11 @@ Renable enable en 1k
 .param gain=1
 Vgain gain_drive 0 {gain*vdd}
 Rgain gain_drive gain 1k
+.param pad=1
+Vpad pad_drive 0 {pad*vdd}
+Rpad pad_drive pad 1k
 Rout rfout 0 50
-Xdut rfin rfout vdd 0 ibias en gain cutlna
+Xdut rfin rfout vdd 0 ibias en gain pad cutlna
 
 * TWO TONES
 * 5.975 and 6.025 GHz and both products (5.925 and 6.075 GHz) sit on a 25 MHz grid, so each 40 ns

@@ -1,6 +1,6 @@
 * cutlna top cell: the drawn core with everything that stays outside it
-.subckt cutlna RFIN RFOUT VDD VSS IBIAS EN GAIN
-Xcore RFIN RFOUT VDD VSS IBIAS EN GAIN gl g1 s1 d1 s2 tap te cutlna_core
+.subckt cutlna RFIN RFOUT VDD VSS IBIAS EN GAIN PAD
+Xcore RFIN RFOUT VDD VSS IBIAS EN GAIN PAD gl g1 s1 d1 s2 tap te cutlna_core
 Xoutside RFIN RFOUT VDD VSS gl g1 s1 d1 s2 tap te cutlna_outside
 .ends cutlna
 

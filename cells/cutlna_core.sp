@@ -1,5 +1,5 @@
 * cutlna core: every transistor, resistor and capacitor, with the inductors left outside
-.subckt cutlna_core RFIN RFOUT VDD VSS IBIAS EN GAIN GL G1 S1 D1 S2 TAP TE
+.subckt cutlna_core RFIN RFOUT VDD VSS IBIAS EN GAIN PAD GL G1 S1 D1 S2 TAP TE
 
 * BIAS MIRROR
 * MB is one M1 finger. Its source resistor copies the drop of Ls at 104 times the current, and is
@@ -48,6 +48,13 @@ XDRVCP g2c gain_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XDRVDN g2d GAIN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XDRVDP g2d GAIN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
+* PAD SETTING
+* Two inverters on VDD, so the sink switch's gate sits at VDD like the analog gates
+XPADN pad_b PAD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPADP pad_b PAD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XDRVSN pad_on pad_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XDRVSP pad_on pad_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
 * LOW-GAIN DAMPING
 * In high gain the low output resistance of M2 at its small Vds damps the La resonance. M2a alone
 * damps it far less, so low gain switches in this R-C at TE. The switch sits behind the cmim, so in
@@ -70,8 +77,15 @@ XCOUT1 buf RFOUT cap_cmim w=57.5u l=57.5u                          ; 10 pF in al
 XCOUT2 buf RFOUT cap_cmim w=57.5u l=57.5u
 
 * BUFFER SINK
-XM4 buf nsink m4_source VSS sg13_lv_nmos w=292.5u l=0.13u ng=45    ; 45 MB fingers, about 4.2 mA
-XRM4 m4_source VSS VSS rsil w=10u l=6u                             ; 5 Ohm, copies the MB source drop at 45 x the current
+* Two sections with their own source resistors, 225 Ohm times fingers each. PAD low opens the
+* second section at its source, so every gate stays on the decoupled nsink and no charge moves
+* there at a PAD change
+XM4A buf nsink m4a_source VSS sg13_lv_nmos w=195u l=0.13u ng=30    ; 30 MB fingers, about 2.8 mA, the mixer drive
+XRM4A m4a_source VSS VSS rsil w=6.7u l=6u                          ; 7.6 Ohm, copies the MB source drop at 30 x the current
+XM4B buf nsink m4b_source VSS sg13_lv_nmos w=97.5u l=0.13u ng=15   ; 15 fingers more for the 50 Ohm pad
+XRM4B m4b_source m4b_switch VSS rsil w=5u l=6u                     ; 10.2 Ohm, with the switch 15.2 Ohm
+XSWM4B m4b_switch pad_on VSS VSS sg13_lv_nmos w=120u l=0.13u ng=12 ; 5 Ohm on at tt, counted in the ratio
+XRM4BLEED m4b_source VSS VSS rppd w=1u l=38.4u                    ; 10 kOhm, holds the open section in weak inversion and in saturation
 XRSINK nbias nsink VSS rppd w=1u l=38.4u                           ; 10 kOhm, keeps the buffer signal off nbias
 XCSINK1 nsink VSS cap_cmim w=36.5u l=36.5u                         ; 2 pF each, shorts the feedback through the M4 Cgd
 XCSINK2 nsink VSS cap_cmim w=36.5u l=36.5u

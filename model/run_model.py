@@ -20,9 +20,11 @@ Venable enable 0 {vdd}
 Renable enable en 1k
 Vgain gain_drive 0 {gain*vdd}
 Rgain gain_drive gain 1k
+Vpad pad_drive 0 {pad*vdd}
+Rpad pad_drive pad 1k
 Vin rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vout rfout 0 dc 0 ac 0 portnum 2 z0 50
-Xcore rfin rfout vdd 0 ibias en gain gl g1 s1 d1 s2 tap te cutlna_core
+Xcore rfin rfout vdd 0 ibias en gain pad gl g1 s1 d1 s2 tap te cutlna_core
 Xoutside rfin rfout vdd 0 gl g1 s1 d1 s2 tap te cutlna_outside
 """
 
@@ -52,37 +54,43 @@ def deck_text(title, header, netlist, body, parameters=()):
 PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
 
 
-def gain_state(header):
-    """The GAIN state of the run, 1 (high) or 0 (low), and the lines that the decks add for it.
+def pin_state(header, name):
+    """The state of a control pin for the run, 1 (high) or 0 (low), and the lines that the decks add
+    for it.
 
-    signoff sets SIGNOFF_GAIN and writes .param gain into the header only for --at gain or a row's
-    at, so an unset parameter means the default, high gain.
+    signoff sets SIGNOFF_<NAME> and writes .param <name> into the header only for --at or a row's
+    at, so an unset parameter means the default, high.
     """
-    text = os.environ.get("SIGNOFF_GAIN")
+    variable = f"SIGNOFF_{name.upper()}"
+    text = os.environ.get(variable)
     try:
         value = float(text) if text is not None else float(linearity.HIGH)
     except ValueError:
         value = math.nan
     if value not in (linearity.HIGH, linearity.LOW):
         raise MeasureError(
-            f"SIGNOFF_GAIN is {text!r}, {linearity.HIGH} (high) or {linearity.LOW} (low) expected")
-    gain = int(value)
+            f"{variable} is {text!r}, {linearity.HIGH} (high) or {linearity.LOW} (low) expected")
+    state = int(value)
     try:
         lines = Path(header).read_text().splitlines()
     except FileNotFoundError:
         raise MeasureError(f"{header}: no such header")
     declared = [setting for line in lines if line.strip().lower().startswith(".param")
-                for name, setting in PARAMETER.findall(line) if name.lower() == "gain"]
+                for found, setting in PARAMETER.findall(line) if found.lower() == name]
     if not declared:
-        return gain, [f".param gain={gain}"]
+        return state, [f".param {name}={state}"]
     for entry in declared:
         try:
             agrees = float(entry) == value
         except ValueError:
             agrees = False
         if not agrees:
-            raise MeasureError(f"{header} sets gain={entry}, SIGNOFF_GAIN {text!r}")
-    return gain, []
+            raise MeasureError(f"{header} sets {name}={entry}, {variable} {text!r}")
+    return state, []
+
+
+def gain_state(header):
+    return pin_state(header, "gain")
 
 
 def check_gain_pin(voltages, gain):
@@ -211,6 +219,10 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     gain, parameters = gain_state(header)
+    pad, pad_parameters = pin_state(header, "pad")
+    if pad != linearity.HIGH:
+        raise MeasureError("PAD low: the model has no mixer-drive port yet")
+    parameters += pad_parameters
     deck = write_op_deck(folder, header, netlist, parameters)
     run_ngspice(deck, [LISTING, RESISTOR_MODELS, OP_VOLTAGES, TOUCHSTONE])
 
