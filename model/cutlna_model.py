@@ -17,6 +17,9 @@ from rfmeasure import MeasureError  # noqa: E402
 BOLTZMANN = rfmeasure.BOLTZMANN
 T0 = rfmeasure.T0
 PORT_OHM = 50.0
+
+# With PAD low the bench mixer's gate takes RFOUT's signal through its wire, and no port loads RFOUT
+MIXER_INPUT = "mixer_in"
 GROUND = "0"
 
 # ngspice's 'show' and 'showmod' cut every name to this many characters
@@ -49,10 +52,11 @@ GATE_NOISE_REFERENCE_HZ = 1e3
 # at S2: M2a always on, M2c on in high gain and M2d, into VDD, in low gain
 NAMED_DEVICES = {"m1": ("d1", "g1", "s1"), "m2a": ("te", "g2", "s2"), "m2c": ("te", "g2c", "s2"),
                  "m2d": ("vdd", "g2d", "s2"), "m3": ("vdd", "g3s", "buf"),
-                 "m4": ("buf", "nsink", "m4_source"), "mb": ("nbias", "nbias", "mb_source")}
+                 "m4a": ("buf", "nsink", "m4a_source"), "m4b": ("buf", "nsink", "m4b_source"),
+                 "mb": ("nbias", "nbias", "mb_source")}
 
 OP_NETS = ("vdd", "g1", "s1", "d1", "s2", "te", "tap", "g3", "g3s", "buf",
-           "g2", "g2c", "g2d", "nbias", "nsink", "m4_source")
+           "g2", "g2c", "g2d", "nbias", "nsink", "m4a_source", "m4b_source")
 
 # The load bench's sweep and the noise bench's
 LOAD_SWEEP_HZ = np.linspace(0.5e9, 20e9, 3901)
@@ -698,12 +702,18 @@ class Amplifier:
     # STAGES
 
     def _ports(self):
-        """The model's own 50 Ohm ports in place of the deck's port sources."""
+        """The model's own 50 Ohm ports in place of the deck's port sources. A deck with no port at
+        RFOUT is in mixer drive, and its output is the bench mixer's input."""
         ports = [sorted(nodes) for nodes in self.circuit.ports]
-        for net in ("rfin", "rfout"):
-            if [GROUND, net] not in ports:
-                raise MeasureError(f"the deck has no port at {net}")
-            self.network.conductance(net, GROUND, 1 / PORT_OHM)
+        if [GROUND, "rfin"] not in ports:
+            raise MeasureError("the deck has no port at rfin")
+        self.network.conductance("rfin", GROUND, 1 / PORT_OHM)
+        self.mixer_drive = [GROUND, "rfout"] not in ports
+        if not self.mixer_drive:
+            self.network.conductance("rfout", GROUND, 1 / PORT_OHM)
+        elif MIXER_INPUT not in self._nets:
+            raise MeasureError(f"the deck has neither a port at rfout nor a net {MIXER_INPUT}")
+        self.output = MIXER_INPUT if self.mixer_drive else "rfout"
 
     def _input_network(self):
         """C_in, Lg with its loss, M1's gate resistance into G1, and Ls with its loss."""
@@ -764,11 +774,14 @@ class Amplifier:
         q["R_stop"] = self._stamp_all(self._take("resistor", "g3", "g3s"))
 
     def _follower(self):
-        """M3 into buf with the sink M4 and R_M4, then C_out to RFOUT."""
+        """M3 into buf with the sink's two sections, each on its own rsil, then C_out to RFOUT.
+        The PAD switch under M4B and the bleed are placed with the remaining parts."""
         q = self.quantities
         self._stamp_device("m3")
-        self._stamp_device("m4")
-        q["R_M4"] = self._stamp_all(self._take("resistor", "m4_source", GROUND))
+        self._stamp_device("m4a")
+        self._stamp_device("m4b")
+        q["R_M4A"] = self._stamp_all(self._take("resistor", "m4a_source", GROUND))
+        q["R_M4B"] = self._stamp_all(self._take("resistor", "m4b_source", "m4b_switch"))
         q["C_out"] = self._stamp_all(self._take("cmim", "buf", "rfout"))
 
     def _bias(self):
@@ -826,8 +839,17 @@ class Amplifier:
             voltages.setdefault(self.public(net), voltages.get(self.public(merged), zero))
         return {net: value[0] if scalar else value for net, value in voltages.items()}
 
+    def voltage_gain(self, frequency):
+        """2 V_out / EMF from the 50 Ohm source, the reference of S21. In mixer drive V_out is the
+        mixer's input, otherwise RFOUT into its port."""
+        frequency = np.asarray(frequency, dtype=float)
+        voltages = self.network.solve(frequency, {self.net("rfin"): 1 / PORT_OHM})
+        return 2 * voltages[:, self.network.index[self.net(self.output)]]
+
     def s_parameters(self, frequency):
         """The two-port between 50 Ohm ports, as a scikit-rf Network."""
+        if self.mixer_drive:
+            raise MeasureError("in mixer drive RFOUT has no port, so the model gives no S-parameters")
         frequency = np.asarray(frequency, dtype=float)
         ports = [self.network.index[self.net(name)] for name in ("rfin", "rfout")]
         s = np.empty((len(frequency), 2, 2), dtype=complex)
@@ -838,10 +860,10 @@ class Amplifier:
         return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=PORT_OHM)
 
     def noise_shares(self, frequency):
-        """Output noise density at RFOUT (V^2/Hz) of each source, the source resistor's at 290 K last."""
+        """Output noise density at the output (V^2/Hz) of each source, the source resistor's at 290 K last."""
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-        shares = self.network.output_noise(frequency, self.net("rfout"))
-        transfer = self.network.solve(frequency, {self.net("rfout"): 1.0}, transpose=True)
+        shares = self.network.output_noise(frequency, self.net(self.output))
+        transfer = self.network.solve(frequency, {self.net(self.output): 1.0}, transpose=True)
         at_input = transfer[:, self.network.index[self.net("rfin")]]
         shares["source at 290 K"] = np.abs(at_input) ** 2 * 4 * BOLTZMANN * T0 / PORT_OHM
         return shares

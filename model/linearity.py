@@ -21,6 +21,9 @@ GROUND_NETS = ("0", "gnd", "vss")
 # (the follower), because the higher orders leak into it.
 DEGREE = 6
 HALF_SPAN_DEGREE = 5
+# The follower's sweep widened for mixer drive reaches further into its curvature. There degree 6
+# moved the third-order part by 7.2% against the inner span at tt (schematic), and degree 8 by 3.0%
+WIDE_DEGREE = 8
 # A sweep whose current moves less than this over its whole span is of a device that is off (M2c in
 # low gain under a steering fault, say). It is given no nonlinear current, because a fit of
 # leakage fails the checks below on numbers that do not matter.
@@ -38,8 +41,17 @@ OP_FILE = "linearity_op.dat"
 OP_VECTORS = ("v(g1)", "v(s1)", "v(d1)", "v(s2)", "v(te)", "v(xcore.g2)", "v(xcore.g3s)",
               "v(xcore.buf)", "v(xcore.g2d)", "v(vdd)")
 
-# GAIN states
+# GAIN and PAD states
 HIGH, LOW = 1, 0
+
+# MIXER DRIVE
+# The follower's sweep reaches the peak swing of two tones at this level each, the two-tone
+# bench's upper level, at which IM3 still rises 3 dB per dB. Into the mixer's capacitance the
+# follower swings several times further than into the pad, and a fit over the pad's span would
+# read a cubic that the signal never sees.
+SWING_TONE_DBM = -30.0
+SWING_TONE_HZ = 6e9
+FOLLOWER = "follower"
 
 
 @dataclass(frozen=True)
@@ -105,11 +117,42 @@ SWEEPS = (
 )
 
 
-def sweeps_of(gain):
-    """The sweeps that run in one GAIN state."""
+def sweeps_of(gain, follower_scale=(1.0, 1.0)):
+    """The sweeps that run in one GAIN state. The follower's two forced spans, its steps and the
+    reach asked of its two controls are multiplied by follower_scale, one factor for each."""
     if gain not in (HIGH, LOW):
         raise MeasureError(f"GAIN state {gain!r}, {HIGH} (high) or {LOW} (low) expected")
-    return tuple(sweep for sweep in SWEEPS if gain in sweep.states)
+    if len(follower_scale) != 2 or not all(math.isfinite(factor) and factor >= 1.0 for factor in follower_scale):
+        raise MeasureError(f"the follower's sweep scale is {follower_scale!r}, two factors of at least 1 expected")
+    chosen = []
+    for sweep in SWEEPS:
+        if gain not in sweep.states:
+            continue
+        if sweep.name == FOLLOWER:
+            forced = tuple(replace(item, span=item.span * factor, step=item.step * factor)
+                           for item, factor in zip(sweep.forced, follower_scale))
+            spans = tuple(span * factor for span, factor in zip(sweep.control_spans, follower_scale))
+            sweep = replace(sweep, forced=forced, control_spans=spans)
+        chosen.append(sweep)
+    return tuple(chosen)
+
+
+def follower_swing(amplifier, tone_dbm=SWING_TONE_DBM, tone_hz=SWING_TONE_HZ):
+    """The follower's peak swing for two tones at tone_dbm each: across M3's gate and source, and
+    at its source (buf), in V."""
+    emf = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (tone_dbm / 10))
+    solution = amplifier.solve(tone_hz, emf=emf)
+    gate, source = (_terminal_net(amplifier, "m3", terminal) for terminal in ("gate", "source"))
+    return (2 * abs(_voltage(solution, gate) - _voltage(solution, source)),
+            2 * abs(_voltage(solution, source)))
+
+
+def follower_scale(swing):
+    """Factors that widen the follower's sweep to its swing. The load's forcing source moves M3's
+    current and so its vgs, and the gate's source moves buf, so each control is reached by
+    widening one source, and neither factor falls below 1."""
+    follower = next(sweep for sweep in SWEEPS if sweep.name == FOLLOWER)
+    return tuple(max(1.0, reach / least) for reach, least in zip(swing, follower.control_spans))
 
 
 def _controls_and_current(sweep, columns):
@@ -143,13 +186,13 @@ def _op_controls(sweep, op):
 
 # DECK
 
-def sweep_body(voltages, gain=HIGH):
+def sweep_body(voltages, gain=HIGH, follower_scale=(1.0, 1.0)):
     """Lines for a deck of their own after the model bench's standard deck, for one GAIN state.
 
     The forcing sources hold GL, D1, TE and g3 (and g2d in low gain) at all times, so no other
     analysis can share the deck. The sweep files are written into ngspice's working folder.
     """
-    sweeps = sweeps_of(gain)
+    sweeps = sweeps_of(gain, follower_scale)
     sources = {}
     for sweep in sweeps:
         for forced in sweep.forced:
@@ -226,9 +269,9 @@ def part(coefficients, order, first, second):
                for (i, j), value in coefficients.items() if i + j == order)
 
 
-def judge_fit(name, first, second, current, spans):
-    """Fit at DEGREE and check it against a higher degree and a narrower span."""
-    coefficients, residual = fit_surface(first, second, current, DEGREE, spans)
+def judge_fit(name, first, second, current, spans, degree=DEGREE):
+    """Fit at degree and check it against a higher degree and a narrower span."""
+    coefficients, residual = fit_surface(first, second, current, degree, spans)
     linear = np.abs(part(coefficients, 1, first, second)).max()
     scale = {order: max(np.abs(part(coefficients, order, first, second)).max(), FLOOR_SHARE * linear)
              for order in (2, 3)}
@@ -239,9 +282,9 @@ def judge_fit(name, first, second, current, spans):
 
     inner = (np.abs(first) <= 0.6 * spans[0]) & (np.abs(second) <= 0.6 * spans[1])
     checks = {
-        f"degree {DEGREE + 1}": fit_surface(first, second, current, DEGREE + 1, spans)[0],
+        f"degree {degree + 1}": fit_surface(first, second, current, degree + 1, spans)[0],
         "the inner 60% of the span": fit_surface(first[inner], second[inner], current[inner],
-                                                 HALF_SPAN_DEGREE, spans)[0],
+                                                 degree - (DEGREE - HALF_SPAN_DEGREE), spans)[0],
     }
     stability = 0.0
     for label, other in checks.items():
@@ -262,12 +305,12 @@ def _read_op(folder):
     return dict(zip(OP_VECTORS, table[0, 1:]))
 
 
-def read_sweeps(folder, gain=HIGH):
+def read_sweeps(folder, gain=HIGH, follower_scale=(1.0, 1.0)):
     """The fitted nonlinearities of a run folder in one GAIN state, by sweep."""
     folder = Path(folder)
     op = _read_op(folder)
     fits = {}
-    for sweep in sweeps_of(gain):
+    for sweep in sweeps_of(gain, follower_scale):
         path = folder / f"linearity_{sweep.name}.dat"
         table = rfmeasure.read_columns(path, len(sweep.vectors) + 1)
         first, second, current = _controls_and_current(sweep, table[:, 1:].T)
@@ -285,7 +328,8 @@ def read_sweeps(folder, gain=HIGH):
                     f"{path}: the {label} control covers {values.min() * 1e3:.3g} to "
                     f"{values.max() * 1e3:.3g} mV about its op value, +-{least * 1e3:.3g} mV needed")
             spans.append(reach)
-        coefficients, residual, stability = judge_fit(str(path), first, second, current, spans)
+        degree = WIDE_DEGREE if sweep.name == FOLLOWER and max(follower_scale) > 1.0 else DEGREE
+        coefficients, residual, stability = judge_fit(str(path), first, second, current, spans, degree)
         fits[sweep.name] = Fit(sweep.name, sweep.devices[0], sweep.current, sweep.controls,
                                coefficients, centre, residual, stability)
     return fits
@@ -452,15 +496,16 @@ def intermodulation(amplifier, fits, tone_hz=6e9, spacing_hz=50e6, second_order=
 
     # THIRD ORDER
     # Each fit's products are solved apart, and the network is linear, so they add at the output
+    output = getattr(amplifier, "output", OUTPUT_NET)
     result = {"tone_hz": tones.hz, "products": {}, "shares": {},
-              "fundamental": {key: _voltage(solution, OUTPUT_NET) for key, solution in first.items()}}
+              "fundamental": {key: _voltage(solution, output) for key, solution in first.items()}}
     for target in targets:
         shares = {}
         for fit, pair in zip(fits, controls):
             current = _nonlinear_current(fit, pair, 3).get(target, 0)
             solution = amplifier.solve(tones.frequency(target), emf=0.0,
                                        currents=_injection(amplifier, fit, 2 * current))
-            shares[fit.name] = _voltage(solution, OUTPUT_NET)
+            shares[fit.name] = _voltage(solution, output)
         result["products"][target] = sum(shares.values())
         result["shares"][target] = shares
     return result

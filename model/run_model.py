@@ -12,9 +12,9 @@ import rfmeasure
 from rfmeasure import MeasureError
 
 TOP_LEVELS = ("cells/cutlna.sp", "cells/cutlna_ind.sp", "cells/cutlna_tcoil.sp", "cells/cutlna_wires.sp",
-              "benches/bench_iref.sp", "benches/fixture.inc")
+              "benches/bench_iref.sp", "benches/bench_mixer.sp", "benches/fixture.inc")
 
-# As benches/sp.sp has it
+# As benches/sp.sp has it, and in mixer drive the mixer bench's load in place of the output port
 AMPLIFIER = """\
 Venable enable 0 {vdd}
 Renable enable en 1k
@@ -23,10 +23,12 @@ Rgain gain_drive gain 1k
 Vpad pad_drive 0 {pad*vdd}
 Rpad pad_drive pad 1k
 Vin rfin 0 dc 0 ac 1 portnum 1 z0 50
-Vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 Xcore rfin rfout vdd 0 ibias en gain pad gl g1 s1 d1 s2 tap te cutlna_core
 Xoutside rfin rfout vdd 0 gl g1 s1 d1 s2 tap te cutlna_outside
 """
+PAD_PORT = "Vout rfout 0 dc 0 ac 0 portnum 2 z0 50\n"
+MIXER_LOAD = ".include benches/output_load.inc\n"
+MIXER_GAIN = "mixer_gain.dat"
 
 OP_DECK = "model_op.sp"
 LISTING = "listing.txt"
@@ -37,16 +39,18 @@ TOUCHSTONE = "cutlna.s2p"
 
 # The transistor sweep of benches/sp.sp
 SP_SWEEP = "sp lin 200 0.1g 20g"
+AC_SWEEP = "ac lin 200 0.1g 20g"
 
 LOG_ERRORS = re.compile(r"\berror\b|doanalyses|timestep too small|singular matrix", re.IGNORECASE)
 
 
-def deck_text(title, header, netlist, body, parameters=()):
+def deck_text(title, header, netlist, body, parameters=(), pad=linearity.HIGH):
     """A model bench deck: the corner, the parameters that the header lacks, the simulated core, the
-    top levels and the amplifier, then body."""
+    top levels and the amplifier with its load for the PAD state, then body."""
     lines = [title, f".include {header}"] + list(parameters) + [f".include {netlist}"]
     lines += [f".include {path}" for path in TOP_LEVELS]
-    return "\n".join(lines) + "\n\n" + AMPLIFIER + "\n" + body.rstrip() + "\n.end\n"
+    load = PAD_PORT if pad == linearity.HIGH else MIXER_LOAD
+    return "\n".join(lines) + "\n\n" + AMPLIFIER + load + "\n" + body.rstrip() + "\n.end\n"
 
 
 # GAIN STATE
@@ -103,8 +107,9 @@ def check_gain_pin(voltages, gain):
         raise MeasureError(f"GAIN is {state}, but the pin sits at {pin:.4g} V with VDD at {supply:.4g} V")
 
 
-def op_body(circuit):
-    """Operating point with the listings the model reads, then the transistors' S-parameters."""
+def op_body(circuit, pad=linearity.HIGH):
+    """Operating point with the listings the model reads, then the transistors' S-parameters, or in
+    mixer drive their gain into the mixer."""
     resistors = [part.listing_name + cutlna_model.KIT_RESISTOR_ELEMENT
                  for part in circuit.parts if part.kind == "resistor"]
     primitives = {part.listing_name: part for part in circuit.parts if part.kind in ("R", "C", "L")}
@@ -116,17 +121,24 @@ def op_body(circuit):
     if clashes:
         printed = " ".join(f"@{name}[{parameter[primitives[name].kind]}]" for name in clashes)
         lines.append(f"print {printed} > {PRINTED_VALUES}")
-    lines += [f"print all > {OP_VOLTAGES}", SP_SWEEP, f"wrs2p {TOUCHSTONE}", ".endc"]
+    lines.append(f"print all > {OP_VOLTAGES}")
+    if pad == linearity.HIGH:
+        lines += [SP_SWEEP, f"wrs2p {TOUCHSTONE}"]
+    else:
+        # The port source has 50 Ohm in series in ac as in sp, so its EMF is 1 V
+        lines += [AC_SWEEP, f"let mixer_gain = 2 * mag(v({cutlna_model.MIXER_INPUT}))",
+                  "set wr_singlescale", f"wrdata {MIXER_GAIN} mixer_gain"]
+    lines.append(".endc")
     return "\n".join(lines) + "\n"
 
 
-def write_op_deck(folder, header, netlist, parameters=()):
+def write_op_deck(folder, header, netlist, parameters=(), pad=linearity.HIGH):
     """Two passes: the circuit read from a bare deck names the elements whose values are printed."""
     path = Path(folder) / OP_DECK
     title = "cutlna model: operating point and S-parameters"
-    path.write_text(deck_text(title, header, netlist, "", parameters))
+    path.write_text(deck_text(title, header, netlist, "", parameters, pad))
     circuit = cutlna_model.Circuit.from_deck(path)
-    path.write_text(deck_text(title, header, netlist, op_body(circuit), parameters))
+    path.write_text(deck_text(title, header, netlist, op_body(circuit, pad), parameters, pad))
     return path
 
 
@@ -194,18 +206,55 @@ def linear_figures(amplifier, transistors):
     }
 
 
+def read_mixer_gain(path):
+    """The transistors' gain into the mixer, 2 |V_mixer| / EMF, which must cover the band."""
+    table = rfmeasure.read_columns(path, 2)
+    frequency, gain = table[:, 0], table[:, 1]
+    rfmeasure.band_mask(frequency, rfmeasure.BAND_HZ)
+    if not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+        raise MeasureError(f"{path}: a gain that is not a positive number")
+    return frequency, gain
+
+
+def mixer_figures(amplifier, frequency, transistor_gain):
+    """The linear figures in mixer drive, where RFOUT has no port and S21 has no meaning. The load's
+    resonances are left out: into the mixer's capacitance the follower's input no longer brings the
+    phase of Z_e back through zero above the low resonance, so the high one has no crossing to read."""
+    model_db = rfmeasure.db20(amplifier.voltage_gain(frequency))
+    transistor_db = rfmeasure.db20(transistor_gain)
+    error, error_hz = worst_difference(frequency, model_db, transistor_db)
+    model_min, model_min_hz = rfmeasure.worst(frequency, model_db, rfmeasure.BAND_HZ, "min")
+    transistor_min, _ = rfmeasure.worst(frequency, transistor_db, rfmeasure.BAND_HZ, "min")
+    noise_frequency = cutlna_model.NOISE_SWEEP_HZ
+    nf_max, nf_max_hz = rfmeasure.worst(noise_frequency, amplifier.noise_figure_db(noise_frequency),
+                                        rfmeasure.BAND_HZ, "max")
+    return {
+        "mixer_gain_error_db": error,
+        "mixer_gain_error_ghz": error_hz / 1e9,
+        "model_mixer_gain_min_db": model_min,
+        "model_mixer_gain_min_ghz": model_min_hz / 1e9,
+        "transistor_mixer_gain_min_db": transistor_min,
+        "model_nf_max_db": nf_max,
+        "model_nf_max_ghz": nf_max_hz / 1e9,
+    }
+
+
 # IIP3
 
-def iip3_figures(amplifier, folder, header, netlist, gain, parameters=()):
-    """DC sweeps around the operating point on the same deck, fitted and carried through the network."""
+def iip3_figures(amplifier, folder, header, netlist, gain, parameters=(), pad=linearity.HIGH):
+    """DC sweeps around the operating point on the same deck, fitted and carried through the network.
+    In mixer drive the follower's sweep is widened to the swing that its capacitive load asks for."""
     voltages = cutlna_model.read_op_voltages(Path(folder) / OP_VOLTAGES)
-    body = linearity.sweep_body(voltages, gain)
+    swing = linearity.follower_swing(amplifier)
+    scale = linearity.follower_scale(swing) if pad == linearity.LOW else (1.0, 1.0)
+    body = linearity.sweep_body(voltages, gain, scale)
     deck = Path(folder) / "model_sweep.sp"
     deck.write_text(deck_text("cutlna model: DC sweeps around the operating point", header, netlist,
-                              "\n".join(body), parameters))
+                              "\n".join(body), parameters, pad))
     run_ngspice(deck, [])
-    fits = linearity.device_fits(amplifier, linearity.read_sweeps(folder, gain))
-    return {"iip3_dbm": linearity.iip3_dbm(amplifier, fits)}
+    fits = linearity.device_fits(amplifier, linearity.read_sweeps(folder, gain, scale))
+    return {"iip3_dbm": linearity.iip3_dbm(amplifier, fits), "follower_vgs_swing_mv": swing[0] * 1e3,
+            "follower_buf_swing_mv": swing[1] * 1e3}
 
 
 def environment(name):
@@ -220,19 +269,20 @@ def main():
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     gain, parameters = gain_state(header)
     pad, pad_parameters = pin_state(header, "pad")
-    if pad != linearity.HIGH:
-        raise MeasureError("PAD low: the model has no mixer-drive port yet")
     parameters += pad_parameters
-    deck = write_op_deck(folder, header, netlist, parameters)
-    run_ngspice(deck, [LISTING, RESISTOR_MODELS, OP_VOLTAGES, TOUCHSTONE])
+    deck = write_op_deck(folder, header, netlist, parameters, pad)
+    run_ngspice(deck, [LISTING, RESISTOR_MODELS, OP_VOLTAGES, TOUCHSTONE if pad == linearity.HIGH else MIXER_GAIN])
 
     amplifier = cutlna_model.Amplifier.from_run(folder, OP_DECK)
     corner_kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
     if abs(amplifier.temperature - corner_kelvin) > 0.01:
         raise MeasureError(f"the devices sit at {amplifier.temperature} K, the corner at {corner_kelvin} K")
     check_gain_pin(cutlna_model.read_op_voltages(folder / OP_VOLTAGES, ("vdd", "gain")), gain)
-    figures = linear_figures(amplifier, read_transistor_sp(folder / TOUCHSTONE))
-    figures.update(iip3_figures(amplifier, folder, header, netlist, gain, parameters))
+    if pad == linearity.HIGH:
+        figures = linear_figures(amplifier, read_transistor_sp(folder / TOUCHSTONE))
+    else:
+        figures = mixer_figures(amplifier, *read_mixer_gain(folder / MIXER_GAIN))
+    figures.update(iip3_figures(amplifier, folder, header, netlist, gain, parameters, pad))
     rfmeasure.print_figures(figures)
 
 

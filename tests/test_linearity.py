@@ -468,7 +468,7 @@ def test_cut_sweep_file_fails(tmp_path):
 
 VOLTAGES = {"vdd": 1.193, "g1": 0.587, "s1": 0.021, "d1": 0.434, "s2": 0.455, "te": 0.819,
             "tap": 0.955, "g3": 1.193, "g3s": 1.193, "buf": 0.494, "g2": 1.193, "g2c": 0.0,
-            "g2d": 1.191, "nbias": 0.587, "nsink": 0.587, "m4_source": 0.037}
+            "g2d": 1.191, "nbias": 0.587, "nsink": 0.587, "m4a_source": 0.037, "m4b_source": 0.037}
 
 
 def sources_of(body):
@@ -512,6 +512,48 @@ def test_sweep_body_needs_every_op_value():
     linearity.sweep_body({**voltages, "te": 0.819}, linearity.HIGH)
     with pytest.raises(MeasureError, match="no operating point for g2d"):
         linearity.sweep_body({**voltages, "te": 0.819}, linearity.LOW)
+
+
+def test_mixer_drive_widens_the_follower_alone():
+    pad = sources_of(linearity.sweep_body(VOLTAGES, linearity.HIGH))
+    body = linearity.sweep_body(VOLTAGES, linearity.HIGH, (1.5, 2.0))
+    mixer = sources_of(body)
+    assert mixer == pad
+    sweeps = {sweep.name: sweep for sweep in linearity.sweeps_of(linearity.HIGH, (1.5, 2.0))}
+    load, gate = sweeps["follower"].forced
+    assert (load.span, load.step) == pytest.approx((0.15, 0.015))
+    assert (gate.span, gate.step) == pytest.approx((0.2, 0.01))
+    assert sweeps["follower"].control_spans == pytest.approx((0.09, 0.12))
+    assert sweeps["m1"] == linearity.SWEEPS[0]
+    dc = [line for line in body if line.startswith("dc ") and "Vlin_g3" in line]
+    assert len(dc) == 1
+    first = dc[0].split()
+    assert float(first[3]) - float(first[2]) == pytest.approx(0.4 + 0.005)
+
+
+@pytest.mark.parametrize("swing, expected", [
+    ((0.03, 0.03), (1.0, 1.0)),
+    ((0.066, 0.112), (1.1, 0.112 / 0.06)),
+])
+def test_follower_scale_reaches_the_swing(swing, expected):
+    assert linearity.follower_scale(swing) == pytest.approx(expected)
+
+
+def test_follower_scale_refuses_a_shrunk_sweep():
+    with pytest.raises(MeasureError, match="two factors of at least 1"):
+        linearity.sweeps_of(linearity.HIGH, (0.5, 1.0))
+
+
+def test_follower_swing_of_a_unity_follower():
+    # The source follows the gate exactly, so vgs does not move and buf swings twice the tone's EMF
+    # times the gain to the gate
+    amplifier = SimpleNamespace(
+        devices={"m3": SimpleNamespace(gate="g3", gate_internal=None, source="buf")},
+        solve=lambda frequency, emf: {"g3": 3 * emf, "buf": 3 * emf})
+    emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (-30 / 10))
+    vgs, buf = linearity.follower_swing(amplifier)
+    assert vgs == pytest.approx(0.0)
+    assert buf == pytest.approx(6 * emf)
 
 
 def test_sweep_body_refuses_an_unknown_state():

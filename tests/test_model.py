@@ -14,6 +14,7 @@ from conftest import ROOT
 sys.path.insert(0, str(ROOT / "model"))
 
 import cutlna_model  # noqa: E402
+import linearity  # noqa: E402
 import run_model  # noqa: E402
 from rfmeasure import BOLTZMANN, T0, MeasureError  # noqa: E402
 
@@ -182,7 +183,8 @@ def test_op_voltages(tmp_path):
     assert voltages["vdd"] == pytest.approx(0.1)
     assert voltages["buf"] == pytest.approx(1.0)
     assert voltages["g2d"] == pytest.approx(1.3)
-    assert voltages["m4_source"] == pytest.approx(1.6)
+    assert voltages["m4a_source"] == pytest.approx(1.6)
+    assert voltages["m4b_source"] == pytest.approx(1.7)
     assert not any("#" in net for net in voltages)
 
 
@@ -253,7 +255,7 @@ def part_values(part, coil, state="high"):
         values = dict.fromkeys(cutlna_model.MOS_VALUES, 0.0)
         values.update({"sdint": 1.0, "tk": T0, "lp_ef": 1.0, "lp_efedge": 1.0})
         gm = {"xcore.xm1": GM1, "xcore.xm1a": GM1 / 2, "xcore.xm1b": GM1 / 2,
-              "xcore.xm3": GM3, "xcore.xm4": 0.0, **STATES[state]}.get(label)
+              "xcore.xm3": GM3, "xcore.xm4a": 0.0, "xcore.xm4b": 0.0, **STATES[state]}.get(label)
         if gm is None:
             values["gds"] = 1e-3
         else:
@@ -268,12 +270,12 @@ def part_values(part, coil, state="high"):
         return [(f"c.{label}.c1", "Capacitor", {"capacitance": farad}),
                 (f"r.{label}.r1", "Resistor", {"resistance": SHORT, "ac": SHORT})]
     if part.kind == "resistor":
-        ohm = {"xcore.xrt": R_T, "xcore.xrstop": SHORT, "xcore.xrm4": 100.0, "xcore.xrmb": 100.0,
+        ohm = {"xcore.xrt": R_T, "xcore.xrstop": SHORT, "xcore.xrm4a": 100.0, "xcore.xrm4b": 100.0, "xcore.xrmb": 100.0,
                "xcore.xrdamp": 1.0}.get(label, OPEN)
         return [(f"n.{label}.nr1", "r3_cmc", {"model": f"{label}:{part.model}", "r_dc": ohm,
                                               "a1": 0.0, "p1": 0.0, "a2": 0.0, "p2": 0.0})]
     if part.kind == "R":
-        ohm = 1e3 if label == "renable" else SHORT
+        ohm = {"renable": 1e3, "rpad_load": OPEN}.get(label, SHORT)
         return [(part.listing_name, "Resistor", {"resistance": ohm, "ac": ohm})]
     if part.kind == "C":
         return [(part.listing_name, "Capacitor", {"capacitance": 0.0})]
@@ -291,7 +293,7 @@ def write_block(lines, block, names, rows, key="device"):
     lines.append("")
 
 
-def reduced_run(tmp_path, split_m1=False, coil=OPEN_COIL, state="high"):
+def reduced_run(tmp_path, split_m1=False, coil=OPEN_COIL, state="high", pad=linearity.HIGH):
     netlist = (ROOT / "cells" / "cutlna_core.sp").read_text()
     if split_m1:
         netlist, count = re.subn(r"(?m)^XM1 D1 G1 S1 VSS (\S+) .*$",
@@ -302,7 +304,8 @@ def reduced_run(tmp_path, split_m1=False, coil=OPEN_COIL, state="high"):
     (tmp_path / "core.sp").write_text(netlist)
     (tmp_path / "header.spice").write_text("* reduced\n.temp 16.85\n")
     deck = tmp_path / "model_op.sp"
-    deck.write_text(run_model.deck_text("reduced amplifier", tmp_path / "header.spice", tmp_path / "core.sp", ""))
+    deck.write_text(run_model.deck_text("reduced amplifier", tmp_path / "header.spice", tmp_path / "core.sp", "",
+                                        pad=pad))
     circuit = cutlna_model.Circuit.from_deck(deck)
 
     blocks = {}
@@ -345,6 +348,24 @@ def test_reduced_amplifier_gain(tmp_path, split_m1):
     assert (m1.drain, m1.gate, m1.source, m1.fingers) == ("d1", "g1", "s1", 2 if split_m1 else 1)
     assert m1.gm == pytest.approx(GM1)
     assert amplifier.quantities["R_T"] == pytest.approx(R_T)
+
+
+def test_reduced_amplifier_in_mixer_drive(tmp_path):
+    # With no port on RFOUT and the sink's devices off, the follower is unloaded and its gain is 1
+    amplifier = reduced_run(tmp_path, pad=linearity.LOW)
+    frequency = np.array([3.1e9, 6e9, 10.6e9])
+    assert amplifier.mixer_drive and amplifier.output == "mixer_in"
+    assert amplifier.voltage_gain(frequency) == pytest.approx(np.full(3, -2 * GM1 * R_T), rel=1e-4)
+    with pytest.raises(MeasureError, match="no S-parameters"):
+        amplifier.s_parameters(frequency)
+
+
+def test_pad_drive_voltage_gain_is_s21(tmp_path):
+    amplifier = reduced_run(tmp_path)
+    frequency = np.array([3.1e9, 6e9, 10.6e9])
+    assert not amplifier.mixer_drive
+    assert amplifier.voltage_gain(frequency) == pytest.approx(amplifier.s_parameters(frequency).s[:, 1, 0],
+                                                              rel=1e-9)
 
 
 def test_reduced_amplifier_names_the_split_device(tmp_path):
