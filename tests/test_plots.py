@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "tools" / "plots.py"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
-PNGS = ["cutlna_s21.png", "cutlna_s11.png", "cutlna_nf.png"]
+PNGS = ["cutlna_s21.png", "cutlna_s11.png", "cutlna_nf.png", "cutlna_mixer_gain.png"]
 LOW_GAIN = "tt_gain_0"
 LOW_GAIN_LABEL = "tt, GAIN low"
 
@@ -22,12 +22,14 @@ specification.loader.exec_module(plots)
 
 
 def make_run(folder, touchstone=CASES / "plots_flat.s2p", noise=CASES / "plots_flat_noise.dat",
-             low_gain=CASES / "plots_flat_low.s2p"):
+             low_gain=CASES / "plots_flat_low.s2p", mixer=CASES / "plots_flat_mixer.dat"):
     for corner in CORNERS:
         (folder / "spec" / "sp" / corner).mkdir(parents=True)
         (folder / "spec" / "noise" / corner).mkdir(parents=True)
+        (folder / "spec" / "mixer" / corner).mkdir(parents=True)
         shutil.copy(touchstone, folder / "spec" / "sp" / corner / "cutlna.s2p")
         shutil.copy(noise, folder / "spec" / "noise" / corner / "noise.dat")
+        shutil.copy(mixer, folder / "spec" / "mixer" / corner / "mixer_gain.dat")
     (folder / "spec" / "sp" / LOW_GAIN).mkdir(parents=True)
     shutil.copy(low_gain, folder / "spec" / "sp" / LOW_GAIN / "cutlna.s2p")
     return folder
@@ -89,6 +91,21 @@ def test_flat_amplifier_draws_its_figures(tmp_path):
     assert limit[0].get_xdata() == pytest.approx([3.1, 10.6])
     assert limit[0].get_ydata() == pytest.approx([7, 7])
     assert "extracted core, signoff run" in s21.axes[0].get_title()
+
+
+def test_flat_mixer_gain(tmp_path):
+    # 14 dB into the mixer in high gain and 4 dB in low gain at every corner
+    run = make_run(tmp_path / "run")
+    curves = plots.read_run(run)
+    limits = {**plots.read_limits(), **plots.read_own_limits()}
+    mixer = plots.draw_mixer(curves, limits)
+    for corner in CORNERS:
+        assert corner_line(mixer, corner).get_ydata() == pytest.approx(14.0, abs=1e-6)
+        assert corner_line(mixer, corner).get_xdata() == pytest.approx([1, 3.1, 6, 10.6, 14])
+    low = low_gain_lines(mixer)
+    assert len(low) == 1 and low[0].get_ydata() == pytest.approx(4.0, abs=1e-6)
+    row = [line for line in mixer.axes[0].get_lines() if line.get_label().startswith("our row")]
+    assert row[0].get_ydata() == pytest.approx([10, 10])
 
 
 def test_each_corner_reads_its_own_files(tmp_path):
@@ -175,6 +192,20 @@ def test_low_gain_short_of_the_band_fails(tmp_path):
     result = run_plots(run, tmp_path / "doc")
     assert_no_plots(result, tmp_path / "doc", "not the whole of 3.1e+09 to 1.06e+10 Hz")
     assert "tt_gain_0/cutlna.s2p" in result.stderr
+
+
+def test_missing_mixer_listing_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "spec" / "mixer" / "ss_cold" / "mixer_gain.dat").unlink()
+    result = run_plots(run, tmp_path / "doc")
+    assert_no_plots(result, tmp_path / "doc", "ss_cold/mixer_gain.dat: no such listing")
+
+
+def test_garbled_mixer_listing_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "spec" / "mixer" / "tt" / "mixer_gain.dat").write_text("# frequency_ghz gain_high_db gain_low_db\n3.1 14.0\n")
+    result = run_plots(run, tmp_path / "doc")
+    assert_no_plots(result, tmp_path / "doc", "tt/mixer_gain.dat:2: frequency in GHz and two gains expected")
 
 
 def test_garbled_noise_fails(tmp_path):

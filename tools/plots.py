@@ -16,7 +16,9 @@ import rfmeasure
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 LOW_GAIN = "tt_gain_0"           # the sp bench's run folder with GAIN low at tt
 LOW_GAIN_LABEL = "tt, GAIN low"
+MIXER_LISTING = "mixer_gain.dat"  # the mixer bench's gain into the mixer, both GAIN states
 LIMITS = ROOT / "signoff" / "cutlna.limits.toml"
+OWN_ROWS = ROOT / "signoff" / "cutlna.toml"
 SHOWN_HZ = (1e9, 14e9)
 SIZE_INCHES = (6.0, 4.0)
 DPI = 100
@@ -38,6 +40,21 @@ def read_limits(path=LIMITS):
     by_name = {row.get("name"): row for row in rows}
     wanted = {"s21_min": "min", "s21_stretch": "min", "s11_max": "max",
               "nf_max": "max", "nf_6g_stretch": "max"}
+    return pick_limits(path, by_name, wanted)
+
+
+def read_own_limits(path=OWN_ROWS):
+    """Our own rows that the mixer-drive plot marks."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except FileNotFoundError:
+        raise rfmeasure.MeasureError(f"{path}: no such configuration")
+    except tomllib.TOMLDecodeError as error:
+        raise rfmeasure.MeasureError(f"{path}: not readable TOML ({error})")
+    return pick_limits(path, {row.get("name"): row for row in rows}, {"mixer_gain_min": "min"})
+
+
+def pick_limits(path, by_name, wanted):
     limits = {}
     for name, bound in wanted.items():
         if name not in by_name or bound not in by_name[name]:
@@ -78,11 +95,43 @@ def read_corner(run, corner):
     return curves
 
 
+def read_mixer(run, corner):
+    """Gain into the mixer in dB, GAIN high and low, from one run folder of the mixer bench."""
+    path = run / "spec" / "mixer" / corner / MIXER_LISTING
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise rfmeasure.MeasureError(f"{path}: no such listing")
+    rows = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise rfmeasure.MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+        if len(values) != 3 or not all(np.isfinite(values)):
+            raise rfmeasure.MeasureError(f"{path}:{number}: frequency in GHz and two gains expected")
+        rows.append(values)
+    if not rows:
+        raise rfmeasure.MeasureError(f"{path}: empty")
+    table = np.array(rows)
+    frequency = table[:, 0] * 1e9
+    try:
+        rfmeasure.band_mask(frequency, rfmeasure.BAND_HZ)
+    except rfmeasure.MeasureError as error:
+        raise rfmeasure.MeasureError(f"{path}: {error}")
+    return {"mixer_hz": frequency, "mixer_db": table[:, 1], "mixer_low_db": table[:, 2]}
+
+
 def read_run(run):
     run = Path(run)
     if not run.is_dir():
         raise rfmeasure.MeasureError(f"{run}: no such run folder")
     curves = {corner: read_corner(run, corner) for corner in CORNERS}
+    for corner in CORNERS:
+        curves[corner].update(read_mixer(run, corner))
     curves[LOW_GAIN] = read_sp(run, LOW_GAIN)
     return curves
 
@@ -153,12 +202,26 @@ def draw_nf(curves, limits):
     return finish(figure, axes)
 
 
-PLOTS = {"cutlna_s21.png": draw_s21, "cutlna_s11.png": draw_s11, "cutlna_nf.png": draw_nf}
+def draw_mixer(curves, limits):
+    figure, axes = new_axes("cutlna gain into the mixer, PAD low", "2 V_mixer / V_source (dB)")
+    draw_corners(axes, curves, "mixer_hz", "mixer_db", SHOWN_HZ)
+    low = curves["tt"]
+    shown = (low["mixer_hz"] >= SHOWN_HZ[0]) & (low["mixer_hz"] <= SHOWN_HZ[1])
+    axes.plot(low["mixer_hz"][shown] / 1e9, low["mixer_low_db"][shown], color="tab:brown", linestyle="-.",
+              linewidth=1.6, label=LOW_GAIN_LABEL)
+    band_limit(axes, limits["mixer_gain_min"], f"our row, at least {limits['mixer_gain_min']:g} dB")
+    axes.set_xlim(SHOWN_HZ[0] / 1e9, SHOWN_HZ[1] / 1e9)
+    return finish(figure, axes)
+
+
+PLOTS = {"cutlna_s21.png": draw_s21, "cutlna_s11.png": draw_s11, "cutlna_nf.png": draw_nf,
+         "cutlna_mixer_gain.png": draw_mixer}
 
 
 def main():
     parser = argparse.ArgumentParser(
-        description="S21, S11 and NF of a signoff run at each corner, and S21 with GAIN low at tt")
+        description="S21, S11, NF and the gain into the mixer of a signoff run at each corner, and "
+                    "the GAIN-low curves at tt")
     parser.add_argument("run", help="signoff run folder, such as build/signoff/cutlna")
     parser.add_argument("output", help="folder for the PNG files")
     parser.add_argument("--limits", default=str(LIMITS), help="specification limits file")
@@ -166,6 +229,7 @@ def main():
 
     # Every corner is read before any plot is drawn, so a bad file leaves the old plots in place
     limits = read_limits(arguments.limits)
+    limits.update(read_own_limits())
     curves = read_run(arguments.run)
 
     output = Path(arguments.output)
