@@ -20,7 +20,9 @@ MOS = {  # kind, total width, fingers
     "XM2C": ("nmos", 149.5, 23),
     "XM2D": ("nmos", 149.5, 23),
     "XM3": ("nmos", 71.5, 11),
-    "XM4": ("nmos", 292.5, 45),
+    "XM4A": ("nmos", 195, 30),
+    "XM4B": ("nmos", 97.5, 15),
+    "XSWM4B": ("nmos", 120, 12),
     "XINVN": ("nmos", 1, 1),
     "XINVP": ("pmos", 2, 1),
     "XTGN": ("nmos", 4, 1),
@@ -33,6 +35,10 @@ MOS = {  # kind, total width, fingers
     "XDRVCP": ("pmos", 2, 1),
     "XDRVDN": ("nmos", 1, 1),
     "XDRVDP": ("pmos", 2, 1),
+    "XPADN": ("nmos", 1, 1),
+    "XPADP": ("pmos", 2, 1),
+    "XDRVSN": ("nmos", 1, 1),
+    "XDRVSP": ("pmos", 2, 1),
     "XSWLG": ("nmos", 10, 2),
 }
 RESISTORS = {  # kind, width, length
@@ -42,7 +48,9 @@ RESISTORS = {  # kind, width, length
     "XRT": ("rsil", 1, 90),
     "XRG3": ("rppd", 1, 19.1),
     "XRSTOP": ("rsil", 4, 6.7),
-    "XRM4": ("rsil", 10, 6),
+    "XRM4A": ("rsil", 6.7, 6),
+    "XRM4B": ("rsil", 5, 6),
+    "XRM4BLEED": ("rppd", 1, 38.4),
     "XRSINK": ("rppd", 1, 38.4),
     "XRDAMP": ("rsil", 20, 15),
     "XRLG": ("rsil", 1, 30),
@@ -490,21 +498,30 @@ def build():
     cursor = stop.box("EXTBlock")[2] + 0.6
 
     # Buffer and sink share the output bus
+    # The two sink sections sit side by side with their gate pickups on the outer ends, so their
+    # drain buses join directly and buf gains no wire between them.
     m3 = Module(layout, "XM3", up="source", up_bus=BUS_M34, down_bus=BUS_M34, pickup=False)
-    m4 = Module(layout, "XM4", up="drain", up_bus=BUS_M34, down_bus=BUS_M34)
+    m4a = Module(layout, "XM4A", up="drain", up_bus=BUS_M34, down_bus=BUS_M34)
+    m4b = Module(layout, "XM4B", up="drain", up_bus=BUS_M34, down_bus=BUS_M34, gate_side="right")
     put(m3, cursor + 1.6)
-    put(m4, m3.x + m3.width + GAP + 1.6)
+    put(m4a, m3.x + m3.width + GAP + 1.6)
+    put(m4b, m4a.x + m4a.width + GAP)
     paint.rect("Metal1", stop_low[0], stop_low[1], m3.x - 0.4, stop_low[3])
     above.append(("VDD", m3.x + m3.down_drop() + 0.5 - DROP_POWER / 2, y_row + m3.down_bus[3], DROP_POWER))
-    above.append(("nsink", m4.x - 1.0, y_row + 0.6))
-    above.append(("m4_source", m4.x + m4.down_drop() + 0.5 - DROP_POWER / 2, y_row + m4.down_bus[3], DROP_POWER))
-    buf3, buf4 = shift(m3.up_bus, m3), shift(m4.up_bus, m4)
+    above.append(("nsink", m4a.x + m4a.gate_drop(), y_row + 0.6))
+    above.append(("nsink", m4b.x + m4b.gate_drop(), y_row + 0.6))
+    for module, net in ((m4a, "m4a_source"), (m4b, "m4b_source")):
+        above.append((net, module.x + module.down_drop() + 0.5 - DROP_POWER / 2, y_row + module.down_bus[3],
+                      DROP_POWER))
+    buf3, buf4 = shift(m3.up_bus, m3), shift(m4a.up_bus, m4a)
     for metal in ("Metal2", "Metal3"):
         paint.rect(metal, buf3[2] - 0.5, buf3[1], buf4[0] + 0.5, buf3[3])
     paint.cuts("Via2", buf3[2] + 0.05, buf3[1] + 0.05, buf4[0] - 0.05, buf3[3] - 0.05, 0.19, 0.29)
-    paint.stack("Metal3", "TopMetal1", buf4[2] - 2.5, buf4[1], buf4[2] - 0.5, buf4[3])
-    buf_strap = (buf4[2] - 2.5, buf4[1], None, buf4[3])
-    cursor = m4.x + m4.width + GAP
+    join(m4a, m4b, "up_bus")
+    buf_end = shift(m4b.up_bus, m4b)
+    paint.stack("Metal3", "TopMetal1", buf_end[2] - 2.5, buf_end[1], buf_end[2] - 0.5, buf_end[3])
+    buf_strap = (buf_end[2] - 2.5, buf_end[1], None, buf_end[3])
+    cursor = m4b.x + m4b.width + 1.6 + GAP
 
     # Enable, bias and gain switches
     nets = {  # gate, up, down
@@ -515,11 +532,15 @@ def build():
         "XGAINN": ("GAIN", "gain_b", "VSS"),
         "XDRVCN": ("gain_b", "g2c", "VSS"),
         "XDRVDN": ("GAIN", "g2d", "VSS"),
+        "XPADN": ("PAD", "pad_b", "VSS"),
+        "XDRVSN": ("pad_b", "pad_on", "VSS"),
         "XINVP": ("EN", "en_b", "VDD"),
         "XTGP": ("en_b", "IBIAS", "nbias"),
         "XGAINP": ("GAIN", "gain_b", "VDD"),
         "XDRVCP": ("gain_b", "g2c", "VDD"),
         "XDRVDP": ("GAIN", "g2d", "VDD"),
+        "XPADP": ("PAD", "pad_b", "VDD"),
+        "XDRVSP": ("pad_b", "pad_on", "VDD"),
     }
     switches = {}
     x_well = None
@@ -562,7 +583,7 @@ def build():
     x_cd1 = centre(cd1.metal5)[0]
     paint.rect("Metal5", x_cd1 - 1.0, rail[1], x_cd1 + 1.0, cd1.metal5[1] + 0.1)
     paint.stack("Metal1", "Metal5", x_cd1 - 1.0, rail[1], x_cd1 + 1.0, rail[3])
-    for module in (m1, m2c, m4):
+    for module in (m1, m2c, m4a):
         x = module.x + module.width / 2
         paint.stack("Metal1", "Metal4", x - 0.5, rail[1], x + 0.5, rail[3])
         above.append(("VSS", x, rail[1]))
@@ -570,18 +591,20 @@ def build():
     # Bus landings for the drops
     above = [entry if len(entry) == 4 else entry + (DROP,) for entry in above]
     for net, x, y, width in above:
-        for module in m2_group + [m3, m4, mb] + list(switches.values()):
+        for module in m2_group + [m3, m4a, m4b, mb] + list(switches.values()):
             for bus in (shift(module.up_bus, module), shift(module.down_bus, module)):
                 if bus[0] <= x <= bus[2] and abs(y - bus[3]) < 1e-6:
                     paint.stack("Metal3", "Metal4", x - width / 2, bus[1], x + width / 2, bus[3])
 
     # CHANNEL
     # Every net that crosses between the row and the bias devices owns one Metal3 track here, except G1
-    # and TE. Their resistors reach up across the channel instead, so the drops stop at its top.
+    # and TE, whose resistors reach up across the channel so the drops stop at its top, and the source
+    # nets, which drop straight onto their resistors and need no track.
     raised = ["G1", "TE"]
-    track_nets = ["VSS", "VDD", "mb_source", "nbias", "IBIAS", "EN", "en_b", "GAIN", "gain_b", "g2", "g2c", "g2d",
-                  "nsink", "m4_source"]
-    pin_nets = ["VSS", "VDD", "IBIAS", "EN", "GAIN"]
+    straight = ["mb_source", "m4a_source", "m4b_source"]
+    track_nets = ["VSS", "VDD", "nbias", "IBIAS", "EN", "en_b", "GAIN", "gain_b", "PAD", "pad_b", "g2", "g2c",
+                  "g2d", "nsink", "pad_on"]
+    pin_nets = ["VSS", "VDD", "IBIAS", "EN", "GAIN", "PAD"]
     tracks = {}
     y_channel = min(rail[1], cc.metal5[1] - 2.5, landing[1]) - 1.5
     y = y_channel
@@ -759,6 +782,59 @@ def build():
         bottoms.append(y_tap)
         return max(cap.metal5[2], tab[1])
 
+    def sink_switch_column(cursor):
+        # XRM4B hangs from m4b_source with XSWM4B under it, whose gate pickup is on the right. XRM4BLEED
+        # hangs beside them and meets XRM4B's top on Metal1, so m4b_source stays one straight drop.
+        _, width, _ = RESISTORS["XRM4B"]
+        switch = Module(layout, "XSWM4B", up="drain", up_bus=2.0, down_bus=2.0, gate_side="right")
+        x_gate = switch.gate_drop()
+        x0 = settle([("m4b_source", width / 2), ("pad_on", x_gate)], max(cursor, anchor("m4b_source") - width / 2))
+
+        # Resistor
+        cell = resistor(layout, "XRM4B")
+        _, pad_high = terminals(cell)
+        body = Placed(floor, cell, x0, snap(y_bias - 2.5 - pad_high[3]))
+        low, high = body.pads()
+        paint.rect("Metal1", x0, high[1], x0 + width, y_bias - 1.0)
+        paint.stack("Metal1", "Metal4", x0, y_bias - 2.5, x0 + width, y_bias - 1.0)
+        below.append(("m4b_source", x0 + width / 2, y_bias - 1.0))
+
+        # Switch, its drain bus just under the resistor
+        switch.x = x0
+        y_switch = snap(low[1] - 0.5 - switch.up_bus[3])
+        floor.place(switch.cell, switch.x, y_switch)
+        below.append(("pad_on", switch.x + x_gate, y_switch + 0.6))
+        drain = (switch.x + switch.up_bus[0], y_switch + switch.up_bus[1],
+                 switch.x + switch.up_bus[2], y_switch + switch.up_bus[3])
+        paint.rect("Metal1", x0, drain[1], x0 + width, low[3])
+        paint.stack("Metal1", "Metal2", x0, drain[1], x0 + width, drain[3])
+
+        # The switch's own substrate tie, which also takes its source to the VSS spine
+        source = (switch.x + switch.down_bus[0], y_switch + switch.down_bus[1],
+                  switch.x + switch.down_bus[2], y_switch + switch.down_bus[3])
+        y_tap = snap(source[1] - 1.6)
+        Placed(floor, pcell(layout, "ptap1", {"w": um_string(snap(source[2] - source[0])), "l": "1u"}),
+               source[0], y_tap)
+        paint.rect("Metal2", source[0], y_tap, source[2], source[3])
+        paint.stack("Metal1", "Metal5", source[0], y_tap, source[2], y_tap + 1.0)
+        spine_links.append((source[0], source[2], y_tap + 0.9))
+        bottoms.append(y_tap)
+
+        # Bleed resistor
+        _, bleed_width, _ = RESISTORS["XRM4BLEED"]
+        bleed_cell = resistor(layout, "XRM4BLEED")
+        _, bleed_high = terminals(bleed_cell)
+        x_bleed = snap(switch.x + switch.width + 2.6)
+        bleed = Placed(floor, bleed_cell, x_bleed, snap(y_bias - 2.5 - bleed_high[3]))
+        bleed_low, bleed_high = bleed.pads()
+        paint.rect("Metal1", x_bleed, bleed_high[1], x_bleed + bleed_width, y_bias - 1.0)
+        paint.rect("Metal1", x0, y_bias - 2.5, x_bleed + bleed_width, y_bias - 1.0)
+        paint.rect("Metal1", x_bleed, bleed_low[1] - 2.2, x_bleed + bleed_width, bleed_low[3])
+        paint.stack("Metal1", "Metal5", x_bleed, bleed_low[1] - 2.2, x_bleed + bleed_width, bleed_low[1] - 0.2)
+        spine_links.append((x_bleed, x_bleed + bleed_width, bleed_low[1] - 2.2))
+        bottoms.append(bleed_low[1] - 2.2)
+        return x_bleed + bleed_width
+
     cursor = x_mid
     cursor = resistor_column("XRB", "G1", "nbias", cursor, y_top=y_raised) + GAP
     cursor = capacitor_column(["XCBIAS"], "nbias", cursor) + GAP
@@ -769,7 +845,8 @@ def build():
     cursor = resistor_column("XRT", "TE", "tcap", cursor, y_top=y_raised) + GAP
     cursor = resistor_column("XRG2", "g2", "VDD", cursor, align=False) + GAP
     cursor = capacitor_column(["XCG2C"], "g2c", cursor) + GAP
-    cursor = resistor_column("XRM4", "m4_source", "VSS", cursor) + GAP
+    cursor = resistor_column("XRM4A", "m4a_source", "VSS", cursor) + GAP
+    cursor = sink_switch_column(cursor) + GAP
     cursor = capacitor_column(["XCSINK1", "XCSINK2"], "nsink", cursor) + GAP
     cursor = capacitor_column(["XCG2D"], "g2d", cursor) + GAP
     bias_end = cursor
@@ -795,6 +872,13 @@ def build():
         for x, y in ends:
             floor.drop(net, x, y, high)
             paint.stack("Metal3", "Metal4", x - 0.5, low, x + 0.5, high)
+    for net in straight:
+        points = [entry[1:] for entry in above if entry[0] == net]
+        ends = [entry[1:] for entry in below if entry[0] == net]
+        if len(points) != 1 or len(ends) != 1 or abs(points[0][0] - ends[0][0]) > 1e-6:
+            raise RuntimeError(f"{net} has no single straight drop from the row onto its resistor")
+        (x, y, width), (_, y_end) = points[0], ends[0]
+        floor.drop(net, x, y, y_end, width)
     for net in raised:
         (x, y, width), = [entry[1:] for entry in above if entry[0] == net]
         ends = [entry[1:] for entry in below if entry[0] == net]
@@ -864,9 +948,10 @@ def build():
     span, _ = cap_span(damping[0])
     pitch = max(span + CAP_GAP, (width_core - span) / (len(damping) - 1))
     row2 = [place_cap(floor, name, snap(index * pitch), spine_bottom + 0.5) for index, name in enumerate(damping)]
+    # The joins are bands, because a gap wider than 30 um would need Metal5 slits
     for left, right in zip(row2, row2[1:]):
-        paint.rect("Metal5", left.metal5[2] - 0.5, left.metal5[1], right.metal5[0] + 0.5, left.metal5[3])
         y_c = centre(left.plate)[1]
+        paint.rect("Metal5", left.metal5[2] - 0.5, y_c - 5.0, right.metal5[0] + 0.5, y_c + 5.0)
         paint.rect("TopMetal1", left.plate[2] - 2.0, y_c - 5.0, right.plate[0] + 2.0, y_c + 5.0)
     under = [cap for cap in row2 if cap.plate[0] <= x_damp and x_damp + damp_width <= cap.plate[2]]
     if not under:
