@@ -59,7 +59,7 @@ plots-layout: build/gds/cutlna_core.gds
 
 # DESIGN BENCHES
 # No row reads them, so sim and signoff leave them out
-DESIGN_BENCHES := load kick
+DESIGN_BENCHES := load kick lo_leak
 
 .PHONY: $(DESIGN_BENCHES) crossings
 

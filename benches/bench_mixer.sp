@@ -1,5 +1,5 @@
 * The mixer's RF input, the next stage in mixer drive. Never drawn, and on its own supply
-.subckt bench_mixer in supply en vss
+.subckt bench_mixer_lo in supply en vss lop lon
 Cwire in vss 20f
 
 * BIAS
@@ -9,10 +9,15 @@ XMREF reference reference vss vss sg13_lv_nmos w=6.4u l=0.13u ng=1
 XRGATE reference in vss rppd w=1u l=38.4u
 
 * TRANSCONDUCTOR AND SWITCHING PAIR
-* The LO gates sit at the supply, so both switches carry half the current
 XMRF tail in vss vss sg13_lv_nmos w=64u l=0.13u ng=10
-XMLOP outp supply tail vss sg13_lv_nmos w=32u l=0.13u ng=4
-XMLON outn supply tail vss sg13_lv_nmos w=32u l=0.13u ng=4
+XMLOP outp lop tail vss sg13_lv_nmos w=32u l=0.13u ng=4
+XMLON outn lon tail vss sg13_lv_nmos w=32u l=0.13u ng=4
 XRLOADP supply outp vss rppd w=2u l=1.5u
 XRLOADN supply outn vss rppd w=2u l=1.5u
+.ends bench_mixer_lo
+
+* STATIC LO
+* Both LO gates at the supply, so each switch carries half the current
+.subckt bench_mixer in supply en vss
+Xswitching in supply en vss supply supply bench_mixer_lo
 .ends bench_mixer
