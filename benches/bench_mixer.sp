@@ -17,7 +17,8 @@ XRLOADN supply outn vss rppd w=2u l=1.5u
 .ends bench_mixer_lo
 
 * STATIC LO
-* Both LO gates at the supply, so each switch carries half the current
+* Both LO gates at the supply, so each switch carries half the current. The instance name is kept
+* short because the op bench's MOS listing cuts device paths to 21 characters
 .subckt bench_mixer in supply en vss
-Xswitching in supply en vss supply supply bench_mixer_lo
+Xlo in supply en vss supply supply bench_mixer_lo
 .ends bench_mixer
