@@ -103,6 +103,10 @@ Ports
    * - GAIN
      - input
      - CMOS level. High selects full gain, low the step of about 10 dB less.
+   * - PAD
+     - input
+     - CMOS level, static. High drives the 50 Ohm pad with the whole sink, low drives an on-chip
+       mixer's input with 30 of its 45 fingers.
 
 The core carries seven more pins, where the inductors of ``cutlna_outside`` attach.
 
@@ -467,6 +471,57 @@ Notes on the low-gain figures:
   record. It is 1.2 to 1.9 times the steady tone at high gain (35.2 mV at tt), and the largest
   follows the edge to high gain at tt and at ff.
 
+Modes
+-----
+
+GAIN and PAD are static settings, so the amplifier has four modes. With PAD low RFOUT drives the
+bench mixer's input (a 64 um transconductor with 20 fF of wire, on its own supply) in place of the
+50 Ohm pad, and the gain is 2 V_mixer / V_source, the reference of S21. The figures are typical
+(tt) with the worst corner in brackets, from the extracted core.
+
+.. list-table:: The four modes, extracted core
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Pad, high gain
+     - Pad, low gain
+     - Mixer, high gain
+     - Mixer, low gain
+   * - Least gain, 3.1 to 10.6 GHz (dB)
+     - 10.35 (8.83 ss_hot)
+     - -0.58 (-2.05 ss_hot)
+     - 13.15 (11.59 ss_hot)
+     - 2.31 (0.96 ss_hot)
+   * - Largest S11 (dB)
+     - -9.09 (-8.99 ff_cold)
+     - -6.35 (-6.14 ff_hot)
+     - -9.01 (-6.74 ff_cold)
+     - -6.36 (-6.15 ff_hot)
+   * - Largest NF (dB)
+     - 4.36 (5.60 ss_hot)
+     - 13.27 (14.54 ss_hot)
+     - 4.41 (5.65 ss_hot)
+     - 13.34
+   * - IIP3 at 6 GHz, model (dBm)
+     - -5.66 (-6.68 ff_hot)
+     - 4.84 (3.59 ss_hot)
+     - -6.95 (-7.74 ss_hot)
+     - 3.44 (1.43 ss_hot)
+   * - Supply power (mW)
+     - 16.97
+     - 17.08
+     - 15.41
+     - 15.52
+
+The pad's figures come from the signoff run, and the mixer's from signoff sim of the mixer, model
+and op benches at the five corners. The mixer's low-gain NF is printed at tt only, and no row
+reads it.
+
+A running LO leaks back to RFIN through the follower and the cascode. With a 6 GHz LO of 0.5 V
+differential from 50 Ohm and 20 ps edges on the bench mixer's switching pair (``make lo_leak``,
+schematic, tt), RFIN carries -97.6 dBm at 6 GHz and -64.5 dBm at 12 GHz.
+
 Curves
 ------
 
@@ -486,7 +541,13 @@ Curves
    Noise figure with GAIN high at the five corners, extracted core (signoff run), with the 6 dB
    limit and the 3.5 dB stretch row at 6 GHz.
 
-The curves are drawn by ``make plots`` from the Touchstone and noise files of the last signoff run.
+.. figure:: cutlna_mixer_gain.png
+
+   Gain into the mixer (2 V_mixer / V_source) with PAD low, GAIN high at the five corners and
+   GAIN low at tt, extracted core (signoff run), with our 10 dB row over the band.
+
+The curves are drawn by ``make plots`` from the Touchstone, noise and mixer files of the last
+signoff run.
 
 Mismatch
 --------

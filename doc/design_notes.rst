@@ -491,6 +491,146 @@ drain sits at its own Vgs. The lower M1 current cost about 0.45 dB of S21 in hig
 run, schematic, tt), and the sink went from 34 to 45 fingers (4.16 mA at tt) to win back 0.44 dB
 on the extracted core (tuning run).
 
+Mixer drive
+-----------
+
+On the sensor chip RFOUT drives the RF input of a mixer, not a 50 Ohm pad. PAD (high for the pad)
+is a static setting. The follower's sink is drawn as two sections with their gates on the
+decoupled nsink. M4A (30 fingers) always conducts through its own rsil of 7.6 Ohm, and M4B
+(15 fingers) conducts only with PAD high, through 10.2 Ohm and the 12-finger switch XSWM4B
+(about 5 Ohm at tt), so that each source drop copies MB's at its own finger count. With PAD low
+the switch opens M4B's source at VSS, and a 10 kOhm bleed holds that source low enough to keep
+M4B in weak inversion and in saturation. No charge moves on nsink when PAD changes, and the gates
+never follow buf. PAD drives the switch through two inverters on VDD, like GAIN. With EN low the
+sink has no gate drive, so no section draws current at either PAD level.
+
+The sink keeps 30 of its 45 fingers in mixer drive. The follower still drives about 0.45 pF
+(M4's drain junction and overlap stay on buf whichever sections conduct), and its slew limit at
+6 GHz is about 58 mV per mA, so a smaller sink would clip below the signal.
+
+The next stage in the testbenches is the input of a single-balanced active mixer
+(``bench_mixer``): a 64 um transconductor biased at 1.6 mA at tt from an rppd mirror that EN
+releases, a switching pair with its LO gates held at the mixer's supply, 230 Ohm loads and 20 fF of
+wire from RFOUT. It runs from its own DC source, so the LNA's power and power-down read the LNA
+alone. The gain into the mixer is 2 V_mixer / V_source, the reference that S21 uses.
+
+Figures with PAD low (signoff sim, extracted, mixer, model and kick benches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Least gain into the mixer, high gain (dB)
+     - 13.15
+     - 11.59
+     - 13.22
+     - 13.47
+     - 12.16
+   * - Ripple into the mixer, high gain (dB)
+     - 1.71
+     - 2.23
+     - 2.10
+     - 3.53
+     - 2.12
+   * - Step into the mixer (dB)
+     - 9.90 to 11.08
+     - 9.30 to 11.12
+     - 9.78 to 11.32
+     - 9.47 to 11.51
+     - 8.77 to 10.62
+   * - Largest S11, high gain (dB)
+     - -9.01
+     - -9.13
+     - -9.08
+     - -6.74
+     - -7.85
+   * - Largest S11, low gain (dB)
+     - -6.36
+     - -6.61
+     - -6.67
+     - -6.26
+     - -6.15
+   * - Least Re(Zin), 0.1 to 20 GHz (Ohm)
+     - 19.4
+     - 20.3
+     - 20.3
+     - 16.1
+     - 16.5
+   * - Largest NF at the mixer's input, high gain (dB)
+     - 4.41
+     - 5.65
+     - 3.79
+     - 3.57
+     - 5.29
+   * - IIP3 at 6 GHz, model, high gain (dBm)
+     - -6.95
+     - -7.74
+     - -7.55
+     - -5.99
+     - -7.52
+   * - Slowest kick decay over the window (ns)
+     - 0.212
+     - 0.163
+     - 0.248
+     - 0.289
+     - 0.188
+
+The ripple is held at tt only, as with the pad. The model's gain into the mixer is within
+0.009 dB of the transistors' in both GAIN states. Supply power with PAD low is 15.41 mW in high
+gain and 15.52 mW in low gain at tt, and 7.93 uW with EN low (op and off benches, signoff sim,
+extracted).
+
+The model bench with PAD low ends at the bench mixer's input. Into the mixer's capacitance the
+follower swings several times further than into the pad, so its DC sweep is widened to the peak
+swing of two -30 dBm tones at 6 GHz, read from the model's own network (about 100 mV at buf and
+70 to 90 mV across M3 at the five corners). A fit of degree 6 over that span moved its third-order
+part by 7.2% against the inner span at tt and degree 8 by 3.0% (schematic), so the widened sweep is
+fitted at degree 8. The load's two resonances are not printed in mixer drive, because the
+follower's input no longer brings the phase of Z_e back through zero above the low one.
+
+Retunes with the mixer load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two retunes were tried on the extracted core (tuning runs of the sp and mixer decks with Lg, Ls,
+C_d1 and the gate stopper changed in the netlist) and neither was kept.
+
+- The match over the four states. The least S11 margin is in low gain at 3.1 GHz, where D1 swings
+  less and the input is more capacitive (23 - 26j Ohm at tt). We aimed at 0.5 dB of margin
+  and made three recorded attempts:
+
+  1. Lg from 0.9 to 1.05 nH with Ls from 0.45 to 0.6 nH. Ls of 0.55 nH and more reached -6.48 to
+     -6.78 dB over the four states at tt, ff_cold and ff_hot, but took least S21 at tt to 10.15 dB
+     or less.
+  2. C_d1 from 0.39 to 0.84 pF with Lg of 0.93 to 1.0 nH. 0.73 pF reached -6.53 dB, with least
+     S21 at tt of 10.09 dB.
+  3. The points that keep least S21 at tt at 10.35 dB. The best was Lg 0.94 nH with C_d1 0.60 pF,
+     -6.25 dB over the four states (S21 10.354 dB at tt), but NF at ss_hot rose from 5.60 to
+     5.84 dB.
+
+  Every point that gained margin spent S21 at tt or NF at ss_hot, which must not move, so Lg stays
+  0.95 nH, Ls 0.5 nH and C_d1 0.53 pF. The least S11 margin is 0.15 dB (low gain, ff_hot, both PAD
+  states).
+- The damping. With PAD low the Lb and tap mode decays more slowly, 0.289 ns against 0.161 ns with
+  PAD high at ff_cold with 20 fF more on TE and 10 fF less on the tap. A gate stopper of 21 or
+  28 Ohm in place of 14 Ohm took that decay to 0.247 or 0.215 ns, but least S21 at tt fell to
+  10.26 or 10.14 dB and the gain into the mixer at ss_hot to 10.61 or 9.66 dB. The late ratio at
+  14 Ohm is at most 1.1e-3 against our row's 0.1, so the stopper stays.
+
+LO leakage
+~~~~~~~~~~
+
+A design bench (``make lo_leak``) runs the bench mixer with a 6 GHz LO of 0.5 V differential from
+50 Ohm with 20 ps edges, and reads the LO that leaks back to RFIN through the follower and the
+cascode, a self-interference at the radar's antenna. With the two LO phases exactly opposite the
+6 GHz line cancels at the pair's tail, so the second phase lags by 2 ps. On the schematic at tt
+the 6 GHz line at RFIN is -97.6 dBm and the 12 GHz line -64.5 dBm, with 4.1 mV of 12 GHz at RFOUT.
+No row reads it.
+
 Branch currents and saturation
 ------------------------------
 

@@ -6,8 +6,7 @@ The first circuit as built was reviewed again with its signed-off Touchstone fil
 runs (R11 to R15), two scratch studies asked whether the amplifier could hold its rows once drawn
 (R16), and the change of the load connection that followed was reviewed on its own (R17 to R21).
 The plan of the two modes was reviewed with scratch runs and a read of the landed project
-(R22 to R31). R22, R23, R25 and R26 belong to the mixer drive, which is not built yet, and are not
-in the table.
+(R22 to R31), and the plan of the mixer drive again once the gain step had landed (R32 to R36).
 Each finding shows a concrete failing case. No limit of the specification was eased. The last
 column names the specification row, bench figure or run that now covers the finding. The figures
 of the failing cases are the reviews' own, from hand calculation and scratch runs on the
@@ -204,6 +203,27 @@ schematic. The figures of the fixes come from the runs that the design notes nam
      - The budgets are re-derived from the retuned design in the design notes. The gate-to-D1 gain
        is a design figure, and S11 and K are the rows that it protects.
      - d1_gain_max and delta_max of the sp bench, power of the op bench
+   * - R22
+     - With PAD low the follower drives a capacitive load, which makes its input resistance more
+       negative and weakens the damping of the Lb and tap mode near 11 GHz. RFIN cannot see that
+       mode, because TE nulls on it, and the planned rows looked only at Re(Zin) and one kick.
+     - high
+     - The kick with the mixer load is a row at every corner over the window of -10 and +20 fF on
+       TE and on the tap. The slowest decay is 0.289 ns at ff_cold with 20 fF more on TE and 10 fF
+       less on the tap, against 0.161 ns with PAD high, and the late ratio is at most 1.1e-3
+       against 0.1 (signoff sim, extracted). A larger gate stopper was tried and not kept (design
+       notes, mixer drive).
+     - mixer_kick_tap and mixer_kick_te at every corner over the window (kick bench, PAD low)
+   * - R23
+     - With a few sink fingers sharing a source resistor sized for all of them, the sink current
+       moves far from its planned value, and a bench mixer on the LNA's supply adds 1 to 2 mA to
+       the power and power-down readings.
+     - medium
+     - Each sink section has its own source rsil in ratio with MB's, and the switch's on-resistance
+       counts in the second section's ratio. The bench mixer runs from its own DC source, and its
+       bias comes from EN through an rppd, so the LNA's supply reads the LNA alone.
+     - mixer_power at tt in both GAIN states, mixer_power_down and mixer_saturation in both GAIN
+       states (op and off benches, PAD low); the fault ``pad_switch_sense``
    * - R24
      - The GAIN inverters' on devices sit at Vds near 0 and would fail the saturation row at every
        corner, while leaving out every device gated by an inverter would also leave out M2c and
@@ -219,6 +239,24 @@ schematic. The figures of the fixes come from the runs that the design notes nam
      - saturation_corners in both GAIN states at every corner (op bench, 216 devices kept,
        signoff run); tests of the op post script and of the model's fits in both states;
        low_gain_iip3 (model bench)
+   * - R25
+     - Into the mixer's capacitance the follower swings further than into the pad, and a model fit
+       over the pad's span would read a cubic that the signal never sees. The mixer drive had no
+       IIP3 row.
+     - medium
+     - The model bench with PAD low widens the follower's sweep to the peak swing of two -30 dBm
+       tones at 6 GHz, found from the model's own network, and fits it at degree 8. IIP3 into the
+       mixer is -5.99 to -7.74 dBm over the corners (signoff sim, extracted, model).
+     - mixer_iip3 at every corner (model bench, PAD low); tests of the widened sweep
+   * - R26
+     - The input match into the mixer at ff_cold was near -6 dB on the schematic with a smaller
+       sink, and low gain alone had moved S11 to -5.7 dB at tt.
+     - medium
+     - Lg, Ls and C_d1 were searched over the four GAIN and PAD states on the extracted core. No
+       point held S21 at tt and NF at ss_hot and gained margin (design notes, mixer drive), so the
+       values stay. The least margin is 0.15 dB, low gain at ff_hot in both PAD states, and the
+       high-gain S11 into the mixer is at most -6.74 dB (ff_cold) (signoff sim, extracted).
+     - mixer_s11 and mixer_s11_low_gain at every corner (mixer bench); low_gain_s11 and s11_max
    * - R27
      - A plain split at S2 (11, 23 and 23 fingers, ideal gate drives) gave a step of 7.8 to
        11.1 dB at tt and S11 of -5.7 dB at 3.1 GHz in low gain, because S2's impedance carries a
@@ -261,3 +299,46 @@ schematic. The figures of the fixes come from the runs that the design notes nam
      - ``sim``, every bench and design-bench target and ``crossings`` depend on the layout, and
        ``.ci/run`` runs ``make sim`` before ``make check``.
      - ``.ci/run`` on a fresh clone
+   * - R32
+     - CI took 39.5 min on a fresh clone on 8 cores, two thirds of the sign-off CPU in the op
+       bench's wake-up transients at a forced 50 ps step, and the mixer rows would add more.
+     - high
+     - The op and off transients take a 1 ns step, shown by a run at both steps at two corners,
+       the gain-change record is shorter, and ``make sim`` runs its benches in one signoff sim
+       call. The timed run is in the design notes (CI time).
+     - ``.ci/run`` on a fresh clone, timed
+   * - R33
+     - The follower's load in mixer drive is about 0.45 pF, and switching sink sections off does
+       not lower it, because M4's drain junction and overlap stay on buf. A third of the sink would
+       slew below the signal.
+     - high
+     - The sink is drawn as 30 fingers always on and 15 more for the pad, so the follower keeps
+       2.85 mA into the mixer (model listing, extracted, tt). IIP3 into the mixer holds with
+       7.3 dB to spare and power with PAD low is under 16 mW in both GAIN states.
+     - mixer_iip3 and mixer_power
+   * - R34
+     - Switching sections at their gates either leaves an off section's gate following buf or
+       dumps a section's cmim onto nsink and stops the sink for about 0.3 us.
+     - medium
+     - Both sections keep their gates on the decoupled nsink, and XSWM4B opens the second
+       section's rsil at VSS. A 10 kOhm bleed holds the open section in weak inversion, so M4B
+       stays in saturation with PAD low. The switch is a rail switch that the saturation listing
+       leaves out. PAD is a static setting, so no PAD edge is run.
+     - mixer_saturation and saturation_corners in both PAD states (op bench); the fault
+       ``pad_switch_sense``
+   * - R35
+     - The benches could not judge the mixer rows. The kick deck had no window parameters, the op
+       script traced logic only from EN and GAIN, and the model had only a 50 Ohm port at RFOUT.
+     - medium
+     - ``kick.sp`` has ``tap_added`` and ``far_added``, PAD is one of the op script's control pins,
+       and the model bench reads PAD and in mixer drive ends at the bench mixer's input.
+     - mixer_kick_tap, mixer_kick_te and mixer_model_gain; tests of the op post script and of the
+       model in mixer drive
+   * - R36
+     - The gain step spent margin that the mixer drive must not spend further: NF at ss_hot
+       5.60 dB, least S21 at tt 10.35 dB and low-gain S11 -6.14 dB at ff_hot.
+     - medium
+     - The mixer drive changes nothing on the pad's signal path. With the sections drawn, NF at
+       ss_hot is 5.60 dB, least S21 at tt 10.35 dB and low-gain S11 -6.14 dB at ff_hot (signoff sim,
+       extracted).
+     - nf_max, s21_min, low_gain_s11 and every other row with PAD high

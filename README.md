@@ -2,7 +2,8 @@
 
 cutlna is a 3.1 to 10.6 GHz low-noise amplifier IP for an impulse-radar imaging sensor in IHP
 SG13G2, on one 1.2 V supply. An inductively degenerated cascode with stagger-tuned peaking (an
-inter-stage inductor and a T-coil load) drives a source-follower buffer into 50 Ohm. Bias comes
+inter-stage inductor and a T-coil load) drives a source-follower buffer into a 50 Ohm pad or into
+an on-chip mixer's input. Bias comes
 from an NMOS mirror fed by a 100 uA reference, and an enable pin powers the amplifier down.
 
 The T-coil runs from VDD through La to the tap, which feeds the buffer, and through Lb to the far
@@ -15,6 +16,10 @@ takes its place and dumps its share of M1's current into VDD, so S2 sees nearly 
 both modes. A switched R-C branch at TE damps the La resonance in low gain, which M2a alone leaves
 far less damped.
 
+The PAD pin chooses the load. With PAD high the follower's sink runs all 45 fingers into the
+50 Ohm pad. With PAD low a switch opens the source of a 15-finger section, so the follower drives
+the mixer's gate with 30 fingers and the amplifier saves about 1.5 mW.
+
 ```
                                                                                  VDD
                                                                                   |
@@ -26,14 +31,16 @@ far less damped.
                                   |      |             |                |
                                  VSS    VSS            +-- M2d -- VDD   +-- R_LG -- C_LG -- switch -- VSS
 
-  M3 (follower, gate held at VDD by R_G3) --- buf --C_out-- RFOUT
+  M3 (follower, gate held at VDD by R_G3) --- buf --C_out-- RFOUT (50 Ohm pad, or the mixer's input)
                                                |
-                                               M4 (sink) --- R_M4 --- VSS
+                                               +-- M4A (30 fingers) --- R_M4A --- VSS
+                                               +-- M4B (15 fingers) --- R_M4B --- XSWM4B --- VSS
 
   IBIAS --transmission gate-- MB (diode, R_MB) --- nbias --- M1 gate through R_B, M4 gate through a filter
   EN --- inverter --- transmission gate, pull-downs on the bias lines
   GAIN --- two inverters --- M2c gate (on in high gain)
   GAIN --- one inverter ---- M2d gate and the damping switch (on in low gain)
+  PAD ---- two inverters --- XSWM4B gate (on with PAD high)
 ```
 
 The transistors, resistors and capacitors form the drawn core `cutlna_core`. The five inductors
@@ -88,6 +95,24 @@ With GAIN low every limit is the project's own.
 | least Vds - Vdsat at each corner's own supply and temperature | at least 0 | 267 mV | 126 mV (ss_cold) | op |
 | settling of a 6 GHz tone after a GAIN edge, the slower edge | at most 100 ns | 3.87 ns | 5.21 ns (ss_hot) | gain_change |
 
+With PAD low RFOUT drives the bench mixer's input, and every limit is the project's own. The gain
+into the mixer is 2 V_mixer / V_source, the reference of S21.
+
+| Figure | Limit | Typical | Worst | Bench |
+|---|---|---|---|---|
+| least gain into the mixer, high gain | at least 10 dB | 13.15 dB | 11.59 dB (ss_hot) | mixer |
+| ripple into the mixer, high gain | at most 3 dB, typical | 1.71 dB | | mixer |
+| gain step into the mixer | 8 to 12 dB | 9.90 to 11.08 dB | 8.77 dB (ff_hot), 11.51 dB (ff_cold) | mixer |
+| largest S11, high gain | at most -6 dB | -9.01 dB | -6.74 dB (ff_cold) | mixer |
+| largest S11, low gain | at most -6 dB | -6.36 dB | -6.15 dB (ff_hot) | mixer |
+| largest noise figure at the mixer's input | at most 6 dB | 4.41 dB | 5.65 dB (ss_hot) | mixer |
+| least Re(Zin), 0.1 to 20 GHz | above 0 | 19.4 Ohm | 16.1 Ohm (ff_cold) | mixer |
+| IIP3 at 6 GHz, model | at least -15 dBm | -6.95 dBm | -7.74 dBm (ss_hot) | model |
+| model gain into the mixer against transistors | at most 1.5 dB | 0.007 dB | 0.008 dB | model |
+| kick late ratio with -10 to +20 fF on TE and the tap | at most 0.1 | 1.3e-4 | 8.8e-4 (ff_cold) | kick |
+| supply power, high and low gain | at most 16 mW, typical | 15.41 and 15.52 mW | | op |
+| supply power, EN low | at most 20 uW | 7.9 uW | 14.8 uW (ff_hot) | off |
+
 The noise stretch row is met. The S21 stretch row is missed, at 10.35 dB against 11 dB, and
 stretch rows gate nothing. The IIP3 rows are the model's, built at each corner from the operating
 point and DC sweeps of the extracted core. A schematic two-tone at tt (`make two_tone`, and
@@ -97,7 +122,7 @@ point and DC sweeps of the extracted core. A schematic two-tone at tt (`make two
 
 ![cutlna_core layout](doc/cutlna_core_layout.png)
 
-The core measures 569.1 x 225.0 um, clean in DRC and matched in LVS
+The core measures 600.5 x 225.0 um, clean in DRC and matched in LVS
 (`signoff run signoff/cutlna_core.toml`).
 
 ## Ports
@@ -105,12 +130,13 @@ The core measures 569.1 x 225.0 um, clean in DRC and matched in LVS
 | Port | Direction | Conditions |
 |---|---|---|
 | RFIN | input | 50 Ohm, DC blocked inside the core |
-| RFOUT | output | 50 Ohm, DC blocked inside the core |
+| RFOUT | output | 50 Ohm pad or a mixer's gate, DC blocked inside the core |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | substrate |
 | IBIAS | input | 100 uA sunk by the mirror, from a PMOS current source on VDD, released when EN is low |
 | EN | input | CMOS level, high enables |
 | GAIN | input | CMOS level, high for full gain, low for the step of about 10 dB less |
+| PAD | input | CMOS level and static, high for the 50 Ohm pad, low for an on-chip mixer's input |
 
 ## Use
 
@@ -132,11 +158,12 @@ Other targets:
 | `make layout` | draws the core into build/gds/cutlna_core.gds with the kit's PCells |
 | `make rules` | our own check of the substrate-tie reach (LU.b), wide-metal spacing and finger counts |
 | `make plots-layout` | redraws doc/cutlna_core_layout.png |
-| `make plots` | redraws the datasheet's S21 (both GAIN states), S11 and NF curves from the last signoff run, and the layout plot |
-| `make model CORNER=c` | the Python model at one corner in both GAIN states: IIP3, its S21 against the transistors, NF and resonances |
+| `make plots` | redraws the datasheet's S21 (both GAIN states), S11, NF and gain-into-the-mixer curves from the last signoff run, and the layout plot |
+| `make model CORNER=c` | the Python model at one corner in both GAIN and PAD states: IIP3, its S21 or gain into the mixer against the transistors, NF and resonances |
 | `make two_tone` | schematic two-tone IIP3 at 6 GHz and typical |
 | `make load CORNER=c` | frequency and Q of the two load resonances (design bench) |
-| `make kick CORNER=c` | decay of a current kick into the tap (design bench) |
+| `make kick CORNER=c` | decay of a current kick into the tap, also a row with PAD low |
+| `make lo_leak CORNER=c` | LO power leaking back to RFIN from a running bench mixer (design bench) |
 | `make noise_terms CORNER=c` | shares of the output noise at 10.6 GHz (design bench) |
 | `make crossings` | each bench once at the crossings of the ranges, outside CI, on the extracted core |
 
@@ -150,7 +177,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | Folder | Holds |
 |---|---|
 | cells/ | hand-written SPICE: the core, the top cell with its outside parts, the inductor and T-coil models, the outside-wire estimate |
-| benches/ | ngspice decks (sp, step, noise, noise_terms, op, off, gain_change, load, kick, two_tone), their post scripts and the bench reference |
+| benches/ | ngspice decks (sp, step, noise, noise_terms, op, off, gain_change, mixer, load, kick, lo_leak, two_tone), their post scripts, the bench reference and the bench mixer |
 | layout/ | the core's klayout.db script, its plot script and our rule script |
 | signoff/ | the configurations, the locked limits and corners, the pending list, and the crossings configuration |
 | model/ | the Python model (small-signal network, noise, resonances) and its nonlinearity from DC sweeps, with the model bench's command |
