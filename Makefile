@@ -1,7 +1,7 @@
 CORNER ?= tt
 CONFIG := signoff/cutlna.toml
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp step noise noise_terms op off model gain_change
+BENCHES := sp step noise noise_terms op off model gain_change mixer kick
 VENV := build/venv
 
 # Post scripts run as python3, so the environment's interpreter comes first
@@ -25,11 +25,11 @@ $(VENV)/installed: requirements.txt
 $(BENCHES): $(VENV)/installed layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# Every bench at one corner
-# A row held at tt only (power) is judged at the chosen corner as well, and a miss makes signoff
-# sim exit 1, so the loop goes on and fails at the end. A missed stretch row does not
+# Every bench at one corner, in one call, so the core is extracted once
+# A row held at tt only (power) is judged at the chosen corner as well, and a miss there makes
+# signoff sim exit 1. A missed stretch row does not
 sim: $(VENV)/installed layout
-	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; done; exit $$status
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) -j 8
 
 test: $(VENV)/installed
 	python3 -m pytest -q tests
@@ -59,7 +59,7 @@ plots-layout: build/gds/cutlna_core.gds
 
 # DESIGN BENCHES
 # No row reads them, so sim and signoff leave them out
-DESIGN_BENCHES := load kick lo_leak
+DESIGN_BENCHES := load lo_leak
 
 .PHONY: $(DESIGN_BENCHES) crossings
 

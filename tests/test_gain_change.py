@@ -9,7 +9,8 @@ from postrun import assert_fails, edit_line, measure
 
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
 TONE_HZ = 6e9
-RAMPS_S = (15e-9, 65e-9)                   # GAIN ramps start here and last 100 ps
+RAMPS_S = (15e-9, 50e-9)                   # GAIN ramps start here and last 100 ps
+SPAN_S = 85e-9
 EDGES_S = tuple(start + 50e-12 for start in RAMPS_S)
 HIGH_V, LOW_V = 48e-3, 22.6e-3             # tone amplitude at high and low gain
 BUMP_DECAY_S = 0.8e-9
@@ -43,7 +44,7 @@ def signal(time, decays, first_high=True, bumps=(0.0, 0.0), **options):
     return output
 
 
-def write_record(path, decays, first_high=True, span=115e-9, step=2e-12, **options):
+def write_record(path, decays, first_high=True, span=SPAN_S, step=2e-12, **options):
     """A record as the deck writes it: time, GAIN and RFOUT, with a few shortened steps."""
     time = np.arange(int(round(span / step)) + 1) * step
     extra = time[100::997][:-1] + 0.37 * step
@@ -110,14 +111,14 @@ def test_excursion_is_the_largest_output_after_either_edge(tmp_path, bumps):
 
     # The largest abs(v(rfout)) of the same waveform on a 0.1 ps grid
     largest = []
-    for start, end in ((EDGES_S[0], EDGES_S[1]), (EDGES_S[1], 115e-9)):
+    for start, end in ((EDGES_S[0], EDGES_S[1]), (EDGES_S[1], SPAN_S)):
         fine = np.arange(start, end, 0.1e-12)
         largest.append(np.abs(signal(fine, decays, bumps=bumps)).max() * 1e3)
     assert measured["excursion_to_low_mv"] == pytest.approx(largest[0], rel=0.005)
     assert measured["excursion_to_high_mv"] == pytest.approx(largest[1], rel=0.005)
     assert measured["excursion_mv"] == pytest.approx(max(largest), rel=0.005)
 
-    fine = np.arange(105e-9, 115e-9, 0.1e-12)
+    fine = np.arange(SPAN_S - 10e-9, SPAN_S, 0.1e-12)
     steady = np.abs(signal(fine, decays, bumps=bumps)).max() * 1e3
     assert measured["steady_high_mv"] == pytest.approx(steady, rel=0.005)
     assert measured["excursion_mv"] > measured["steady_high_mv"]
@@ -136,7 +137,7 @@ def test_slow_settle_needs_a_longer_record(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    write_record(tmp_path / "gain_change.dat", (3e-9, 1.5e-9), span=70e-9)
+    write_record(tmp_path / "gain_change.dat", (3e-9, 1.5e-9), span=RAMPS_S[1] + 10e-9)
     assert_fails("gain_change_post.py", tmp_path, "ns needed to find a level")
 
 

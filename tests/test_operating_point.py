@@ -1,3 +1,6 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
 import op_post
@@ -5,6 +8,7 @@ import rfmeasure
 
 from postrun import assert_fails, measure
 
+CASES = Path(__file__).resolve().parent / "cases"
 
 SCHEMATIC = """\
 .subckt cutlna_core RFIN RFOUT VDD VSS IBIAS EN GL G1
@@ -136,7 +140,7 @@ def test_switches_of_an_extracted_core():
 
 def test_logic_of_the_gain_schematic():
     devices = op_post.read_core_mos_text(GAIN_SCHEMATIC)
-    assert op_post.logic_nets(devices) == {"en", "gain", "en_b", "gain_b", "g2c", "g2d"}
+    assert op_post.logic_nets(devices) == {"en", "gain", "pad", "en_b", "gain_b", "g2c", "g2d"}
     assert op_post.logic_devices(devices) == GAIN_INVERTERS | {"xinvn", "xinvp"}
 
     # The EN inverter is counted with the switches, and M2a, M2c and M2d stay
@@ -149,7 +153,7 @@ def test_logic_of_the_gain_schematic():
 
 def test_logic_of_an_extracted_core():
     devices = op_post.read_core_mos_text(GAIN_EXTRACTED)
-    assert op_post.logic_nets(devices) == {"en", "gain", "a_20_40#", "a_30_40#", "a_50_40#", "a_60_10#"}
+    assert op_post.logic_nets(devices) == {"en", "gain", "pad", "a_20_40#", "a_30_40#", "a_50_40#", "a_60_10#"}
     reasons = op_post.left_out(devices)
     assert {name for name, reason in reasons.items() if reason == "logic"} == EXTRACTED_INVERTERS
     assert {name for name, reason in reasons.items() if reason == "switches"} == {"x15", "x16", "x17"}
@@ -344,3 +348,102 @@ def test_switch_sharing_its_node_with_an_amplifying_device_stays():
     devices = op_post.read_core_mos_text(GAIN_SCHEMATIC.replace(
         ".ends", "XSWLG TE g2d VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2\n.ends"))
     assert "xswlg" not in op_post.left_out(devices)
+
+
+# PAD SETTING
+
+# The sink in two sections behind the GAIN case. PAD drives two inverters, and the second one's
+# output gates the switch that ties M4b's source rsil to VSS
+PAD_SCHEMATIC = GAIN_SCHEMATIC.replace("EN GAIN GL", "EN GAIN PAD GL").replace(".ends", """\
+XPDSINK nsink en_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPADN pad_b PAD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPADP pad_b PAD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XDRVSN pad_on pad_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XDRVSP pad_on pad_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XM3 VDD g3s buf VSS sg13_lv_nmos w=71.5u l=0.13u ng=11
+XM4A buf nsink m4a_source VSS sg13_lv_nmos w=195u l=0.13u ng=30
+XRM4A m4a_source VSS VSS rsil w=6.7u l=6u
+XM4B buf nsink m4b_source VSS sg13_lv_nmos w=97.5u l=0.13u ng=15
+XRM4B m4b_source m4b_switch VSS rsil w=5u l=6u
+XSWM4B m4b_switch pad_on VSS VSS sg13_lv_nmos w=120u l=0.13u ng=12
+XRM4BLEED m4b_source VSS VSS rppd w=1u l=38.4u
+.ends""")
+
+PAD_INVERTERS = {"xpadn", "xpadp", "xdrvsn", "xdrvsp"}
+
+# Extracted form of the PAD section: unnamed inverter outputs, switch and M4b fingers either way round
+PAD_EXTRACTED = GAIN_EXTRACTED.replace("EN GAIN GL", "EN GAIN PAD GL").replace(".ends", """\
+X20 a_80_10# PAD VSS VSS sg13_lv_nmos w=1u l=0.13u
+X21 VDD PAD a_80_10# VDD sg13_lv_pmos w=2u l=0.13u
+X22 VSS a_80_10# a_90_10# VSS sg13_lv_nmos w=1u l=0.13u
+X23 a_90_10# a_80_10# VDD VDD sg13_lv_pmos w=2u l=0.13u
+X24 a_95_20# a_90_10# VSS VSS sg13_lv_nmos w=10u l=0.13u
+X25 VSS a_90_10# a_95_20# VSS sg13_lv_nmos w=10u l=0.13u
+X26 buf nsink a_97_30# VSS sg13_lv_nmos w=6.5u l=0.13u ad=1p as=1p
+X27 a_97_30# nsink buf VSS sg13_lv_nmos w=6.5u l=0.13u ad=1p as=1p
+X28 a_95_20# a_97_30# VSS rsil w=5u l=6u
+.ends""")
+
+PAD_ENTRIES = {
+    "inverters": GAIN_ENTRIES["inverters"] + [device("xpdsink", 0.46)],
+    # PAD high: the switch conducts at Vds near zero, deep in triode
+    1: [device("xpadn", -0.50), device("xpadp", 1.07, "pmos"), device("xdrvsn", 1.07),
+        device("xdrvsp", -0.60, "pmos"), device("xswm4b", -0.51), device("xm3", 0.49),
+        device("xm4a", 0.27), device("xm4b", 0.27)],
+    # PAD low at 1.08 V and -40 C: the open section idles on its bleed resistor in weak inversion
+    # and holds the least margin of the core
+    0: [device("xpadn", 0.97), device("xpadp", -0.48, "pmos"), device("xdrvsn", -0.42),
+        device("xdrvsp", 0.97, "pmos"), device("xswm4b", 0.0836), device("xm3", 0.50),
+        device("xm4a", 0.20), device("xm4b", 0.0827)],
+}
+
+
+def test_pad_inverters_are_logic_and_the_sink_switch_is_a_rail_switch():
+    devices = op_post.read_core_mos_text(PAD_SCHEMATIC)
+    assert {"pad", "pad_b", "pad_on"} <= op_post.logic_nets(devices)
+    reasons = op_post.left_out(devices)
+    assert {name for name, reason in reasons.items() if reason == "logic"} == GAIN_INVERTERS | PAD_INVERTERS
+    assert reasons["xswm4b"] == "switches"
+    assert set(devices) - set(reasons) == {"xm1", "xm2a", "xm2c", "xm2d", "xm3", "xm4a", "xm4b"}
+
+
+def test_pad_section_of_an_extracted_core():
+    devices = op_post.read_core_mos_text(PAD_EXTRACTED)
+    assert {"a_80_10#", "a_90_10#"} <= op_post.logic_nets(devices)
+    reasons = op_post.left_out(devices)
+    assert {name: reasons.get(name) for name in ("x20", "x21", "x22", "x23", "x24", "x25", "x26", "x27")} == {
+        "x20": "logic", "x21": "logic", "x22": "logic", "x23": "logic",
+        "x24": "switches", "x25": "switches", "x26": None, "x27": None}
+
+
+@pytest.mark.parametrize("pad, expected_mv", [(1, 140.0), (0, 82.7)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_open_sink_section_counts_and_the_switch_does_not(tmp_path, pad, expected_mv, order):
+    # High gain, so M2d holds 140 mV. PAD high would read -510 mV if the switch counted, and PAD
+    # low must read M4b's own margin
+    entries = PAD_ENTRIES["inverters"] + GAIN_ENTRIES[1] + PAD_ENTRIES[pad]
+    write_case(tmp_path, PAD_SCHEMATIC, entries[::order])
+    measured = measure("op_post.py", tmp_path)
+    assert measured["sat_margin_mv"] == pytest.approx(expected_mv)
+    assert measured["sat_devices"] == 7
+    assert measured["sat_logic"] == 10
+    assert measured["sat_switches"] == 6
+
+
+def test_garbled_pad_low_listing_fails(tmp_path):
+    # M4b's vsat reads 0.16B596, with a letter for a digit
+    write_case(tmp_path, PAD_SCHEMATIC, PAD_ENTRIES["inverters"] + GAIN_ENTRIES[1] + PAD_ENTRIES[0])
+    shutil.copy(CASES / "op_listing_garbled.txt", tmp_path / "mos_listing.txt")
+    assert_fails("op_post.py", tmp_path, "n.xdut.xcore.xm4b.nsg vsat is not a number: 0.16B596")
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda lines: lines[:1] + lines[3:], "a value line outside a device block"),
+    (lambda lines: [line for line in lines if not line.strip().startswith("vsat")], "lacks vsat"),
+    (lambda lines: [], "no device listed"),
+], ids=["device line lost", "vsat row lost", "empty"])
+def test_cut_pad_listing_fails(tmp_path, garble, message):
+    write_case(tmp_path, PAD_SCHEMATIC, PAD_ENTRIES["inverters"] + GAIN_ENTRIES[1] + PAD_ENTRIES[0])
+    path = tmp_path / "mos_listing.txt"
+    path.write_text("\n".join(garble(path.read_text().splitlines())) + "\n")
+    assert_fails("op_post.py", tmp_path, message)
