@@ -520,7 +520,7 @@ reads it.
 
 A running LO leaks back to RFIN through the follower and the cascode. With a 6 GHz LO of 0.5 V
 differential from 50 Ohm and 20 ps edges on the bench mixer's switching pair (``make lo_leak``,
-schematic, tt), RFIN carries -97.6 dBm at 6 GHz and -64.5 dBm at 12 GHz.
+extracted, tt), RFIN carries -98.0 dBm at 6 GHz and -74.1 dBm at 12 GHz.
 
 Curves
 ------

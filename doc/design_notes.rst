@@ -627,9 +627,9 @@ LO leakage
 A design bench (``make lo_leak``) runs the bench mixer with a 6 GHz LO of 0.5 V differential from
 50 Ohm with 20 ps edges, and reads the LO that leaks back to RFIN through the follower and the
 cascode, a self-interference at the radar's antenna. With the two LO phases exactly opposite the
-6 GHz line cancels at the pair's tail, so the second phase lags by 2 ps. On the schematic at tt
-the 6 GHz line at RFIN is -97.6 dBm and the 12 GHz line -64.5 dBm, with 4.1 mV of 12 GHz at RFOUT.
-No row reads it.
+6 GHz line cancels at the pair's tail, so the second phase lags by 2 ps. On the extracted core at
+tt (signoff sim) the 6 GHz line at RFIN is -98.0 dBm and the 12 GHz line -74.1 dBm, with 1.9 mV of
+12 GHz at RFOUT. The schematic gave -97.6 and -64.5 dBm. No row reads it.
 
 Branch currents and saturation
 ------------------------------
