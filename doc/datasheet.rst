@@ -3,8 +3,8 @@ cutlna datasheet
 
 cutlna is a low-noise amplifier for the 3.1 to 10.6 GHz receive band of an impulse-radar imaging
 sensor, in IHP SG13G2 on one 1.2 V supply. An inductively degenerated cascode (M1, M2) with
-stagger-tuned peaking drives a source follower (M3 with the sink M4) into 50 Ohm. The peaking comes
-from the inter-stage inductor Lm and a T-coil load with two staggered resonances. Bias comes from an
+stagger-tuned peaking drives a source follower (M3 with the sink M4) into 50 Ohm or into an
+on-chip mixer's input. The peaking comes from the inter-stage inductor Lm and a T-coil load with two staggered resonances. Bias comes from an
 NMOS mirror fed by a 100 uA reference, and the enable pin EN powers the amplifier down.
 
 The GAIN pin switches a gain step of about 10 dB. The common-gate device M2 is split at S2 into
@@ -37,11 +37,11 @@ the 10 kOhm bleed resistor that holds the damping switch's node at VSS are left 
                                                    |             |     14 Ohm         |
                                                  [Lb]           R_G3                 buf --- C_out --- RFOUT
                                                    |             |                    |
-                        VSS --- C_T --- R_T ------ TE           VDD          nsink ---| M4
-                                                   |                                  |
-           VSS -- switch -- C_LG -- R_LG ----------+                                 R_M4
-                  (gate g2d)                       |                                  |
-                                        +----------+                                 VSS
+                        VSS --- C_T --- R_T ------ TE           VDD   nsink ---| M4A, M4B (30 + 15 fingers)
+                                                   |                           |
+           VSS -- switch -- C_LG -- R_LG ----------+                          R_M4A, R_M4B and the PAD switch
+                  (gate g2d)                       |                           |
+                                        +----------+                          VSS
                    VDD                  |          |
                     |                   |          |
               g2d --| M2d         g2c --| M2c g2 --| M2a, gate held at VDD by R_G2

@@ -74,9 +74,10 @@ Sizes
      - one 6.5 um finger, rppd of 4 x 3 um (210 Ohm at typical) in its source
      - copies the drop of Ls at 104 times the current (9.88 mA at typical, signoff run), and sits
        in the M1 row between dummy fingers
-   * - R_M4
-     - rsil of 10 x 6 um (5 Ohm at typical)
-     - copies MB's drop at 45 times the current
+   * - R_M4A, R_M4B
+     - rsil of 6.7 x 6 um (7.6 Ohm) and 5 x 6 um (10.2 Ohm) with the 12-finger PAD switch (about
+       5 Ohm at typical)
+     - copy MB's drop at 30 and 15 times the current
    * - M1 gate resistance
      - 0.5 Ohm, in series with Lg
      - estimate of the drawn poly and contacts (below)
@@ -915,8 +916,8 @@ transistor .sp of the whole amplifier. The model is then built from the listing 
 
 It is stamped stage by stage with the names used above: the input series network (C_in, Lg with
 its loss, the 0.5 Ohm gate estimate, Ls, M1), the cascode node (C_d1, Lm, M2a, M2c and M2d with their gate
-cmims), the T-coil (La, Lb, M, R_T, C_T), the tap (C_c, R_G3, the stopper), the follower (M3, M4,
-R_M4, C_out), the bias and the supply. The GAIN state comes from the bench's parameter, and the
+cmims), the T-coil (La, Lb, M, R_T, C_T), the tap (C_c, R_G3, the stopper), the follower (M3, M4A,
+M4B, R_M4A, R_M4B, C_out), the bias and the supply. The GAIN and PAD states come from the bench's parameters, and the
 model checks it at the pin's operating point. At tt the network held these values (the tt runs of
 signoff run, extracted):
 
@@ -1108,15 +1109,20 @@ junctions, which the DC sweeps cannot see, and treats M3 and M4 as one current.
 Planted circuit faults
 ----------------------
 
-Three circuit slips run in signoff run, each on a copy of the project, and one of them is judged
+Four circuit slips run in signoff run, each on a copy of the project, and one of them is judged
 on two rows:
 
 - ``tcoil_reversed`` types the T-coil's coupling with the wrong sign. The function row at tt
   catches it at -0.02 dB.
-- ``sink_resistor_narrow`` types R_M4 1 um wide in place of 10 um, in the schematic and in the
-  layout's size table alike, so LVS still matches. The follower's sink falls from 4.2 to about
-  1.7 mA (op bench, schematic, tt, on a scratch copy with the patch). The layout is redrawn and
-  extracted, and s21_min catches it at 5.74 dB (ss_hot), with two of the five corners below 7 dB.
+- ``sink_resistor_narrow`` types both sink sections' source resistors about ten times too
+  narrow (R_M4A 0.67 um in place of 6.7 um, R_M4B 0.5 um in place of 5 um), in the schematic and in
+  the layout's size table alike, so LVS still matches. The follower's sink falls from 4.17 to
+  1.82 mA with PAD high (op bench, schematic, tt, on a scratch copy with the patch), and s21_min
+  catches it at 6.11 dB (ss_hot, extracted). R_M4A alone at 0.67 um left 7.57 dB at ss_hot, which
+  the 7 dB row passes, so the slip narrows both.
+- ``pad_switch_sense`` takes XSWM4B's gate from pad_b in place of pad_on, in the schematic and in
+  the layout alike. The second section then conducts with PAD low, and mixer_power catches it at
+  tt with 16.97 mW in high gain and 17.08 mW in low gain (op bench, extracted, on a scratch copy).
 - ``gain_sense_inverted`` swaps the inputs of the g2c and g2d drivers, in the schematic and in the
   layout's switch table alike. GAIN's sense is then inverted, and step_min catches it at every
   corner (-11.37 dB at ff_cold, the step read the wrong way round). The same patch runs again as
@@ -1133,6 +1139,28 @@ sweep outside the range that degree 6 fits, and the bench stops, which is no cat
 
 Design failures
 ---------------
+
+The mixer drive's failures come first.
+
+- **The open section fell out of saturation.** With PAD low and M4B's source left floating behind
+  the open switch, M4B's source rose with buf and its Vds - Vdsat read -65 mV (op bench, schematic,
+  tt). A 10 kOhm rppd from M4B's source to VSS holds the open section in weak inversion at about
+  21 uA, and its margin is 82.7 mV at 1.08 V and -40 C (signoff sim, extracted).
+- **The model's follower fit failed over the mixer's swing.** Widened by one factor on both forced
+  sources, the sweep drove M3 far past its real vgs swing, and the third-order part moved 13% at
+  ss_hot against degree 9. Each forced source is now widened by its own control's swing, and the
+  fit is of degree 8.
+- **The model found no high resonance in mixer drive.** The phase of Z_e no longer crosses zero
+  above the low resonance with the mixer's capacitance on buf, and the bench stopped. The
+  resonances are printed with PAD high only.
+- **The bench mixer's names collided in the op listing.** ngspice cuts names to 21 characters,
+  and two nested mixer devices read alike, so the op script refused the listing. A short inner
+  instance name fixed it.
+- **The kick ran into an unphysical mode on the schematic.** With 10 fF taken off the tap, whose
+  schematic net has only 5 fF, a sub-picosecond mode grew and the pulse kick stopped on a time step.
+  A Gaussian kick of the same 2 fC runs at every point of the window and gives the pulse's figures
+  within 0.1% where both ran.
+
 
 The first circuit's failures are kept below its new ones. A block testbench was a scratch deck
 around one block of the schematic with stand-ins for the rest, and it is not kept. The first
@@ -1259,4 +1287,9 @@ Open risks
   our rule script checks current density.
 - The op bench averages power from 1.0 us, and the bias settles 841 ns after EN rises at ss_cold
   (signoff run, extracted).
+- With EN low, PAD low draws more than PAD high: 7.93 against 1.30 uW at tt and 14.77 against
+  7.80 uW at ff_hot (off bench, signoff sim, extracted). The row's 20 uW holds, but the path of the
+  extra 5 to 7 uA was not traced.
+- The least S11 margin over the four modes is 0.15 dB, in low gain at 3.1 GHz and ff_hot, and the
+  retune above found no point that gains margin without spending S21 at tt or NF at ss_hot.
 - abs(delta) is 0.92 at 0.1 GHz (ff_cold, signoff run, extracted), set by the two DC blocks.
