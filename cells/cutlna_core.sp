@@ -58,8 +58,8 @@ XDRVSP pad_on pad_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * LOW-GAIN DAMPING
 * In high gain the low output resistance of M2 at its small Vds damps the La resonance. M2a alone
 * damps it far less, so low gain switches in this R-C at TE. The switch sits behind the cmim, so in
-* high gain TE sees only its drain junction through 200 Ohm
-XRLG TE lgd VSS rsil w=1u l=30u                                    ; about 200 Ohm
+* high gain TE sees only its drain junction through R_LG
+XRLG TE lgd VSS rppd w=1u l=0.6u                                   ; 225 Ohm, rppd so the damping holds from -40 to 105 C
 XCLG lgd lgc cap_cmim w=14u l=14u                                  ; 0.2 pF
 XSWLG lgc g2d VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2              ; on in low gain, a few tens of Ohm
 XRBLEED lgc VSS VSS rppd w=1u l=38.4u                             ; 10 kOhm, holds lgc at VSS while the switch is off

@@ -220,45 +220,45 @@ project's.
      - Bench
    * - Least S21, 3.1 to 10.6 GHz
      - at least 7 dB, and 11 dB at tt (stretch)
-     - 8.83 dB (ss_hot)
-     - 10.35 dB
-     - 10.84 dB (ff_cold)
+     - 8.84 dB (ss_hot)
+     - 10.38 dB
+     - 10.85 dB (ff_cold)
      - sp
    * - S21 ripple, peak to peak in band
      - at most 3 dB at tt
-     - 1.19 dB (tt)
-     - 1.19 dB
-     - 2.04 dB (ff_cold)
+     - 1.12 dB (tt)
+     - 1.12 dB
+     - 1.93 dB (ff_cold)
      - sp
    * - Largest S11, 3.1 to 10.6 GHz
      - at most -6 dB
-     - -9.73 dB (ff_hot)
-     - -9.10 dB
-     - -9.01 dB (ff_cold)
+     - -9.71 dB (ff_hot)
+     - -9.08 dB
+     - -9.00 dB (ff_cold)
      - sp
    * - Largest noise figure, 3.1 to 10.6 GHz
      - at most 6 dB
-     - 3.53 dB (ff_cold)
+     - 3.55 dB (ff_cold)
      - 4.36 dB
-     - 5.60 dB (ss_hot)
+     - 5.59 dB (ss_hot)
      - noise
    * - Noise figure at 6 GHz
      - at most 3.5 dB at tt (stretch)
      - 2.32 dB (ff_cold)
      - 2.96 dB
-     - 3.93 dB (ss_hot)
+     - 3.92 dB (ss_hot)
      - noise
    * - Least Rollett K, 0.1 to 20 GHz
      - at least 1
-     - 2.40 (ff_cold)
-     - 2.93
-     - 3.73 (ss_hot)
+     - 2.46 (ff_cold)
+     - 2.98
+     - 3.70 (ss_hot)
      - sp
    * - Least K, 0.1 to 20 GHz, with -10 to +20 fF added on TE and on TAP
      - at least 1 (own)
-     - 1.59 (ff_cold)
-     - 2.03
-     - 2.79 (ss_hot)
+     - 1.65 (ff_cold)
+     - 2.07
+     - 2.77 (ss_hot)
      - sp
    * - Largest abs(delta), 0.1 to 20 GHz
      - at most 1
@@ -268,15 +268,15 @@ project's.
      - sp
    * - Supply power, EN high
      - at most 20 mW at tt
-     - 13.60 mW (ss_cold)
-     - 16.96 mW
-     - 21.24 mW (ff_hot)
+     - 13.58 mW (ss_cold)
+     - 16.97 mW
+     - 21.25 mW (ff_hot)
      - op
    * - Supply power, EN low
      - at most 20 uW
-     - 0.95 uW (ss_cold)
-     - 1.29 uW
-     - 7.71 uW (ff_hot)
+     - 0.16 uW (ss_cold)
+     - 0.25 uW
+     - 7.18 uW (ff_hot)
      - off
    * - Least Vds - Vdsat at 1.08 V and -40 C
      - at least 0 mV
@@ -292,29 +292,29 @@ project's.
      - op
    * - Wake-up time after EN rises
      - no limit
-     - 566 ns (ff_hot)
+     - 567 ns (ff_hot)
      - 702 ns
      - 841 ns (ss_cold)
      - op
    * - IIP3 at 6 GHz, per tone, from the model
      - at least -15 dBm
-     - -6.68 dBm (ff_hot)
-     - -5.66 dBm
-     - -5.26 dBm (ff_cold)
+     - -6.71 dBm (ff_hot)
+     - -5.69 dBm
+     - -5.28 dBm (ff_cold)
      - model
    * - Largest abs(model S21 - transistor S21), 3.1 to 10.6 GHz
      - at most 1.5 dB
-     - 0.0036 dB (ff_hot)
-     - 0.0045 dB
-     - 0.0049 dB (ss_cold)
+     - 0.0035 dB (ff_hot)
+     - 0.0042 dB
+     - 0.0046 dB (ss_cold)
      - model
 
 Every row with a limit is met at every corner where it applies, in both GAIN states, and signoff
-run ends in SIGNOFF PASS. The S21 stretch row (11 dB at tt) is missed, at 10.35 dB. The noise
+run ends in SIGNOFF PASS. The S21 stretch row (11 dB at tt) is missed, at 10.38 dB. The noise
 stretch row (3.5 dB at 6 GHz and tt) is met, at 2.96 dB. Stretch rows gate nothing, so the miss is
 printed as a note and does not fail the run. Ripple, supply power and the two stretch rows are held
-at tt only, so their other corners are given for information. The on-chip mixer load, which the
-specification adds later, is not built.
+at tt only, so their other corners are given for information. The mixer drive (PAD low) is
+under Modes.
 
 Notes on the figures:
 
@@ -324,11 +324,11 @@ Notes on the figures:
 - Least K falls between 10.5 and 11.1 GHz, and largest abs(delta) at 0.1 GHz, where the two DC
   blocks set it.
 - The K window adds -10 or +20 fF on TE and on TAP in all four combinations at every corner. The
-  least, 1.59, is at ff_cold with 20 fF more on TE and 10 fF less on the tap.
+  least, 1.65, is at ff_cold with 20 fF more on TE and 10 fF less on the tap.
 - The noise figure is taken from ``.noise`` with a noiseless 50 Ohm source and referred to 290 K.
 - Supply power is averaged from 1.0 to 1.2 us into the op bench's transient, which raises EN at
   100 ns. It includes the 100 uA reference, which the testbench's PMOS current source draws from
-  the same supply. At tt, M1 carries 9.88 mA and the follower 4.16 mA.
+  the same supply. At tt, M1 carries 9.88 mA and the follower 4.17 mA.
 - For the second saturation row the op bench runs at each corner's own supply and temperature in
   both GAIN states. The power and wake-up figures of the corners other than tt come from those runs
   with GAIN high. The first saturation row runs at 1.08 V and -40 C with each corner's process and
@@ -359,39 +359,39 @@ project's own, not the specification's.
      - Bench
    * - Least gain step (S21 high less S21 low), 3.1 to 10.6 GHz
      - at least 8 dB
-     - 8.80 dB at 5.2 GHz (ff_hot)
-     - 10.28 dB at 10.2 GHz
-     - 10.36 dB at 9.9 GHz (ff_cold)
+     - 9.05 dB at 5.1 GHz (ff_hot)
+     - 10.20 dB at 5.3 GHz
+     - 10.24 dB at 10.3 GHz (ss_cold)
      - step
    * - Largest gain step, 3.1 to 10.6 GHz
      - at most 12 dB
-     - 10.38 dB at 8.8 GHz (ff_hot)
-     - 11.07 dB at 3.1 GHz
-     - 11.37 dB at 7.1 GHz (ff_cold)
+     - 10.46 dB at 8.7 GHz (ff_hot)
+     - 11.08 dB at 3.1 GHz
+     - 11.25 dB at 3.1 GHz (ss_cold)
      - step
    * - Least S21, 3.1 to 10.6 GHz
      - no limit
-     - -2.05 dB (ss_hot)
-     - -0.58 dB
-     - -0.51 dB (ss_cold)
+     - -2.15 dB (ss_hot)
+     - -0.60 dB
+     - 0.19 dB (ff_cold)
      - sp
    * - S21 ripple, peak to peak in band
      - at most 3 dB at tt
-     - 1.84 dB (tt)
+     - 1.76 dB (ff_hot)
      - 1.84 dB
-     - 2.92 dB (ss_hot)
+     - 2.49 dB (ss_hot)
      - sp
    * - Largest S11, 3.1 to 10.6 GHz
      - at most -6 dB
-     - -6.66 dB (ss_cold)
-     - -6.36 dB
+     - -6.65 dB (ss_cold)
+     - -6.35 dB
      - -6.14 dB (ff_hot)
      - sp
    * - Least Rollett K, 0.1 to 20 GHz
      - at least 1
-     - 9.38 (ff_cold)
-     - 17.48
-     - 33.08 (ss_hot)
+     - 9.48 (ff_cold)
+     - 17.60
+     - 33.24 (ss_hot)
      - sp
    * - Largest abs(delta), 0.1 to 20 GHz
      - at most 1
@@ -401,44 +401,44 @@ project's own, not the specification's.
      - sp
    * - Largest noise figure, 3.1 to 10.6 GHz
      - at most 16 dB
-     - 12.41 dB (ff_cold)
-     - 13.26 dB
-     - 14.54 dB (ss_hot)
+     - 12.04 dB (ff_cold)
+     - 13.22 dB
+     - 14.73 dB (ss_hot)
      - noise
    * - Noise figure at 6 GHz
      - no limit
-     - 8.76 dB (ss_cold)
-     - 9.74 dB
-     - 10.87 dB (ss_hot)
+     - 8.60 dB (ss_cold)
+     - 9.71 dB
+     - 11.05 dB (ss_hot)
      - noise
    * - IIP3 at 6 GHz, per tone, from the model
      - at least -5 dBm
-     - 3.59 dBm (ss_hot)
-     - 4.84 dBm
-     - 6.29 dBm (ff_cold)
+     - 3.60 dBm (ss_cold)
+     - 4.73 dBm
+     - 5.70 dBm (ff_cold)
      - model
    * - Largest abs(model S21 - transistor S21), 3.1 to 10.6 GHz
      - at most 1.5 dB
-     - 0.0044 dB (ff_cold)
-     - 0.0053 dB
-     - 0.0058 dB (ff_hot)
+     - 0.0041 dB (ff_cold)
+     - 0.0042 dB
+     - 0.0044 dB (ss_cold)
      - model
    * - Supply power, EN high
      - no limit
-     - 13.67 mW (ss_cold)
-     - 17.07 mW
-     - 21.44 mW (ff_hot)
+     - 13.65 mW (ss_cold)
+     - 17.08 mW
+     - 21.45 mW (ff_hot)
      - op
    * - Supply power, EN low
      - at most 20 uW
-     - 0.95 uW (ss_cold)
-     - 1.30 uW
-     - 7.70 uW (ff_hot)
+     - 0.16 uW (ss_cold)
+     - 0.25 uW
+     - 7.17 uW (ff_hot)
      - off
    * - Least Vds - Vdsat at each corner's own supply and temperature
      - at least 0 mV
-     - 125.7 mV (ss_cold)
-     - 267.3 mV
+     - 125.8 mV (ss_cold)
+     - 267.1 mV
      - 373.0 mV (ff_cold)
      - op
    * - Settling time after a GAIN edge, the slower edge
@@ -449,27 +449,27 @@ project's own, not the specification's.
      - gain_change
    * - Largest excursion at RFOUT after a GAIN edge
      - no limit
-     - 38.9 mV (ss_hot)
-     - 52.4 mV
-     - 65.8 mV (ff_cold)
+     - 39.0 mV (ss_hot)
+     - 52.7 mV
+     - 67.0 mV (ff_cold)
      - gain_change
 
 Notes on the low-gain figures:
 
-- The gain step is least in mid-band at the hot corners and near the top of the band at the
-  others. Least S21 in low gain falls at 3.1 GHz at tt, ss_hot and ff_hot, and at 7.2 GHz (ff_cold)
-  and 7.9 GHz (ss_cold) at the cold corners.
+- The gain step is least in mid-band (5.1 to 5.5 GHz), except at ss_cold (10.3 GHz). Least S21
+  in low gain falls at 3.1 GHz, except at ff_cold (7.5 GHz).
 - Largest S11 falls at 3.1 GHz and largest NF at 10.6 GHz at every corner. Least K falls between
   0.5 and 0.7 GHz.
 - At tt, M2d carries 7.24 mA of M1's 9.97 mA into VDD, and 2.73 mA flows through the T-coil.
 - The gain_change bench applies a 6 GHz tone at -30 dBm available from 50 Ohm and drives GAIN
-  through 1 kOhm with 0.1 ns edges, low at 15 ns and high again at 65 ns. Settling is the time from
-  the edge (the midpoint of GAIN's swing) until the tone's envelope stays within 0.5 dB of its new
-  level, which is its mean over the last 10 ns of the segment. The edge to low gain is the slower
+  through 1 kOhm with 0.1 ns edges, low at 15 ns and high again at 50 ns, in an 85 ns record.
+  Settling is the time from the edge (the midpoint of GAIN's swing) until the tone's envelope stays
+  within 0.5 dB of its new level, which is its mean over the 10 ns that end 0.5 ns before the next
+  edge or the end of the record. The edge to low gain is the slower
   one at every corner.
 - The excursion is the largest abs(v(RFOUT)) from an edge to the next edge or the end of the
-  record. It is 1.2 to 1.9 times the steady tone at high gain (35.2 mV at tt), and the largest
-  follows the edge to high gain at tt and at ff.
+  record. It is 1.2 to 1.9 times the steady tone at high gain (35.5 mV at tt), and the largest
+  follows the edge to high gain at every corner except ss_hot.
 
 Modes
 -----
@@ -477,9 +477,10 @@ Modes
 GAIN and PAD are static settings, so the amplifier has four modes. With PAD low RFOUT drives the
 bench mixer's input (a 64 um transconductor with 20 fF of wire, on its own supply) in place of the
 50 Ohm pad, and the gain is 2 V_mixer / V_source, the reference of S21. The figures are typical
-(tt) with the worst corner in brackets, from the extracted core.
+(tt) with the worst corner in brackets, from the extracted core (signoff run). The mixer's rows
+are our own, and the limits are in the design notes.
 
-.. list-table:: The four modes, extracted core
+.. list-table:: The four modes, extracted core, signoff run
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -489,34 +490,48 @@ bench mixer's input (a 64 um transconductor with 20 fF of wire, on its own suppl
      - Mixer, high gain
      - Mixer, low gain
    * - Least gain, 3.1 to 10.6 GHz (dB)
-     - 10.35 (8.83 ss_hot)
-     - -0.58 (-2.05 ss_hot)
-     - 13.15 (11.59 ss_hot)
-     - 2.31 (0.96 ss_hot)
+     - 10.38 (8.84 ss_hot)
+     - -0.60 (-2.15 ss_hot)
+     - 13.18 (11.60 ss_hot)
+     - 2.42 (0.91 ss_hot)
+   * - Gain step, high less low, 3.1 to 10.6 GHz (dB)
+     - 10.20 to 11.08 (9.05 ff_hot, 11.25 ss_cold)
+     -
+     - 9.91 to 11.08 (9.02 ff_hot, 11.26 ss_cold)
+     -
    * - Largest S11 (dB)
-     - -9.09 (-8.99 ff_cold)
+     - -9.08 (-9.00 ff_cold)
      - -6.35 (-6.14 ff_hot)
      - -9.01 (-6.74 ff_cold)
-     - -6.36 (-6.15 ff_hot)
+     - -6.36 (-6.16 ff_hot)
    * - Largest NF (dB)
-     - 4.36 (5.60 ss_hot)
-     - 13.27 (14.54 ss_hot)
-     - 4.41 (5.65 ss_hot)
-     - 13.34
+     - 4.36 (5.59 ss_hot)
+     - 13.22 (14.73 ss_hot)
+     - 4.41 (5.64 ss_hot)
+     - 13.29 (14.79 ss_hot)
    * - IIP3 at 6 GHz, model (dBm)
-     - -5.66 (-6.68 ff_hot)
-     - 4.84 (3.59 ss_hot)
-     - -6.95 (-7.74 ss_hot)
-     - 3.44 (1.43 ss_hot)
-   * - Supply power (mW)
+     - -5.69 (-6.71 ff_hot)
+     - 4.73 (3.60 ss_cold)
+     - -6.98 (-7.77 ss_hot)
+     - 3.30 (1.92 ss_hot)
+   * - Supply power, EN high (mW)
      - 16.97
      - 17.08
      - 15.41
      - 15.52
+   * - Supply power, EN low (uW)
+     - 0.25 (7.18 ff_hot)
+     - 0.25 (7.17 ff_hot)
+     - 0.35 (7.07 ff_hot)
+     - 0.35 (7.06 ff_hot)
+   * - Least Vds - Vdsat, own supply and temperature (mV)
+     - 157.6 (29.9 ff_hot)
+     - 267.1 (125.8 ss_cold)
+     - 157.6 (29.9 ff_hot)
+     - 168.6 (30.1 ss_hot)
 
-The pad's figures come from the signoff run, and the mixer's from signoff sim of the mixer, model
-and op benches at the five corners. The mixer's low-gain NF is printed at tt only, and no row
-reads it.
+No row reads the mixer's low-gain NF. With PAD low the sink's open section sets the least
+saturation margin at ss_hot, held in weak inversion by its bleed resistor.
 
 A running LO leaks back to RFIN through the follower and the cascode. With a 6 GHz LO of 0.5 V
 differential from 50 Ohm and 20 ps edges on the bench mixer's switching pair (``make lo_leak``,
@@ -564,24 +579,24 @@ The mismatch seeds are run with GAIN high.
      - Largest
    * - Least S21, 3.1 to 10.6 GHz
      - at least 7 dB
-     - 9.96 dB (seed 7)
-     - 10.35 dB
-     - 10.60 dB (seed 5)
+     - 10.01 dB (seed 10)
+     - 10.38 dB
+     - 10.66 dB (seed 11)
    * - Supply power, EN high
      - at most 20 mW
-     - 15.57 mW (seed 7)
-     - 16.96 mW
-     - 18.03 mW (seed 5)
+     - 15.55 mW (seed 10)
+     - 16.97 mW
+     - 18.36 mW (seed 7)
    * - M1 current
      - no limit
-     - 9.07 mA (seed 7)
+     - 9.03 mA (seed 10)
      - 9.88 mA
-     - 10.51 mA (seed 5)
+     - 10.68 mA (seed 7)
    * - Follower current
      - no limit
-     - 3.81 mA (seed 7)
-     - 4.16 mA
-     - 4.42 mA (seed 5)
+     - 3.84 mA (seed 10)
+     - 4.17 mA
+     - 4.52 mA (seed 7)
 
 Linearity
 ---------
@@ -618,9 +633,9 @@ damping branch are part of it.
      - Largest
    * - Low resonance
      - high
-     - 4.03 GHz (ff_cold)
-     - 4.21 GHz
-     - 4.31 GHz (ss_hot)
+     - 4.04 GHz (ff_cold)
+     - 4.22 GHz
+     - 4.32 GHz (ss_hot)
    * - Low resonance Q
      - high
      - 0.56 (ff_hot)
@@ -628,38 +643,38 @@ damping branch are part of it.
      - 0.80 (ss_hot)
    * - High resonance
      - high
-     - 9.55 GHz (ss_hot)
-     - 9.58 GHz
+     - 9.54 GHz (ss_hot)
+     - 9.57 GHz
      - 9.58 GHz (ff_cold)
    * - High resonance Q
      - high
-     - 12.8 (ss_hot)
-     - 18.3
-     - 24.4 (ff_cold)
+     - 12.9 (ss_hot)
+     - 18.6
+     - 24.8 (ff_cold)
    * - Low resonance
      - low
-     - 3.89 GHz (ff_cold)
-     - 4.32 GHz
-     - 4.57 GHz (ss_hot)
+     - 4.15 GHz (ff_cold)
+     - 4.36 GHz
+     - 4.50 GHz (ss_hot)
    * - Low resonance Q
      - low
-     - 0.69 (ff_cold)
-     - 0.78
-     - 1.01 (ss_hot)
+     - 0.73 (ff_cold)
+     - 0.79
+     - 0.93 (ss_hot)
    * - High resonance
      - low
      - 9.55 GHz (ss_hot)
      - 9.58 GHz
-     - 9.59 GHz (ff_cold)
+     - 9.58 GHz (ff_cold)
    * - High resonance Q
      - low
      - 12.8 (ss_hot)
-     - 18.0
-     - 23.8 (ss_cold)
+     - 18.3
+     - 24.5 (ff_cold)
 
 In the Touchstone files of signoff run, the lower S21 peak sits between 4.0 and 4.6 GHz and the
 upper one between 10.0 GHz (ff_hot) and 10.5 GHz (ss_cold) in high gain. In low gain they sit
-between 3.9 and 5.0 GHz and between 10.2 and 10.5 GHz.
+between 4.4 and 5.0 GHz and between 10.2 and 10.4 GHz.
 
 Layout
 ------
@@ -670,13 +685,13 @@ Layout
    The drawn core ``cutlna_core``, with the RF path from RFIN on the left to RFOUT on the right and
    the decoupling and bias capacitors in the row below.
 
-The core measures 569.1 x 225.0 um (128,054 um2), the bounding box of its GDS as read with
+The core measures 600.5 x 225.0 um (135,115 um2), the bounding box of its GDS as read with
 KLayout's Python module. ``signoff run signoff/cutlna_core.toml`` records the same area
-(1.2805e+05 um2), no DRC violation and an LVS match. That run does not apply the density rules to
+(1.3512e+05 um2), no DRC violation and an LVS match. That run does not apply the density rules to
 this cell, and it does not run the antenna rules.
 
 The pins are labels on the pin datatype of their metal, in the core's coordinates, which run from
-x = 0 to 569.105 um and from y = -225.01 to 0 um.
+x = 0 to 600.485 um and from y = -225.01 to 0 um.
 
 .. list-table::
    :header-rows: 1
@@ -719,7 +734,7 @@ x = 0 to 569.105 um and from y = -225.01 to 0 um.
      - -15.60
    * - RFOUT
      - Metal5
-     - 568.805
+     - 600.185
      - -29.35
    * - VSS
      - Metal3
@@ -732,15 +747,19 @@ x = 0 to 569.105 um and from y = -225.01 to 0 um.
    * - IBIAS
      - Metal3
      - 148.90
-     - -46.90
+     - -45.10
    * - EN
      - Metal3
      - 148.90
-     - -48.70
+     - -46.90
    * - GAIN
      - Metal3
      - 148.90
-     - -52.30
+     - -50.50
+   * - PAD
+     - Metal3
+     - 148.90
+     - -54.10
 
 Integration
 -----------
@@ -769,12 +788,12 @@ The figures above hold with these parts outside the core:
      - each inductor pin, RFIN, RFOUT
      - 5 fF on each inductor pin, 10 fF on RFIN and on RFOUT
 
-Each inductor carries a series resistance that gives Q = 10 at 6 GHz. We note four points for the
+Each inductor carries a series resistance that gives Q = 10 at 6 GHz. We note five points for the
 integration:
 
-- The tap's capacitance costs gain. With 10 fF less on TE, each fF more on the tap takes 0.045 dB
-  of least S21 at tt and 0.058 dB at ff_hot in high gain. Over the K window's four combinations
-  least S21 falls to 7.11 dB, at ss_hot with 10 fF less on TE and 20 fF more on the tap (the
+- The tap's capacitance costs gain. With 10 fF less on TE, each fF more on the tap takes 0.049 dB
+  of least S21 at tt and 0.059 dB at ff_hot in high gain. Over the K window's four combinations
+  least S21 falls to 7.14 dB, at ss_hot with 10 fF less on TE and 20 fF more on the tap (the
   ``k_window`` runs of signoff run, extracted). The T-coil's own winding capacitance is in no
   netlist, so it must be budgeted before the coil is laid out.
 - M2a and M2c keep 29.9 mV of Vds - Vdsat at ff_hot in high gain, the least margin of any corner.
@@ -788,3 +807,6 @@ integration:
 - GAIN drives only the gates of two inverters on VDD, so it draws gate leakage alone. It may
   change while the amplifier runs, and the tone at RFOUT settles within the time given under Low
   gain.
+- PAD drives only the gate of one inverter on VDD. It is a static setting, tied with the chip:
+  high where RFOUT meets a 50 Ohm pad and low where it meets the mixer. No bench changes it while
+  the amplifier runs.

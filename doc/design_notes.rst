@@ -52,7 +52,7 @@ Sizes
      - 0.5, 0.5 and 0.25 pF
      - part of the tuning of both GAIN states (below)
    * - Low-gain damping
-     - R_LG about 200 Ohm rsil (1 x 30 um), C_LG 0.2 pF, a 10 um switch and a 10 kOhm bleed
+     - R_LG 225 Ohm rppd (1 x 0.6 um), C_LG 0.2 pF, a 10 um switch and a 10 kOhm bleed
      - switched onto TE in low gain (below)
    * - T-coil
      - La 5.6 nH, Lb 3.2 nH, k = -0.55
@@ -242,27 +242,27 @@ step in place, they read as follows in high gain, from ``signoff run`` on the ex
      - Limit
      - Where
    * - least S21
-     - 10.35 dB at tt, 8.83 dB worst
+     - 10.38 dB at tt, 8.84 dB worst
      - 7 dB
      - worst at ss_hot, 8.4 GHz
    * - least S21 over 20 seeds
-     - 9.96 dB
+     - 10.01 dB
      - 7 dB
-     - tt, seed 7
+     - tt, seed 10
    * - ripple
-     - 1.19 dB
+     - 1.12 dB
      - 3 dB
      - tt
    * - largest S11
-     - -9.01 dB
+     - -9.00 dB
      - -6 dB
      - ff_cold, 9.1 GHz
    * - largest NF
-     - 5.60 dB
+     - 5.59 dB
      - 6 dB
      - ss_hot, 10.6 GHz
    * - least K, and in the window
-     - 2.40, 1.59
+     - 2.46, 1.65
      - 1
      - ff_cold; ff_cold with +20 fF on TE and -10 fF on the tap
    * - largest abs(delta)
@@ -270,7 +270,7 @@ step in place, they read as follows in high gain, from ``signoff run`` on the ex
      - 1
      - ff_cold, 0.1 GHz
    * - supply power
-     - 16.96 mW, 18.03 mW over 20 seeds
+     - 16.97 mW, 18.36 mW over 20 seeds
      - 20 mW
      - tt
    * - Vds - Vdsat at 1.08 V and -40 C
@@ -278,15 +278,15 @@ step in place, they read as follows in high gain, from ``signoff run`` on the ex
      - 0 mV
      - ss_hot process
    * - power with EN low
-     - 7.7 uW
+     - 7.2 uW
      - 20 uW
      - ff_hot
    * - IIP3 at 6 GHz, model
-     - -5.66 dBm at tt, -6.68 dBm worst
+     - -5.69 dBm at tt, -6.71 dBm worst
      - -15 dBm
      - ff_hot
    * - model S21 against transistors
-     - 0.005 dB
+     - 0.0046 dB
      - 1.5 dB
      - ss_cold
 
@@ -298,9 +298,9 @@ we keep it as a design figure only. The least Re(Zin) is 17.7 to 20.1 Ohm betwee
 Stability
 ---------
 
-K at the ports is at least 2.40 in high gain and 9.38 in low gain (signoff run, extracted), and
+K at the ports is at least 2.46 in high gain and 9.48 in low gain (signoff run, extracted), and
 the ``k_window`` row holds it above 1 with -10 and +20 fF added on TE and on the tap at every
-corner. The least K there is 1.59, at ff_cold with 20 fF more on TE and 10 fF less on the tap. The mode that sets it is the Lb and tap
+corner. The least K there is 1.65, at ff_cold with 20 fF more on TE and 10 fF less on the tap. The mode that sets it is the Lb and tap
 resonance near 11 GHz, where the follower's input resistance is negative. TE nulls on that mode,
 so R_T cannot damp it. The 14 Ohm stopper and the tighter coupling (k = -0.55) do.
 
@@ -308,7 +308,7 @@ The ports cannot see a mode that does not reach them, so the ``kick`` design ben
 20 ps current pulse into the tap and follows the tap and TE with steps of at most 0.5 ps, where
 gear integration cannot damp an 11 GHz ring.
 
-.. list-table:: Kick into the tap, extracted core (``signoff sim signoff/cutlna.toml kick --corner c --samples 0 --at gain=0,1``)
+.. list-table:: Kick into the tap, extracted core, PAD high (``signoff sim signoff/cutlna.toml kick --corner tt,ff_cold --samples 0 --at gain=0,1 --at pad=1 --at tap_added=0 --at far_added=0``)
    :header-rows: 1
 
    * - Corner, GAIN
@@ -316,23 +316,23 @@ gear integration cannot damp an 11 GHz ring.
      - Decay time, ns
      - Last quarter over first peak
    * - tt, high
-     - 11.01
-     - 0.110
-     - 5.1e-5
+     - 11.00
+     - 0.109
+     - 4.9e-5
    * - tt, low
-     - 10.88
-     - 0.124
-     - 5.2e-5
+     - 10.90
+     - 0.122
+     - 5.1e-5
    * - ff_cold, high
-     - 10.88
-     - 0.125
+     - 10.87
+     - 0.122
      - 1.1e-4
    * - ff_cold, low
-     - 10.59
-     - 0.135
-     - 1.3e-4
+     - 10.74
+     - 0.128
+     - 1.2e-4
 
-The ring decays with a Q near 4 to 4.5 at both corners in both states (pi times frequency times
+The ring decays with a Q near 3.8 to 4.3 at both corners in both states (pi times frequency times
 decay time). Low gain rings a little longer, because M2c's output resistance no longer loads TE.
 
 Noise and gate resistance
@@ -345,7 +345,7 @@ poly at up to 7.8 Ohm/sq is 390 Ohm end to end, which contacted at both ends giv
 ``cutlna_outside``, so every bench carries it. The kit's RF MOS mode is not used, because its
 fixed 40 Ohm per instance belongs to the kit's RF test cell.
 
-With the estimate, NF at ss_hot is 5.60 dB at 10.6 GHz (signoff run, extracted), up from 5.00 dB
+With the estimate, NF at ss_hot is 5.59 dB at 10.6 GHz (signoff run, extracted), up from 5.00 dB
 before the gain step, mostly because M1 runs 9.1 mA there in place of 11.3 mA. Before the gain step,
 tuning runs of the noise bench on the extracted core with the resistor at 1 mOhm and at 2 Ohm
 moved NF by -0.07 and +0.18 dB, which was not run again.
@@ -397,7 +397,7 @@ M2d (23 fingers, on in low gain). M2a and M2c drain into TE, and M2d dumps its s
 signal current into VDD. The width at S2 is 32 fingers in high gain and 32 in low gain, so M1's
 drain and the input match move little between the modes. CMOS inverters on VDD drive g2c and g2d
 from GAIN, so an on gate sits at VDD like M2a's own gate, and each switched gate has its own cmim.
-EN low leaves M1 off, so no branch draws current at either GAIN level (7.7 uW at ff_hot in both
+EN low leaves M1 off, so no branch draws current at either GAIN level (7.2 uW at ff_hot in both
 states, signoff run).
 
 A plain split did not hold the step or the low-gain match. With M2 split 11, 23 and 23 fingers
@@ -414,7 +414,7 @@ core:
   mid-band peak off the high-gain response (ripple 3.07 to 0.84 dB at tt in a tuning run on the
   schematic). The bond-wire corner of the gate network rises from 16 to 64 MHz, still far below the
   supply tank near 1.1 GHz. M2d's cmim is 0.25 pF, which sets the low-gain level and S11.
-- A series R-C at TE (R_LG about 200 Ohm, C_LG 0.2 pF) is switched to VSS by a 10 um NMOS on g2d
+- A series R-C at TE (R_LG of 225 Ohm, C_LG 0.2 pF) is switched to VSS by a 10 um NMOS on g2d
   in low gain, in place of the damping that M2c's output resistance gives in high gain. The switch
   sits behind the cmim, and a 10 kOhm bleed holds its node at VSS while it is off, so in high gain
   TE sees only the branch's small capacitance through R_LG (about 0.1 dB of S21 in a tuning run).
@@ -431,42 +431,42 @@ core:
      - Low-gain IIP3, model, dBm
      - Settling, ns (to low, to high)
    * - tt
-     - 10.28 at 10.2, 11.07 at 3.1
-     - -0.58
-     - -6.36
-     - 13.26
-     - 4.84
-     - 3.87, 1.79
+     - 10.20 at 5.3, 11.08 at 3.1
+     - -0.60
+     - -6.35
+     - 13.22
+     - 4.73
+     - 3.87, 1.87
    * - ss_hot
-     - 9.35 at 5.4, 11.10 at 3.1
-     - -2.05
-     - -6.60
-     - 14.54
-     - 3.59
-     - 5.21, 3.48
+     - 9.92 at 5.5, 11.21 at 3.1
+     - -2.15
+     - -6.61
+     - 14.73
+     - 3.96
+     - 5.21, 3.54
    * - ss_cold
-     - 10.35 at 10.0, 11.31 at 3.1
-     - -0.51
-     - -6.66
-     - 12.46
-     - 4.00
-     - 5.05, 3.49
+     - 10.24 at 10.3, 11.25 at 3.1
+     - -0.33
+     - -6.65
+     - 12.25
+     - 3.60
+     - 5.05, 3.54
    * - ff_cold
-     - 10.36 at 9.9, 11.37 at 7.1
-     - -0.53
-     - -6.25
-     - 12.41
-     - 6.29
+     - 10.22 at 5.1, 10.83 at 3.1
+     - 0.19
+     - -6.22
+     - 12.04
+     - 5.70
      - 2.87, 1.06
    * - ff_hot
-     - 8.80 at 5.2, 10.38 at 8.8
-     - -0.99
+     - 9.05 at 5.1, 10.46 at 8.7
+     - -1.00
      - -6.14
-     - 14.15
-     - 5.42
-     - 3.03, 2.13
+     - 14.25
+     - 5.60
+     - 3.03, 2.27
 
-The step stays within 8.8 to 11.4 dB across the band at every corner. The low-gain ripple is
+The step stays within 9.0 to 11.3 dB across the band at every corner. The low-gain ripple is
 1.84 dB at tt, and K in low gain is at least 9.4 (ff_cold). The low-gain NF rises about as fast as
 the gain falls, which the 16 dB row allows. The low-gain S11 at ff_hot, -6.14 dB at 3.1 GHz, has the
 least margin of any row, because M2d's low S2 impedance takes Miller capacitance off the input at
@@ -476,8 +476,8 @@ The ``gain_change`` bench runs a -30 dBm tone at 6 GHz from 50 Ohm and toggles G
 with 100 ps edges, from the settled operating point, with a 2 ps step. The tone settles within
 0.5 dB of its new level in at most 5.2 ns (ss_hot, going to low gain). The slower edge is the one
 into low gain, where TE rises about 0.25 V and the tap's step decays through C_c and R_G3. The
-largest excursion at RFOUT is 65.8 mV (ff_cold, going to high gain), against a steady tone of
-36.2 mV there. The GAIN edge reaches RFOUT through the drivers and M2's overlaps some tens of ps
+largest excursion at RFOUT is 67.0 mV (ff_cold, going to high gain), against a steady tone of
+36.3 mV there. The GAIN edge reaches RFOUT through the drivers and M2's overlaps some tens of ps
 before the midpoint of the pin's swing, so the post script takes each level 0.5 ns clear of the
 next edge.
 
@@ -515,76 +515,98 @@ releases, a switching pair with its LO gates held at the mixer's supply, 230 Ohm
 wire from RFOUT. It runs from its own DC source, so the LNA's power and power-down read the LNA
 alone. The gain into the mixer is 2 V_mixer / V_source, the reference that S21 uses.
 
-Figures with PAD low (signoff sim, extracted, mixer, model and kick benches):
+Figures with PAD low (signoff run, extracted, mixer, model and kick benches), against our own
+rows:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Row
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
      - ff_hot
    * - Least gain into the mixer, high gain (dB)
-     - 13.15
-     - 11.59
-     - 13.22
-     - 13.47
-     - 12.16
+     - at least 10
+     - 13.18
+     - 11.60
+     - 13.27
+     - 13.49
+     - 12.18
    * - Ripple into the mixer, high gain (dB)
-     - 1.71
-     - 2.23
-     - 2.10
-     - 3.53
-     - 2.12
+     - at most 3, tt
+     - 1.60
+     - 2.24
+     - 1.89
+     - 3.37
+     - 2.08
    * - Step into the mixer (dB)
-     - 9.90 to 11.08
-     - 9.30 to 11.12
-     - 9.78 to 11.32
-     - 9.47 to 11.51
-     - 8.77 to 10.62
+     - 8 to 12
+     - 9.91 to 11.08
+     - 9.86 to 11.21
+     - 9.83 to 11.26
+     - 9.85 to 10.84
+     - 9.02 to 10.65
    * - Largest S11, high gain (dB)
+     - at most -6
      - -9.01
-     - -9.13
-     - -9.08
+     - -9.12
+     - -9.07
      - -6.74
      - -7.85
    * - Largest S11, low gain (dB)
+     - at most -6
      - -6.36
      - -6.61
-     - -6.67
-     - -6.26
-     - -6.15
+     - -6.66
+     - -6.24
+     - -6.16
    * - Least Re(Zin), 0.1 to 20 GHz (Ohm)
-     - 19.4
+     - above 0
+     - 19.3
      - 20.3
      - 20.3
-     - 16.1
+     - 16.0
      - 16.5
    * - Largest NF at the mixer's input, high gain (dB)
+     - at most 6
      - 4.41
-     - 5.65
-     - 3.79
-     - 3.57
+     - 5.64
+     - 3.80
+     - 3.59
      - 5.29
    * - IIP3 at 6 GHz, model, high gain (dBm)
-     - -6.95
-     - -7.74
-     - -7.55
-     - -5.99
-     - -7.52
+     - at least -15
+     - -6.98
+     - -7.77
+     - -7.58
+     - -6.01
+     - -7.54
    * - Slowest kick decay over the window (ns)
-     - 0.212
+     - late ratio at most 0.1
+     - 0.207
      - 0.163
-     - 0.248
-     - 0.289
-     - 0.188
+     - 0.236
+     - 0.277
+     - 0.186
 
 The ripple is held at tt only, as with the pad. The model's gain into the mixer is within
-0.009 dB of the transistors' in both GAIN states. Supply power with PAD low is 15.41 mW in high
-gain and 15.52 mW in low gain at tt, and 7.93 uW with EN low (op and off benches, signoff sim,
-extracted).
+0.007 dB of the transistors' in both GAIN states. Supply power with PAD low is 15.41 mW in high
+gain and 15.52 mW in low gain at tt (row: at most 16 mW at tt), and 0.35 uW with EN low (row: at
+most 20 uW at every corner, 7.07 uW at ff_hot), from the op and off benches of signoff run. With
+PAD low the open section M4B sets the least Vds - Vdsat, 30.1 mV at ss_hot (row: above 0 mV in
+both GAIN states).
+
+With EN low, RFOUT takes about 1 us to settle after the supply ramp with PAD low. The ramp lifts
+buf, C_out carries RFOUT up with it to about 0.4 V, and with PAD low RFOUT drains only through
+the bench mixer's gate resistor and its released reference, about 15 kOhm against the pad's
+50 Ohm. As RFOUT falls, M3 recharges buf's side of the 10 pF from VDD. On the schematic at tt (a
+tracing copy of the off deck with node and power prints) RFOUT fell from 0.41 V at 100 ns to
+0.067 V at 400 ns and the power from 36.5 to 6.0 uW, and an operating point with EN low gave
+0.054 uW with PAD low and 0.060 uW with PAD high. The off bench therefore takes its power from
+1.9 to 2.0 us (see Design failures).
 
 The model bench with PAD low ends at the bench mixer's input. Into the mixer's capacitance the
 follower swings several times further than into the pad, so its DC sweep is widened to the peak
@@ -614,13 +636,15 @@ C_d1 and the gate stopper changed in the netlist) and neither was kept.
      5.84 dB.
 
   Every point that gained margin spent S21 at tt or NF at ss_hot, which must not move, so Lg stays
-  0.95 nH, Ls 0.5 nH and C_d1 0.53 pF. The least S11 margin is 0.15 dB (low gain, ff_hot, both PAD
-  states).
+  0.95 nH, Ls 0.5 nH and C_d1 0.53 pF. After the damping resistor's change below, the least S11
+  margin is 0.14 dB with PAD high and 0.16 dB with PAD low, both in low gain at ff_hot (signoff
+  run).
 - The damping. With PAD low the Lb and tap mode decays more slowly, 0.289 ns against 0.161 ns with
-  PAD high at ff_cold with 20 fF more on TE and 10 fF less on the tap. A gate stopper of 21 or
+  PAD high at ff_cold with 20 fF more on TE and 10 fF less on the tap (tuning runs, before the
+  damping resistor's change below, which leaves 0.277 ns with PAD low in signoff run). A gate stopper of 21 or
   28 Ohm in place of 14 Ohm took that decay to 0.247 or 0.215 ns, but least S21 at tt fell to
   10.26 or 10.14 dB and the gain into the mixer at ss_hot to 10.61 or 9.66 dB. The late ratio at
-  14 Ohm is at most 1.1e-3 against our row's 0.1, so the stopper stays.
+  14 Ohm is at most 9.2e-4 against our row's 0.1 (signoff run), so the stopper stays.
 
 LO leakage
 ~~~~~~~~~~
@@ -644,7 +668,7 @@ rail, alone on its node), and every device whose drain and source touch only log
 (the GAIN inverters). Logic nets are EN, GAIN and the outputs of the CMOS inverters behind them. On
 the extracted core it keeps 216 finger devices, M2a, M2c and M2d among them in both GAIN states.
 
-.. list-table:: Extracted core, signoff run (op bench at each corner's own supply and temperature)
+.. list-table:: Extracted core, signoff run (op bench at each corner's own supply and temperature, PAD high)
    :header-rows: 1
 
    * - Corner
@@ -656,55 +680,59 @@ the extracted core it keeps 216 finger devices, M2a, M2c and M2d among them in b
      - Vds - Vdsat, mV, GAIN low
    * - tt
      - 9.88
-     - 4.16
-     - 16.96
+     - 4.17
+     - 16.97
      - 702
      - 157.6
-     - 267.3
+     - 267.1
    * - ss_hot
      - 9.08
      - 3.58
-     - 13.75
+     - 13.76
      - 828
      - 123.3
-     - 135.7
+     - 135.5
    * - ss_cold
      - 8.75
-     - 3.77
-     - 13.60
+     - 3.75
+     - 13.58
      - 841
      - 122.5
-     - 125.7
+     - 125.8
    * - ff_cold
      - 10.58
-     - 4.78
-     - 20.42
+     - 4.77
+     - 20.40
      - 579
      - 130.0
      - 373.0
    * - ff_hot
      - 11.31
      - 4.69
-     - 21.24
-     - 566
+     - 21.25
+     - 567
      - 29.9
-     - 259.7
+     - 259.6
 
 In low gain the T-coil carries 2.73 mA at tt and M2d 7.24 mA, and M1 runs 0.9% higher (9.97 mA),
 because TE rises and M2a's drain pulls less on S2. The least margin is M2a's and M2c's at ff_hot in
 high gain, 29.9 mV. At 1.08 V and -40 C, where the specification holds it, the least margin is
 122.5 mV (ss_hot process, signoff run). The specification holds supply power at typical only, so
-the 21.2 mW at ff_hot stands against no row.
+the 21.25 mW at ff_hot stands against no row. With PAD low the buffer runs 2.87 mA at tt and
+the open section M4B sets the least margin at the slow corners (30.1 mV at ss_hot, 61.7 mV at
+ss_cold).
 
 The drawn core
 --------------
 
 .. image:: cutlna_core_layout.png
 
-The core measures 569.1 x 225.0 um (128,054 um2, signoff run of ``signoff/cutlna_core.toml``),
+The core measures 600.5 x 225.0 um (135,115 um2, signoff run of ``signoff/cutlna_core.toml``),
 with zero DRC errors and an LVS match. Our own rule script (``make rules``) finds no substrate-tie
-reach, wide-metal spacing or finger-count violation. The extracted netlist holds 233 MOS, one per
-finger, with the two dummies beside MB. M2d, M2c and M2a sit side by side in that order on one S2
+reach, wide-metal spacing or finger-count violation. The extracted netlist holds 249 MOS, one per
+finger, with the two dummies beside MB. The sink's two sections sit side by side under buf, each
+over its own source rsil. R_M4B hangs from m4b_source with XSWM4B under it and the bleed resistor
+beside them, and the PAD inverters join the enable switches' row. M2d, M2c and M2a sit side by side in that order on one S2
 bus, with M2c and M2a sharing the TE bus and M2d's drain taken to VDD on its own 6 um drop. The GAIN
 inverters join the enable switches' row, and the damping branch has its own column beside R_T, with
 the switch and the bleed resistor under C_LG's plate, so TE sees the switch only through R_LG and
@@ -723,16 +751,16 @@ C_LG.
      - g3 is mostly C_c's Metal5 plate
    * - TE
      - 36.4
-     - 6.6
+     - 6.7
      - 25 fF to S2 from the drain and source strips of M2a and M2c
    * - S2
      - 55.4
      - 7.9
      - 18 fF to VDD from M2d's drain strips
    * - lgd, lgc
-     - 5.2, 8.4
-     - 3.4, 6.2
-     - the damping branch, behind R_LG
+     - 8.5, 8.4
+     - 6.3, 6.2
+     - the damping branch, behind R_LG, with lgd's 0.2 um run across the bias channel
    * - D1
      - 111.7
      - 16.8
@@ -753,6 +781,10 @@ C_LG.
      - 72.0
      - 59.9
      - the C_out plates
+   * - buf
+     - 93.2
+     - 27.4
+     - 23 fF to m4a_source and 14 fF to VDD from the follower's and the sink's strips
 
 Schematic against extracted before the gain step (M2 as one 34-finger device, MB's 350 Ohm
 rsil, a 34-finger sink), with the values outside the core at that time:
@@ -812,91 +844,160 @@ ripple at tt below both schematic columns, and a K between the two.
 Crossings
 ---------
 
-``make crossings`` runs the sp, noise, op and off benches once, with no mismatch samples and in both
-GAIN states, at the crossings of the specification's ranges that the five corners leave out
-(``signoff/crossings/cutlna_crossings.toml``, extracted core, 1108 s). Slow and cold (ss_cold) is
-run again. The ff_low_hot corner has bcs passives like the other fast corners. The saturation
-columns are at each crossing's own supply and temperature.
+``make crossings`` runs the sp, step, noise, mixer, op and off benches once, with no mismatch
+samples, in all four GAIN and PAD states, at the crossings of the specification's ranges that the
+five corners leave out (``signoff/crossings/cutlna_crossings.toml``, extracted core, 66 s on 8
+cores). Slow and cold (ss_cold) is run again. The ff_low_hot corner has bcs passives like the
+other fast corners. The saturation, power and EN-low columns are at each crossing's own supply and
+temperature.
 
-.. list-table::
+.. list-table:: PAD high
    :header-rows: 1
 
    * - Crossing
      - S21 min, dB
-     - S11 max, dB
-     - S11 max, dB, GAIN low
+     - S11 max, dB, high / low gain
      - K min
      - NF max, dB
-     - Sat., mV, GAIN high
-     - Sat., mV, GAIN low
+     - Step, dB
+     - Sat., mV, high / low gain
      - Power, mW
+     - EN low, uW
    * - ss_cold (ss, 1.08 V, -40 C, wcs)
-     - 10.45
-     - -9.14
-     - -6.66
-     - 3.03
-     - 3.75
-     - 122.5
-     - 125.7
-     - 13.60
+     - 10.47
+     - -9.12 / -6.65
+     - 3.14
+     - 3.77
+     - 10.24 to 11.25
+     - 122.5 / 125.8
+     - 13.58
+     - 0.16
    * - ff_low_hot (ff, 1.08 V, 105 C, bcs)
      - 8.72
-     - -9.28
-     - -6.18
-     - 3.02
-     - 5.35
-     - 47.1
-     - 205.8
-     - 15.34
-   * - ss_bcs_cold (ss, 1.08 V, -40 C)
-     - 9.75
-     - -8.89
-     - -6.54
-     - 2.80
-     - 3.74
-     - 129.5
-     - 129.5
-     - 13.27
-   * - ss_bcs_hot (ss, 1.08 V, 105 C)
-     - 8.39
-     - -8.86
-     - -6.45
-     - 3.38
+     - -9.27 / -6.18
+     - 3.03
+     - 5.34
+     - 9.30 to 10.48
+     - 47.1 / 205.7
+     - 15.33
+     - 5.01
+   * - ss_bcs_cold (ss, 1.08 V, -40 C, bcs)
+     - 9.76
+     - -8.87 / -6.52
+     - 2.90
+     - 3.75
+     - 10.26 to 10.90
+     - 129.8 / 129.7
+     - 13.23
+     - 0.13
+   * - ss_bcs_hot (ss, 1.08 V, 105 C, bcs)
+     - 8.40
+     - -8.84 / -6.45
+     - 3.39
      - 5.50
-     - 130.7
-     - 138.0
-     - 13.52
-   * - ff_wcs_cold (ff, 1.32 V, -40 C)
-     - 11.61
-     - -9.52
-     - -6.37
-     - 2.63
-     - 3.53
-     - 118.4
-     - 373.4
-     - 20.86
-   * - ff_wcs_hot (ff, 1.32 V, 105 C)
-     - 9.71
-     - -10.47
-     - -6.29
-     - 2.98
-     - 5.32
-     - 20.1
-     - 260.1
-     - 21.54
+     - 10.16 to 10.89
+     - 130.7 / 137.9
+     - 13.50
+     - 0.29
+   * - ff_wcs_cold (ff, 1.32 V, -40 C, wcs)
+     - 11.63
+     - -9.50 / -6.35
+     - 2.70
+     - 3.54
+     - 9.95 to 11.15
+     - 118.4 / 373.4
+     - 20.88
+     - 0.25
+   * - ff_wcs_hot (ff, 1.32 V, 105 C, wcs)
+     - 9.72
+     - -10.45 / -6.29
+     - 2.97
+     - 5.31
+     - 8.55 to 10.59
+     - 20.1 / 260.1
+     - 21.59
+     - 7.18
 
-Every row that the specification and our own rows apply at these conditions holds at every
-crossing. The K window holds too, at least 1.72 (ff_wcs_cold). Power with EN low is at most
-8.1 uW (ff_wcs_hot), and the low-gain NF at most 14.5 dB (ss_bcs_hot). At 1.08 V and -40 C the
-least margin is 122.5 mV (ss_cold). The run's own table marks supply power and the S21 stretch row
-missed at some crossings, because it judges them there too, while the specification holds both at
-typical only.
+.. list-table:: PAD low, into the bench mixer
+   :header-rows: 1
 
-- M2 now keeps 20.1 mV at ff_wcs_hot and 47.1 mV at ff_low_hot in high gain, where it read -56 and
-  -1.2 mV before the mirror copied the Ls drop. M1 runs 11.67 mA at ff_wcs_hot. The margin is
-  thin, so it stands under open risks.
-- Power reaches 21.5 mW at ff_wcs_hot. The specification limits power at typical only.
-- The low-gain S11 is -6.18 dB at ff_low_hot, 0.18 dB inside the row.
+   * - Crossing
+     - Gain min, dB
+     - S11 max, dB, high / low gain
+     - NF max, dB
+     - Step, dB
+     - Sat., mV, high / low gain
+     - Power, mW, high / low gain
+     - EN low, uW
+   * - ss_cold
+     - 13.27
+     - -9.07 / -6.66
+     - 3.80
+     - 9.83 to 11.26
+     - 61.7 / 61.7
+     - 12.34 / 12.41
+     - 0.26
+   * - ff_low_hot
+     - 11.76
+     - -8.40 / -6.19
+     - 5.40
+     - 9.28 to 10.62
+     - 47.1 / 88.4
+     - 13.98 / 14.13
+     - 4.98
+   * - ss_bcs_cold
+     - 12.45
+     - -8.68 / -6.53
+     - 3.79
+     - 9.84 to 10.89
+     - 68.7 / 68.7
+     - 12.01 / 12.07
+     - 0.18
+   * - ss_bcs_hot
+     - 11.14
+     - -8.79 / -6.46
+     - 5.54
+     - 9.97 to 10.89
+     - 37.0 / 36.9
+     - 12.33 / 12.43
+     - 0.37
+   * - ff_wcs_cold
+     - 14.42
+     - -8.13 / -6.36
+     - 3.58
+     - 9.80 to 11.16
+     - 118.3 / 308.0
+     - 18.89 / 19.00
+     - 0.38
+   * - ff_wcs_hot
+     - 12.25
+     - -9.19 / -6.30
+     - 5.37
+     - 8.47 to 10.76
+     - 20.1 / 260.1
+     - 19.66 / 19.87
+     - 7.13
+
+Every row that the specification and our own rows apply at every corner holds at every crossing,
+in all four states. The K window holds too, at least 1.79 (ff_wcs_cold), and the low-gain NF is
+at most 14.6 dB (ss_bcs_hot). At 1.08 V and -40 C the least margin is 122.5 mV (ss_cold). The
+run's own table marks supply power, both ripple rows and the two stretch rows missed at some
+crossings, because it judges them there too, while they are held at typical only. The ripple into
+the mixer reaches 3.01 dB at ss_bcs_cold.
+
+- The first run of this table, before the change of R_LG, found the step at ff_wcs_hot under our
+  8 dB row: 7.97 dB with PAD high and 7.85 dB into the mixer, at 5.3 GHz. The five corners had
+  held it. The low-gain damping resistor was an rsil, whose 3100 ppm/K takes it from about 160 Ohm
+  at -40 C to 250 Ohm at 105 C (a hand estimate from the nominal value), so the La peak in low gain rose at the hot corners and the step
+  fell there. R_LG is now an rppd of 225 Ohm, which barely moves with temperature, and the step
+  reads 8.55 and 8.47 dB there. The step bench was added to the crossings so that the case stays
+  in the table. It is no CI row, because a sixth corner would run every row again.
+- M2 keeps 20.1 mV at ff_wcs_hot and 47.1 mV at ff_low_hot in high gain, and M1 runs 11.67 mA at
+  ff_wcs_hot. The margin is thin, so it stands under open risks. With PAD low the least margin is
+  36.9 mV (ss_bcs_hot).
+- Power reaches 21.59 mW at ff_wcs_hot with PAD high and 19.67 mW with PAD low. The specification
+  limits power at typical only.
+- The low-gain S11 is -6.18 dB at ff_low_hot with PAD high and -6.19 dB with PAD low, at 3.1 GHz.
 
 The model
 ---------
@@ -968,38 +1069,38 @@ source at 290 K.
      - Low, GHz (Q)
      - High, GHz (Q)
    * - tt
-     - 0.0045
-     - 0.0053
-     - 4.36
-     - 4.21 (0.71)
-     - 9.58 (18.3)
+     - 0.0042
+     - 0.0042
+     - 4.37
+     - 4.22 (0.71)
+     - 9.57 (18.6)
    * - ss_hot
+     - 0.0040
      - 0.0041
-     - 0.0056
-     - 5.60
-     - 4.31 (0.80)
-     - 9.55 (12.8)
+     - 5.59
+     - 4.32 (0.80)
+     - 9.54 (12.9)
    * - ss_cold
-     - 0.0049
-     - 0.0049
-     - 3.75
-     - 4.24 (0.79)
-     - 9.56 (24.2)
-   * - ff_cold
-     - 0.0047
+     - 0.0046
      - 0.0044
-     - 3.53
-     - 4.03 (0.66)
-     - 9.58 (24.4)
+     - 3.77
+     - 4.25 (0.79)
+     - 9.56 (24.6)
+   * - ff_cold
+     - 0.0043
+     - 0.0041
+     - 3.55
+     - 4.04 (0.66)
+     - 9.58 (24.8)
    * - ff_hot
-     - 0.0036
-     - 0.0058
+     - 0.0035
+     - 0.0042
      - 5.23
-     - 4.06 (0.56)
-     - 9.57 (14.4)
+     - 4.07 (0.56)
+     - 9.57 (14.5)
 
 The resonances are the model's, of the high-gain network. The model's NF agrees with the noise
-bench of the same run to the printed digits (4.36 dB at tt, 5.60 dB at ss_hot).
+bench of the same run within 0.001 dB (4.365 dB at tt, and 5.594 against 5.593 dB at ss_hot).
 The model is exact only as far as the listing goes, and these are the points where it
 is not:
 
@@ -1049,27 +1150,40 @@ of the two intercepts is printed.
    * - Corner
      - GAIN high, dBm
      - GAIN low, dBm
+     - Into the mixer, GAIN high, dBm
+     - Into the mixer, GAIN low, dBm
    * - tt
-     - -5.66
-     - 4.84
+     - -5.69
+     - 4.73
+     - -6.98
+     - 3.30
    * - ss_hot
-     - -5.75
-     - 3.59
+     - -5.80
+     - 3.96
+     - -7.77
+     - 1.92
    * - ss_cold
-     - -5.50
-     - 4.00
+     - -5.56
+     - 3.60
+     - -7.58
+     - 2.01
    * - ff_cold
-     - -5.26
-     - 6.29
+     - -5.28
+     - 5.70
+     - -6.01
+     - 4.88
    * - ff_hot
-     - -6.68
-     - 5.42
+     - -6.71
+     - 5.60
+     - -7.54
+     - 4.50
 
 The specification's -15 dBm holds with 8.3 dB to spare, and the low-gain row's -5 dBm with 8.6 dB.
+Into the mixer our -15 dBm row holds with 7.2 dB to spare.
 Before the gain step IIP3 was -9.6 to -10.4 dBm. The larger sink (4.2 against 3.1 mA) and the
 smaller M2 gate cmims account for the gain. At tt in high gain the output products split as
 follows (each fit's share of the lower product, V of IM3 at RFOUT per V^3 of EMF, from the model on
-the tt run folder of signoff run): the follower 10.5, M2c 3.7, M2a 1.9 and M1 0.2. In low gain the
+the tt run folder of the signoff run before R_LG became an rppd): the follower 10.5, M2c 3.7, M2a 1.9 and M1 0.2. In low gain the
 TE swing falls by the step, and the products are 0.30 (M2a), 0.26 (the follower), 0.14 (M2d) and
 0.01 (M1).
 
@@ -1160,6 +1274,23 @@ The mixer drive's failures come first.
   schematic net has only 5 fF, a sub-picosecond mode grew and the pulse kick stopped on a time step.
   A Gaussian kick of the same 2 fC runs at every point of the window and gives the pulse's figures
   within 0.1% where both ran.
+- **The step fell under its row at a crossing.** With an rsil for R_LG the step read 7.97 dB
+  with PAD high and 7.85 dB into the mixer at ff_wcs_hot (``make crossings``, extracted), because
+  the damping resistor rose with temperature. R_LG is now an rppd of 225 Ohm (crossings, above).
+  The rppd is so short that lgd first crossed the bias channel on a Metal1 run as wide as the
+  resistor, which put 6.6 fF more on lgd and took least S21 at tt to 10.27 dB (tuning run,
+  extracted). The run is now 0.2 um wide and the resistor 1 um wide, and least S21 at tt is
+  10.38 dB.
+- **The power-down bench read the tail of its supply ramp.** With PAD low the off bench read
+  7.93 uW at tt and 20.47 uW at ff_wcs_hot (``make crossings``), over our 20 uW row, while an
+  operating point with EN low gives well under 1 uW at tt. C_out drains through the bench mixer's
+  gate bias for about 1 us after the ramp (mixer drive, above). The record is now 2 us, and the
+  power is taken from 1.9 to 2.0 us, where PAD low and PAD high read within 0.1 uW at the hot
+  corners (tracing runs, schematic).
+- **A planted fault stopped applying.** The PAD inverters entered the layout's table of switch
+  nets, and the GAIN-sense fault's layout hunk no longer found its context, so signoff run ended
+  with an error on that fault (``.ci/run`` on a fresh clone). The patch was made again against the
+  new files, with the same change and the same header.
 
 
 The first circuit's failures are kept below its new ones. A block testbench was a scratch deck
@@ -1257,7 +1388,7 @@ Open risks
   coil's 33 Ohm of DC resistance, and M1 still rises 14.5% above typical at ff_hot, mostly because
   its drain follows VDD while MB's does not. A mirror whose reference device sees M1's drain
   voltage would take most of the rest out.
-- The least S21 at typical is 10.35 dB (signoff run, extracted), 0.65 dB under the stretch row,
+- The least S21 at typical is 10.38 dB (signoff run, extracted), 0.62 dB under the stretch row,
   which gates nothing. Three recorded attempts did not reach 11 dB without spending a row's
   margin:
 
@@ -1275,10 +1406,11 @@ Open risks
   More gain at tt needs more current in M1, and the coil's drop at ff_hot takes it from M2's
   headroom, so the next step is the mirror above.
 - The low-gain S11 is -6.14 dB at ff_hot (signoff run) and -6.18 dB at ff_low_hot
-  (``make crossings``), both extracted, at 3.1 GHz. In low gain M2d holds S2 low, so D1 swings less
+  (``make crossings``), both extracted, at 3.1 GHz, with PAD high, and -6.16 and -6.19 dB with PAD
+  low. In low gain M2d holds S2 low, so D1 swings less
   and the Miller part of the input match at the bottom of the band shrinks.
-- With 10 fF less on TE and 20 fF more on the tap, least S21 falls to 6.92 dB at ff_low_hot and
-  7.13 dB at ss_bcs_hot (``make crossings``, extracted), while the K window's row looks only at K.
+- With 10 fF less on TE and 20 fF more on the tap, least S21 falls to 6.89 dB at ff_low_hot and
+  7.10 dB at ss_bcs_hot (``make crossings``, extracted), while the K window's row looks only at K.
   The T-coil's own winding capacitance is in no netlist, because the inductor model has none, so
   the coil's drawn capacitance must be budgeted before it is laid out.
 - The M2 buses carry 11.3 mA at ff_hot on 4 um of Metal2 and Metal3 together, and in low gain
@@ -1287,9 +1419,12 @@ Open risks
   our rule script checks current density.
 - The op bench averages power from 1.0 us, and the bias settles 841 ns after EN rises at ss_cold
   (signoff run, extracted).
-- With EN low, PAD low draws more than PAD high: 7.93 against 1.30 uW at tt and 14.77 against
-  7.80 uW at ff_hot (off bench, signoff sim, extracted). The row's 20 uW holds, but the path of the
-  extra 5 to 7 uA was not traced.
-- The least S11 margin over the four modes is 0.15 dB, in low gain at 3.1 GHz and ff_hot, and the
-  retune above found no point that gains margin without spending S21 at tt or NF at ss_hot.
+- The least S11 margin over the four modes is 0.14 dB, in low gain at 3.1 GHz and ff_hot, and the
+  retune under Mixer drive found no point that gains margin without spending S21 at tt or NF at
+  ss_hot.
+- PAD is not benched while the amplifier runs. A change moves the follower's current by a third,
+  and no settling time is given for it.
+- The damping branch's lgd crosses the bias channel on a 0.2 um Metal1 run. Each fF on lgd
+  loads TE in high gain through R_LG, and a run of 2 um cost 0.06 dB of least S21 at tt against
+  one of 0.4 um (tuning runs, extracted).
 - abs(delta) is 0.92 at 0.1 GHz (ff_cold, signoff run, extracted), set by the two DC blocks.

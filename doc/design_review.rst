@@ -209,9 +209,9 @@ schematic. The figures of the fixes come from the runs that the design notes nam
        mode, because TE nulls on it, and the planned rows looked only at Re(Zin) and one kick.
      - high
      - The kick with the mixer load is a row at every corner over the window of -10 and +20 fF on
-       TE and on the tap. The slowest decay is 0.289 ns at ff_cold with 20 fF more on TE and 10 fF
-       less on the tap, against 0.161 ns with PAD high, and the late ratio is at most 1.1e-3
-       against 0.1 (signoff sim, extracted). A larger gate stopper was tried and not kept (design
+       TE and on the tap. The slowest decay is 0.277 ns at ff_cold with 20 fF more on TE and 10 fF
+       less on the tap, and the late ratio is at most 9.2e-4 against 0.1 (signoff run,
+       extracted). A larger gate stopper was tried and not kept (design
        notes, mixer drive).
      - mixer_kick_tap and mixer_kick_te at every corner over the window (kick bench, PAD low)
    * - R23
@@ -246,7 +246,7 @@ schematic. The figures of the fixes come from the runs that the design notes nam
      - medium
      - The model bench with PAD low widens the follower's sweep to the peak swing of two -30 dBm
        tones at 6 GHz, found from the model's own network, and fits it at degree 8. IIP3 into the
-       mixer is -5.99 to -7.74 dBm over the corners (signoff sim, extracted, model).
+       mixer is -6.01 to -7.77 dBm over the corners (signoff run, extracted, model).
      - mixer_iip3 at every corner (model bench, PAD low); tests of the widened sweep
    * - R26
      - The input match into the mixer at ff_cold was near -6 dB on the schematic with a smaller
@@ -254,8 +254,9 @@ schematic. The figures of the fixes come from the runs that the design notes nam
      - medium
      - Lg, Ls and C_d1 were searched over the four GAIN and PAD states on the extracted core. No
        point held S21 at tt and NF at ss_hot and gained margin (design notes, mixer drive), so the
-       values stay. The least margin is 0.15 dB, low gain at ff_hot in both PAD states, and the
-       high-gain S11 into the mixer is at most -6.74 dB (ff_cold) (signoff sim, extracted).
+       values stay. The least margin is 0.14 dB with PAD high and 0.16 dB with PAD low, both in low
+       gain at ff_hot, and the high-gain S11 into the mixer is at most -6.74 dB (ff_cold) (signoff
+       run, extracted).
      - mixer_s11 and mixer_s11_low_gain at every corner (mixer bench); low_gain_s11 and s11_max
    * - R27
      - A plain split at S2 (11, 23 and 23 fingers, ideal gate drives) gave a step of 7.8 to
@@ -314,7 +315,7 @@ schematic. The figures of the fixes come from the runs that the design notes nam
      - high
      - The sink is drawn as 30 fingers always on and 15 more for the pad, so the follower keeps
        2.85 mA into the mixer (model listing, extracted, tt). IIP3 into the mixer holds with
-       7.3 dB to spare and power with PAD low is under 16 mW in both GAIN states.
+       7.2 dB to spare and power with PAD low is under 16 mW in both GAIN states.
      - mixer_iip3 and mixer_power
    * - R34
      - Switching sections at their gates either leaves an off section's gate following buf or
@@ -338,7 +339,8 @@ schematic. The figures of the fixes come from the runs that the design notes nam
      - The gain step spent margin that the mixer drive must not spend further: NF at ss_hot
        5.60 dB, least S21 at tt 10.35 dB and low-gain S11 -6.14 dB at ff_hot.
      - medium
-     - The mixer drive changes nothing on the pad's signal path. With the sections drawn, NF at
-       ss_hot is 5.60 dB, least S21 at tt 10.35 dB and low-gain S11 -6.14 dB at ff_hot (signoff sim,
-       extracted).
+     - The mixer drive leaves the pad's signal path as it was, except R_LG, which became an rppd
+       after the crossings found the step under its row at ff_wcs_hot (design notes, crossings).
+       With the sections drawn and the new R_LG, NF at ss_hot is 5.59 dB, least S21 at tt
+       10.38 dB and low-gain S11 -6.145 dB at ff_hot (signoff run, extracted).
      - nf_max, s21_min, low_gain_s11 and every other row with PAD high

@@ -53,7 +53,7 @@ RESISTORS = {  # kind, width, length
     "XRM4BLEED": ("rppd", 1, 38.4),
     "XRSINK": ("rppd", 1, 38.4),
     "XRDAMP": ("rsil", 20, 15),
-    "XRLG": ("rsil", 1, 30),
+    "XRLG": ("rppd", 1, 0.6),
     "XRBLEED": ("rppd", 1, 38.4),
 }
 CAPACITORS = {  # width, length
@@ -91,6 +91,7 @@ RAIL = 3.0          # VSS and VDD tracks, and the substrate tie under the row
 TRACK = 1.0
 TRACK_SPACE = 0.8
 DROP = 1.0          # Metal4 verticals between the row and the channel
+LINK = 0.2          # Metal1 run of lgd under the channel
 DROP_POWER = 3.0    # for the 4 mA of the buffer and the sink
 DROP_DUMP = 6.0     # M2d's drain, 23/34 of the M1 current in low gain
 GAP = 1.5           # between devices
@@ -732,10 +733,13 @@ def build():
         paint.stack("Metal1", "Metal4", x, y_raised - 2.5, x + width, y_raised - 1.0)
         below.append(("TE", x + width / 2, y_raised - 1.0))
 
-        # lgd leaves on Metal1 below the channel when the resistor is too short to clear it
+        # lgd leaves on Metal1 below the channel when the resistor is too short to clear it. The run
+        # under the tracks is kept narrow, as each fF on lgd loads TE in high gain through R_LG
         y_link = min(low[1] - 0.2, y_bias - 1.0)
         tab = (x - 0.35, x + width + 0.35)
-        paint.rect("Metal1", x, y_link - 2.0, x + width, low[3])
+        x_run = snap(x + width / 2 - LINK / 2)
+        paint.rect("Metal1", x, low[1], x + width, low[3])
+        paint.rect("Metal1", x_run, y_link - 2.0, x_run + LINK, low[3])
         paint.stack("Metal1", "TopMetal1", tab[0], y_link - 2.0, tab[1], y_link)
 
         # Capacitor

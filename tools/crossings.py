@@ -9,8 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/crossings/cutlna_crossings.toml"
-# sp and noise in both GAIN states with PAD high, mixer in both with PAD low, op and off in all four
-BENCHES = ["sp", "noise", "mixer", "op", "off"]
+# sp, step and noise in both GAIN states with PAD high, mixer in both with PAD low, op and off in all four
+BENCHES = ["sp", "step", "noise", "mixer", "op", "off"]
 
 # ss_cold is one of the five sign-off corners, and is run again here as the slow and cold crossing
 CORNERS = ["ss_cold", "ff_low_hot", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"]

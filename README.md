@@ -60,38 +60,38 @@ With GAIN high the limits are the specification's, except for the rows marked "o
 
 | Figure | Limit | Typical | Worst | Bench |
 |---|---|---|---|---|
-| least S21, 3.1 to 10.6 GHz | at least 7 dB | 10.35 dB | 8.83 dB (ss_hot) | sp |
-| least S21 over 20 mismatch seeds | at least 7 dB | 10.35 dB | 9.96 dB (seed 7) | sp |
-| S21 ripple | at most 3 dB, typical | 1.19 dB | | sp |
-| largest S11 | at most -6 dB | -9.10 dB | -9.01 dB (ff_cold) | sp |
-| largest noise figure | at most 6 dB | 4.36 dB | 5.60 dB (ss_hot) | noise |
-| least Rollett K, 0.1 to 20 GHz | at least 1 | 2.93 | 2.40 (ff_cold) | sp |
-| least K with -10 to +20 fF on TE and the tap | at least 1 (own) | 2.03 | 1.59 (ff_cold) | sp |
+| least S21, 3.1 to 10.6 GHz | at least 7 dB | 10.38 dB | 8.84 dB (ss_hot) | sp |
+| least S21 over 20 mismatch seeds | at least 7 dB | 10.38 dB | 10.01 dB (seed 10) | sp |
+| S21 ripple | at most 3 dB, typical | 1.12 dB | | sp |
+| largest S11 | at most -6 dB | -9.08 dB | -9.00 dB (ff_cold) | sp |
+| largest noise figure | at most 6 dB | 4.36 dB | 5.59 dB (ss_hot) | noise |
+| least Rollett K, 0.1 to 20 GHz | at least 1 | 2.98 | 2.46 (ff_cold) | sp |
+| least K with -10 to +20 fF on TE and the tap | at least 1 (own) | 2.07 | 1.65 (ff_cold) | sp |
 | largest abs(delta), 0.1 to 20 GHz | at most 1 | 0.90 | 0.92 (ff_cold) | sp |
-| supply power, enabled | at most 20 mW, typical | 16.96 mW | 18.03 mW (largest of 20 seeds) | op |
+| supply power, enabled | at most 20 mW, typical | 16.97 mW | 18.36 mW (largest of 20 seeds) | op |
 | least Vds - Vdsat at 1.08 V, -40 C | at least 0 | 153 mV | 122 mV (M1, ss) | op |
 | least Vds - Vdsat at each corner's own supply and temperature | at least 0 (own) | 158 mV | 30 mV (M2a and M2c, ff_hot) | op |
-| supply power, EN low | at most 20 uW | 1.3 uW | 7.7 uW (ff_hot) | off |
-| IIP3 at 6 GHz, model | at least -15 dBm | -5.66 dBm | -6.68 dBm (ff_hot) | model |
+| supply power, EN low | at most 20 uW | 0.25 uW | 7.2 uW (ff_hot) | off |
+| IIP3 at 6 GHz, model | at least -15 dBm | -5.69 dBm | -6.71 dBm (ff_hot) | model |
 | model S21 against transistors | at most 1.5 dB | 0.004 dB | 0.005 dB (ss_cold) | model |
 | noise figure at 6 GHz | stretch, at most 3.5 dB at typical | 2.96 dB | | noise |
-| least S21 | stretch, at least 11 dB at typical | 10.35 dB, missed | | sp |
+| least S21 | stretch, at least 11 dB at typical | 10.38 dB, missed | | sp |
 
 With GAIN low every limit is the project's own.
 
 | Figure | Limit | Typical | Worst | Bench |
 |---|---|---|---|---|
-| least gain step (S21 high less S21 low) | at least 8 dB | 10.28 dB | 8.80 dB (ff_hot) | step |
-| largest gain step | at most 12 dB | 11.07 dB | 11.37 dB (ff_cold) | step |
-| least S21, 3.1 to 10.6 GHz | none | -0.58 dB | -2.05 dB (ss_hot) | sp |
+| least gain step (S21 high less S21 low) | at least 8 dB | 10.20 dB | 9.05 dB (ff_hot) | step |
+| largest gain step | at most 12 dB | 11.08 dB | 11.25 dB (ss_cold) | step |
+| least S21, 3.1 to 10.6 GHz | none | -0.60 dB | -2.15 dB (ss_hot) | sp |
 | S21 ripple | at most 3 dB, typical | 1.84 dB | | sp |
-| largest S11 | at most -6 dB | -6.36 dB | -6.14 dB (ff_hot) | sp |
-| least Rollett K, 0.1 to 20 GHz | at least 1 | 17.5 | 9.38 (ff_cold) | sp |
+| largest S11 | at most -6 dB | -6.35 dB | -6.14 dB (ff_hot) | sp |
+| least Rollett K, 0.1 to 20 GHz | at least 1 | 17.6 | 9.48 (ff_cold) | sp |
 | largest abs(delta), 0.1 to 20 GHz | at most 1 | 0.89 | 0.92 (ff_cold) | sp |
-| largest noise figure | at most 16 dB | 13.26 dB | 14.54 dB (ss_hot) | noise |
-| IIP3 at 6 GHz, model | at least -5 dBm | 4.84 dBm | 3.59 dBm (ss_hot) | model |
-| model S21 against transistors | at most 1.5 dB | 0.005 dB | 0.006 dB (ff_hot) | model |
-| supply power, EN low | at most 20 uW | 1.3 uW | 7.7 uW (ff_hot) | off |
+| largest noise figure | at most 16 dB | 13.22 dB | 14.73 dB (ss_hot) | noise |
+| IIP3 at 6 GHz, model | at least -5 dBm | 4.73 dBm | 3.60 dBm (ss_cold) | model |
+| model S21 against transistors | at most 1.5 dB | 0.004 dB | 0.004 dB (ss_cold) | model |
+| supply power, EN low | at most 20 uW | 0.25 uW | 7.2 uW (ff_hot) | off |
 | least Vds - Vdsat at each corner's own supply and temperature | at least 0 | 267 mV | 126 mV (ss_cold) | op |
 | settling of a 6 GHz tone after a GAIN edge, the slower edge | at most 100 ns | 3.87 ns | 5.21 ns (ss_hot) | gain_change |
 
@@ -100,20 +100,20 @@ into the mixer is 2 V_mixer / V_source, the reference of S21.
 
 | Figure | Limit | Typical | Worst | Bench |
 |---|---|---|---|---|
-| least gain into the mixer, high gain | at least 10 dB | 13.15 dB | 11.59 dB (ss_hot) | mixer |
-| ripple into the mixer, high gain | at most 3 dB, typical | 1.71 dB | | mixer |
-| gain step into the mixer | 8 to 12 dB | 9.90 to 11.08 dB | 8.77 dB (ff_hot), 11.51 dB (ff_cold) | mixer |
+| least gain into the mixer, high gain | at least 10 dB | 13.18 dB | 11.60 dB (ss_hot) | mixer |
+| ripple into the mixer, high gain | at most 3 dB, typical | 1.60 dB | | mixer |
+| gain step into the mixer | 8 to 12 dB | 9.91 to 11.08 dB | 9.02 dB (ff_hot), 11.26 dB (ss_cold) | mixer |
 | largest S11, high gain | at most -6 dB | -9.01 dB | -6.74 dB (ff_cold) | mixer |
-| largest S11, low gain | at most -6 dB | -6.36 dB | -6.15 dB (ff_hot) | mixer |
-| largest noise figure at the mixer's input | at most 6 dB | 4.41 dB | 5.65 dB (ss_hot) | mixer |
-| least Re(Zin), 0.1 to 20 GHz | above 0 | 19.4 Ohm | 16.1 Ohm (ff_cold) | mixer |
-| IIP3 at 6 GHz, model | at least -15 dBm | -6.95 dBm | -7.74 dBm (ss_hot) | model |
-| model gain into the mixer against transistors | at most 1.5 dB | 0.007 dB | 0.008 dB | model |
-| kick late ratio with -10 to +20 fF on TE and the tap | at most 0.1 | 1.3e-4 | 8.8e-4 (ff_cold) | kick |
+| largest S11, low gain | at most -6 dB | -6.36 dB | -6.16 dB (ff_hot) | mixer |
+| largest noise figure at the mixer's input | at most 6 dB | 4.41 dB | 5.64 dB (ss_hot) | mixer |
+| least Re(Zin), 0.1 to 20 GHz | above 0 | 19.3 Ohm | 16.0 Ohm (ff_cold) | mixer |
+| IIP3 at 6 GHz, model | at least -15 dBm | -6.98 dBm | -7.77 dBm (ss_hot) | model |
+| model gain into the mixer against transistors | at most 1.5 dB | 0.006 dB | 0.006 dB (ss_cold) | model |
+| kick late ratio with -10 to +20 fF on TE and the tap | at most 0.1 | 2.3e-4 | 9.2e-4 (ff_cold) | kick |
 | supply power, high and low gain | at most 16 mW, typical | 15.41 and 15.52 mW | | op |
-| supply power, EN low | at most 20 uW | 7.9 uW | 14.8 uW (ff_hot) | off |
+| supply power, EN low | at most 20 uW | 0.35 uW | 7.1 uW (ff_hot) | off |
 
-The noise stretch row is met. The S21 stretch row is missed, at 10.35 dB against 11 dB, and
+The noise stretch row is met. The S21 stretch row is missed, at 10.38 dB against 11 dB, and
 stretch rows gate nothing. The IIP3 rows are the model's, built at each corner from the operating
 point and DC sweeps of the extracted core. A schematic two-tone at tt (`make two_tone`, and
 `--at gain=0` for low gain) gives -7.18 dBm in high gain and 4.70 dBm in low gain, against
