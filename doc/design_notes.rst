@@ -1251,6 +1251,75 @@ about 6 dB, because each slip that makes a stage less linear also cuts the gain 
 runs on scratch copies, schematic). Slips that cut the sink below about 1 mA leave the follower's
 sweep outside the range that degree 6 fits, and the bench stops, which is no catch.
 
+CI time
+-------
+
+A fresh clone's ``.ci/run`` took 39.5 minutes on 8 cores with the gain step, two thirds of the
+sign-off CPU in the op bench's 36 wake-up transients at a forced 50 ps step over 1.2 us. Four
+changes brought it down before the mixer rows were added:
+
+- The op and off transients take a 1 ns step. The table compares both steps on the extracted
+  core (signoff sim of the op and off decks and of scratch copies at 50 ps). An op run takes about
+  6 s in place of about 80 s, and an off run about 8 s in place of about 2 minutes.
+- The gain-change record is 85 ns in place of 115 ns, 35 ns after each edge. Against 50 ns
+  segments on the schematic at tt and ss_hot, the levels moved by up to 0.006 dB, the step by
+  0.012 dB, the settling times by up to 3 ps and the excursions by up to 0.3%. Settling is at most
+  5.21 ns against the 100 ns row.
+- ``make sim`` runs its benches in one signoff sim call over 8 cores, so the core is extracted once.
+- The op runs no longer dominate, so every mode keeps the full 1.2 us wake-up, and no short deck
+  from a held operating point was needed.
+
+.. list-table:: 1 ns against 50 ps, extracted core
+   :header-rows: 1
+
+   * - Corner, PAD
+     - Power at 1 ns, mW
+     - Saturation margin at 1 ns, mV
+     - Change at 50 ps, at most (power, margin, wake-up)
+     - EN low at 1 ns and 50 ps, uW
+   * - tt, high
+     - 16.965
+     - 157.60
+     - 0.001 mW, 0.01 mV, 0.03 ns
+     - 0.24656, 0.24658
+   * - tt, low
+     - 15.413
+     - 157.56
+     - 0.001 mW, 0.01 mV, 0.03 ns
+     - 0.35292, 0.35298
+   * - ff_hot, high
+     - 21.255
+     - 29.95
+     - 0.001 mW, 0.01 mV, 0.03 ns
+     - 7.1795, 7.1795
+   * - ff_hot, low
+     - 19.330
+     - 29.91
+     - 0.001 mW, 0.01 mV, 0.03 ns
+     - 7.0675, 7.0675
+
+The op comparison was made with the sink already split and the off comparison with the 2 us
+power-down record. The fresh clone of the final design, with the mixer rows in, ran ``.ci/run`` in
+719 s (12.0 minutes) on 8 cores with an empty HOME:
+
+.. list-table:: ``.ci/run`` on a fresh clone
+   :header-rows: 1
+
+   * - Part
+     - Time, s
+   * - Python environment and the core's drawing
+     - 24
+   * - ``make sim`` (every bench at tt, with the 20 mismatch seeds)
+     - 201
+   * - ``make test`` and the rule script
+     - 95
+   * - ``signoff run signoff/cutlna.toml`` (spec 262 s, faults 115 s)
+     - 378
+   * - ``signoff run signoff/cutlna_core.toml``
+     - 21
+   * - Total
+     - 719
+
 Design failures
 ---------------
 
