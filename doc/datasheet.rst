@@ -328,7 +328,8 @@ Notes on the figures:
 - The noise figure is taken from ``.noise`` with a noiseless 50 Ohm source and referred to 290 K.
 - Supply power is averaged from 1.0 to 1.2 us into the op bench's transient, which raises EN at
   100 ns. It includes the 100 uA reference, which the testbench's PMOS current source draws from
-  the same supply. At tt, M1 carries 9.88 mA and the follower 4.17 mA.
+  the same supply. At tt, M1 carries 9.88 mA and the follower 4.17 mA. Supply power with EN low
+  is averaged from 1.9 to 2.0 us after the supply ramps up with EN held low.
 - For the second saturation row the op bench runs at each corner's own supply and temperature in
   both GAIN states. The power and wake-up figures of the corners other than tt come from those runs
   with GAIN high. The first saturation row runs at 1.08 V and -40 C with each corner's process and

@@ -620,7 +620,8 @@ Retunes with the mixer load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Two retunes were tried on the extracted core (tuning runs of the sp and mixer decks with Lg, Ls,
-C_d1 and the gate stopper changed in the netlist) and neither was kept.
+C_d1 and the gate stopper changed in the netlist, made while R_LG was still an rsil) and neither
+was kept.
 
 - The match over the four states. The least S11 margin is in low gain at 3.1 GHz, where D1 swings
   less and the input is more capacitive (23 - 26j Ohm at tt). We aimed at 0.5 dB of margin
@@ -1227,21 +1228,21 @@ Four circuit slips run in signoff run, each on a copy of the project, and one of
 on two rows:
 
 - ``tcoil_reversed`` types the T-coil's coupling with the wrong sign. The function row at tt
-  catches it at -0.02 dB.
+  catches it at 0.01 dB (its fault run of signoff run, extracted).
 - ``sink_resistor_narrow`` types both sink sections' source resistors about ten times too
   narrow (R_M4A 0.67 um in place of 6.7 um, R_M4B 0.5 um in place of 5 um), in the schematic and in
   the layout's size table alike, so LVS still matches. The follower's sink falls from 4.17 to
   1.82 mA with PAD high (op bench, schematic, tt, on a scratch copy with the patch), and s21_min
-  catches it at 6.11 dB (ss_hot, extracted). R_M4A alone at 0.67 um left 7.57 dB at ss_hot, which
+  catches it at 6.13 dB (ss_hot, its fault run of signoff run, extracted). R_M4A alone at 0.67 um left 7.57 dB at ss_hot, which
   the 7 dB row passes, so the slip narrows both.
 - ``pad_switch_sense`` takes XSWM4B's gate from pad_b in place of pad_on, in the schematic and in
   the layout alike. The second section then conducts with PAD low, and mixer_power catches it at
-  tt with 16.97 mW in high gain and 17.08 mW in low gain (op bench, extracted, on a scratch copy).
+  tt with 16.97 mW in high gain and 17.08 mW in low gain (its fault run of signoff run, extracted).
 - ``gain_sense_inverted`` swaps the inputs of the g2c and g2d drivers, in the schematic and in the
   layout's switch table alike. GAIN's sense is then inverted, and step_min catches it at every
-  corner (-11.37 dB at ff_cold, the step read the wrong way round). The same patch runs again as
+  corner (-10.46 to -11.26 dB, its fault run of signoff run, the step read the wrong way round). The same patch runs again as
   ``gain_sense_inverted_linearity``, judged on the model's low-gain IIP3. With GAIN low the
-  amplifier now runs at full gain, and the model reads -5.26 to -6.68 dBm against the row's -5 dBm
+  amplifier now runs at full gain, and the model reads -5.28 to -6.71 dBm against the row's -5 dBm
   at all five corners (the ``low_gain_iip3`` fault run of signoff run, extracted). This is the fault
   that moves a figure of the model.
 
