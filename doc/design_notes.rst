@@ -304,9 +304,10 @@ corner. The least K there is 1.65, at ff_cold with 20 fF more on TE and 10 fF le
 resonance near 11 GHz, where the follower's input resistance is negative. TE nulls on that mode,
 so R_T cannot damp it. The 14 Ohm stopper and the tighter coupling (k = -0.55) do.
 
-The ports cannot see a mode that does not reach them, so the ``kick`` design bench puts a 100 uA,
-20 ps current pulse into the tap and follows the tap and TE with steps of at most 0.5 ps, where
-gear integration cannot damp an 11 GHz ring.
+The ports cannot see a mode that does not reach them, so the ``kick`` bench puts 2 fC into the tap
+as a Gaussian current 5 ps wide and follows the tap and TE with steps of at most 0.5 ps, where gear
+integration cannot damp an 11 GHz ring. With PAD low it is a row over the K window (mixer drive,
+below), and with PAD high it is run by hand.
 
 .. list-table:: Kick into the tap, extracted core, PAD high (``signoff sim signoff/cutlna.toml kick --corner tt,ff_cold --samples 0 --at gain=0,1 --at pad=1 --at tap_added=0 --at far_added=0``)
    :header-rows: 1

@@ -711,6 +711,25 @@ def build():
         bottoms.append(caps[-1].metal5[1])
         return caps[-1].metal5[2]
 
+    def tie_switch_source(switch, y_switch):
+        # The switch's own substrate tie, which also takes its source to the VSS spine
+        source = (switch.x + switch.down_bus[0], y_switch + switch.down_bus[1],
+                  switch.x + switch.down_bus[2], y_switch + switch.down_bus[3])
+        y_tap = snap(source[1] - 1.6)
+        Placed(floor, pcell(layout, "ptap1", {"w": um_string(snap(source[2] - source[0])), "l": "1u"}),
+               source[0], y_tap)
+        paint.rect("Metal2", source[0], y_tap, source[2], source[3])
+        paint.stack("Metal1", "Metal5", source[0], y_tap, source[2], y_tap + 1.0)
+        spine_links.append((source[0], source[2], y_tap + 0.9))
+        bottoms.append(y_tap)
+
+    def bleed_to_spine(x_bleed, bleed_width, bleed_low):
+        # A bleed resistor's lower pad goes down to the VSS spine on Metal5
+        paint.rect("Metal1", x_bleed, bleed_low[1] - 2.2, x_bleed + bleed_width, bleed_low[3])
+        paint.stack("Metal1", "Metal5", x_bleed, bleed_low[1] - 2.2, x_bleed + bleed_width, bleed_low[1] - 0.2)
+        spine_links.append((x_bleed, x_bleed + bleed_width, bleed_low[1] - 2.2))
+        bottoms.append(bleed_low[1] - 2.2)
+
     def damping_column(cursor):
         # XRLG hangs from the TE bar with XCLG below it. The switch and XRBLEED sit under the capacitor's
         # Metal5 plate, so lgc stays a capacitor away from TE, and the g2d drop runs up the column's
@@ -769,21 +788,9 @@ def build():
         paint.rect("Metal1", x_bleed, bleed_high[1], x_bleed + bleed_width, drain[3])
         paint.stack("Metal1", "Metal5", x_bleed, drain[1], x_bleed + bleed_width, drain[3])
         paint.rect("Metal5", drain[2] - 0.5, drain[1], x_bleed + bleed_width, drain[3])
-        paint.rect("Metal1", x_bleed, bleed_low[1] - 2.2, x_bleed + bleed_width, bleed_low[3])
-        paint.stack("Metal1", "Metal5", x_bleed, bleed_low[1] - 2.2, x_bleed + bleed_width, bleed_low[1] - 0.2)
-        spine_links.append((x_bleed, x_bleed + bleed_width, bleed_low[1] - 2.2))
-        bottoms.append(bleed_low[1] - 2.2)
+        bleed_to_spine(x_bleed, bleed_width, bleed_low)
 
-        # The switch's own substrate tie, which also takes its source to the VSS spine
-        source = (switch.x + switch.down_bus[0], y_switch + switch.down_bus[1],
-                  switch.x + switch.down_bus[2], y_switch + switch.down_bus[3])
-        y_tap = snap(source[1] - 1.6)
-        Placed(floor, pcell(layout, "ptap1", {"w": um_string(snap(source[2] - source[0])), "l": "1u"}),
-               source[0], y_tap)
-        paint.rect("Metal2", source[0], y_tap, source[2], source[3])
-        paint.stack("Metal1", "Metal5", source[0], y_tap, source[2], y_tap + 1.0)
-        spine_links.append((source[0], source[2], y_tap + 0.9))
-        bottoms.append(y_tap)
+        tie_switch_source(switch, y_switch)
         return max(cap.metal5[2], tab[1])
 
     def sink_switch_column(cursor):
@@ -813,16 +820,7 @@ def build():
         paint.rect("Metal1", x0, drain[1], x0 + width, low[3])
         paint.stack("Metal1", "Metal2", x0, drain[1], x0 + width, drain[3])
 
-        # The switch's own substrate tie, which also takes its source to the VSS spine
-        source = (switch.x + switch.down_bus[0], y_switch + switch.down_bus[1],
-                  switch.x + switch.down_bus[2], y_switch + switch.down_bus[3])
-        y_tap = snap(source[1] - 1.6)
-        Placed(floor, pcell(layout, "ptap1", {"w": um_string(snap(source[2] - source[0])), "l": "1u"}),
-               source[0], y_tap)
-        paint.rect("Metal2", source[0], y_tap, source[2], source[3])
-        paint.stack("Metal1", "Metal5", source[0], y_tap, source[2], y_tap + 1.0)
-        spine_links.append((source[0], source[2], y_tap + 0.9))
-        bottoms.append(y_tap)
+        tie_switch_source(switch, y_switch)
 
         # Bleed resistor
         _, bleed_width, _ = RESISTORS["XRM4BLEED"]
@@ -833,10 +831,7 @@ def build():
         bleed_low, bleed_high = bleed.pads()
         paint.rect("Metal1", x_bleed, bleed_high[1], x_bleed + bleed_width, y_bias - 1.0)
         paint.rect("Metal1", x0, y_bias - 2.5, x_bleed + bleed_width, y_bias - 1.0)
-        paint.rect("Metal1", x_bleed, bleed_low[1] - 2.2, x_bleed + bleed_width, bleed_low[3])
-        paint.stack("Metal1", "Metal5", x_bleed, bleed_low[1] - 2.2, x_bleed + bleed_width, bleed_low[1] - 0.2)
-        spine_links.append((x_bleed, x_bleed + bleed_width, bleed_low[1] - 2.2))
-        bottoms.append(bleed_low[1] - 2.2)
+        bleed_to_spine(x_bleed, bleed_width, bleed_low)
         return x_bleed + bleed_width
 
     cursor = x_mid

@@ -178,27 +178,33 @@ def worst_difference(frequency, model_db, transistor_db, band=rfmeasure.BAND_HZ)
     return rfmeasure.worst(frequency, np.abs(model_db - transistor_db), band, "max")
 
 
+def agreement(amplifier, frequency, model_db, transistor_db, name):
+    """The model's gain against the transistors' and the model's NF, as NAME_error_db and the rest."""
+    error, error_hz = worst_difference(frequency, model_db, transistor_db)
+    model_min, model_min_hz = rfmeasure.worst(frequency, model_db, rfmeasure.BAND_HZ, "min")
+    transistor_min, _ = rfmeasure.worst(frequency, transistor_db, rfmeasure.BAND_HZ, "min")
+    noise_frequency = cutlna_model.NOISE_SWEEP_HZ
+    nf_max, nf_max_hz = rfmeasure.worst(noise_frequency, amplifier.noise_figure_db(noise_frequency),
+                                        rfmeasure.BAND_HZ, "max")
+    return {
+        f"{name}_error_db": error,
+        f"{name}_error_ghz": error_hz / 1e9,
+        f"model_{name}_min_db": model_min,
+        f"model_{name}_min_ghz": model_min_hz / 1e9,
+        f"transistor_{name}_min_db": transistor_min,
+        "model_nf_max_db": nf_max,
+        "model_nf_max_ghz": nf_max_hz / 1e9,
+    }
+
+
 def linear_figures(amplifier, transistors):
     frequency = transistors.f
     model = amplifier.s_parameters(frequency)
     model_db = rfmeasure.db20(model.s[:, 1, 0])
     transistor_db = rfmeasure.db20(transistors.s[:, 1, 0])
-    error, error_hz = worst_difference(frequency, model_db, transistor_db)
-    model_min, model_min_hz = rfmeasure.worst(frequency, model_db, rfmeasure.BAND_HZ, "min")
-    transistor_min, _ = rfmeasure.worst(frequency, transistor_db, rfmeasure.BAND_HZ, "min")
-
-    noise_frequency = cutlna_model.NOISE_SWEEP_HZ
-    nf_max, nf_max_hz = rfmeasure.worst(noise_frequency, amplifier.noise_figure_db(noise_frequency),
-                                        rfmeasure.BAND_HZ, "max")
     resonances = amplifier.resonances()
     return {
-        "s21_error_db": error,
-        "s21_error_ghz": error_hz / 1e9,
-        "model_s21_min_db": model_min,
-        "model_s21_min_ghz": model_min_hz / 1e9,
-        "transistor_s21_min_db": transistor_min,
-        "model_nf_max_db": nf_max,
-        "model_nf_max_ghz": nf_max_hz / 1e9,
+        **agreement(amplifier, frequency, model_db, transistor_db, "s21"),
         "resonance_low_ghz": resonances["low_ghz"],
         "resonance_low_q": resonances["low_q"],
         "resonance_high_ghz": resonances["high_ghz"],
@@ -222,21 +228,7 @@ def mixer_figures(amplifier, frequency, transistor_gain):
     phase of Z_e back through zero above the low resonance, so the high one has no crossing to read."""
     model_db = rfmeasure.db20(amplifier.voltage_gain(frequency))
     transistor_db = rfmeasure.db20(transistor_gain)
-    error, error_hz = worst_difference(frequency, model_db, transistor_db)
-    model_min, model_min_hz = rfmeasure.worst(frequency, model_db, rfmeasure.BAND_HZ, "min")
-    transistor_min, _ = rfmeasure.worst(frequency, transistor_db, rfmeasure.BAND_HZ, "min")
-    noise_frequency = cutlna_model.NOISE_SWEEP_HZ
-    nf_max, nf_max_hz = rfmeasure.worst(noise_frequency, amplifier.noise_figure_db(noise_frequency),
-                                        rfmeasure.BAND_HZ, "max")
-    return {
-        "mixer_gain_error_db": error,
-        "mixer_gain_error_ghz": error_hz / 1e9,
-        "model_mixer_gain_min_db": model_min,
-        "model_mixer_gain_min_ghz": model_min_hz / 1e9,
-        "transistor_mixer_gain_min_db": transistor_min,
-        "model_nf_max_db": nf_max,
-        "model_nf_max_ghz": nf_max_hz / 1e9,
-    }
+    return agreement(amplifier, frequency, model_db, transistor_db, "mixer_gain")
 
 
 # IIP3

@@ -145,18 +145,21 @@ def assert_no_plots(result, output, message):
     assert not any((output / name).exists() for name in PNGS)
 
 
-def test_missing_corner_fails(tmp_path):
+@pytest.mark.parametrize("removed, message", [
+    ("sp/ff_cold/cutlna.s2p", "ff_cold/cutlna.s2p: no such Touchstone file"),
+    ("noise/ss_hot", "ss_hot/noise.dat: no such data file"),
+    (f"sp/{LOW_GAIN}", "tt_gain_0/cutlna.s2p: no such Touchstone file"),
+    ("mixer/ss_cold/mixer_gain.dat", "ss_cold/mixer_gain.dat: no such listing"),
+])
+def test_missing_input_fails(tmp_path, removed, message):
     run = make_run(tmp_path / "run")
-    (run / "spec" / "sp" / "ff_cold" / "cutlna.s2p").unlink()
+    target = run / "spec" / removed
+    if target.is_dir():
+        shutil.rmtree(target)
+    else:
+        target.unlink()
     result = run_plots(run, tmp_path / "doc")
-    assert_no_plots(result, tmp_path / "doc", "ff_cold/cutlna.s2p: no such Touchstone file")
-
-
-def test_missing_noise_fails(tmp_path):
-    run = make_run(tmp_path / "run")
-    shutil.rmtree(run / "spec" / "noise" / "ss_hot")
-    result = run_plots(run, tmp_path / "doc")
-    assert_no_plots(result, tmp_path / "doc", "ss_hot/noise.dat: no such data file")
+    assert_no_plots(result, tmp_path / "doc", message)
 
 
 def test_garbled_touchstone_fails(tmp_path):
@@ -174,13 +177,6 @@ def test_touchstone_short_of_the_band_fails(tmp_path):
     assert "ss_cold/cutlna.s2p" in result.stderr
 
 
-def test_missing_low_gain_fails(tmp_path):
-    run = make_run(tmp_path / "run")
-    shutil.rmtree(run / "spec" / "sp" / LOW_GAIN)
-    result = run_plots(run, tmp_path / "doc")
-    assert_no_plots(result, tmp_path / "doc", "tt_gain_0/cutlna.s2p: no such Touchstone file")
-
-
 def test_garbled_low_gain_fails(tmp_path):
     run = make_run(tmp_path / "run", low_gain=CASES / "plots_garbled.s2p")
     result = run_plots(run, tmp_path / "doc")
@@ -192,13 +188,6 @@ def test_low_gain_short_of_the_band_fails(tmp_path):
     result = run_plots(run, tmp_path / "doc")
     assert_no_plots(result, tmp_path / "doc", "not the whole of 3.1e+09 to 1.06e+10 Hz")
     assert "tt_gain_0/cutlna.s2p" in result.stderr
-
-
-def test_missing_mixer_listing_fails(tmp_path):
-    run = make_run(tmp_path / "run")
-    (run / "spec" / "mixer" / "ss_cold" / "mixer_gain.dat").unlink()
-    result = run_plots(run, tmp_path / "doc")
-    assert_no_plots(result, tmp_path / "doc", "ss_cold/mixer_gain.dat: no such listing")
 
 
 def test_garbled_mixer_listing_fails(tmp_path):

@@ -31,27 +31,25 @@ STYLES = {"tt": "-", "ss_hot": "--", "ss_cold": "--", "ff_cold": ":", "ff_hot": 
 
 def read_limits(path=LIMITS):
     """Specification rows by name, with the limit each plot marks."""
-    try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except FileNotFoundError:
-        raise rfmeasure.MeasureError(f"{path}: no such limits file")
-    except tomllib.TOMLDecodeError as error:
-        raise rfmeasure.MeasureError(f"{path}: not readable TOML ({error})")
-    by_name = {row.get("name"): row for row in rows}
     wanted = {"s21_min": "min", "s21_stretch": "min", "s11_max": "max",
               "nf_max": "max", "nf_6g_stretch": "max"}
-    return pick_limits(path, by_name, wanted)
+    return pick_limits(path, read_rows(path, "no such limits file"), wanted)
 
 
 def read_own_limits(path=OWN_ROWS):
     """Our own rows that the mixer-drive plot marks."""
+    return pick_limits(path, read_rows(path, "no such configuration"), {"mixer_gain_min": "min"})
+
+
+def read_rows(path, missing):
+    """The [[spec]] rows of a TOML file by name."""
     try:
         rows = tomllib.loads(Path(path).read_text()).get("spec", [])
     except FileNotFoundError:
-        raise rfmeasure.MeasureError(f"{path}: no such configuration")
+        raise rfmeasure.MeasureError(f"{path}: {missing}")
     except tomllib.TOMLDecodeError as error:
         raise rfmeasure.MeasureError(f"{path}: not readable TOML ({error})")
-    return pick_limits(path, {row.get("name"): row for row in rows}, {"mixer_gain_min": "min"})
+    return {row.get("name"): row for row in rows}
 
 
 def pick_limits(path, by_name, wanted):
