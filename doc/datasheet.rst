@@ -197,8 +197,9 @@ The amplifier is judged at five corners, and at tt with 20 mismatch seeds.
 Electrical characteristics
 --------------------------
 
-Every figure in this datasheet comes from one run, ``signoff run signoff/cutlna.toml`` (called
-signoff run below), over the five corners with 20 mismatch seeds at tt. That run simulates the
+Every figure in this datasheet that names no other run comes from one run, ``signoff run
+signoff/cutlna.toml`` (called signoff run below), over the five corners with 20 mismatch seeds at
+tt. That run simulates the
 extracted core (capacitance only) with ``cutlna_outside`` reattached. The IIP3 rows and the load
 resonances are the model's, which the model bench builds from the same extracted core at each
 corner.

@@ -1301,8 +1301,11 @@ changes brought it down before the mixer rows were added:
      - 7.0675, 7.0675
 
 The op comparison was made with the sink already split and the off comparison with the 2 us
-power-down record. The fresh clone of the final design, with the mixer rows in, ran ``.ci/run`` in
-719 s (12.0 minutes) on 8 cores with an empty HOME:
+power-down record. ``.ci/run`` was timed on a fresh clone of the final design (commit f0c6be7,
+with the mixer rows in), cloned into an empty temporary folder and run with another empty folder
+as HOME, on 8 cores. It ran in 691 s (11.5 minutes) and ended SIGNOFF PASS for both
+configurations. Nothing stood beside that clone, so the lock check had no ``../shared/lock`` to
+compare and was not applicable there.
 
 .. list-table:: ``.ci/run`` on a fresh clone
    :header-rows: 1
@@ -1312,15 +1315,15 @@ power-down record. The fresh clone of the final design, with the mixer rows in, 
    * - Python environment and the core's drawing
      - 24
    * - ``make sim`` (every bench at tt, with the 20 mismatch seeds)
-     - 201
+     - 188
    * - ``make test`` and the rule script
-     - 95
-   * - ``signoff run signoff/cutlna.toml`` (spec 262 s, faults 115 s)
-     - 378
+     - 85
+   * - ``signoff run signoff/cutlna.toml`` (spec 254 s, faults 117 s)
+     - 373
    * - ``signoff run signoff/cutlna_core.toml``
      - 21
    * - Total
-     - 719
+     - 691
 
 Design failures
 ---------------

@@ -50,11 +50,11 @@ gate-resistance estimate and the estimate of the wires from the core's pins to t
 
 ## Results
 
-Every figure below is from the extracted core with the inductors reattached, made by
-`signoff run signoff/cutlna.toml` over the five corners (tt is 1.2 V and 27 C) and 20 mismatch
-seeds at tt. That run ends in SIGNOFF PASS. The datasheet `doc/datasheet.rst` gives every figure
-at least, typical and largest, with the S21, S11 and noise curves, and the design notes are in
-`doc/design_notes.rst`.
+Every figure below that names no other run is from the extracted core with the inductors
+reattached, made by `signoff run signoff/cutlna.toml` over the five corners (tt is 1.2 V and
+27 C) and 20 mismatch seeds at tt. That run ends in SIGNOFF PASS. The datasheet
+`doc/datasheet.rst` gives every figure at least, typical and largest, with the S21, S11, noise and
+mixer-gain curves, and the design notes are in `doc/design_notes.rst`.
 
 With GAIN high the limits are the specification's, except for the rows marked "own".
 
