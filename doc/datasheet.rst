@@ -92,7 +92,7 @@ Ports
      - 1.08 to 1.32 V
    * - VSS
      - ground
-     - ground and substrate
+     - ground and substrate, and the return of RFIN and RFOUT, joined at the core
    * - IBIAS
      - input
      - 100 uA reference, sunk by the mirror from a current source on VDD. The pin is released when
@@ -157,6 +157,9 @@ Operating conditions
      - CMOS level between VSS and VDD
    * - Source and load impedance
      - 50 Ohm
+   * - Ground
+     - the returns of RFIN and RFOUT (and of the mixer with PAD low) join VSS at the core, with no
+       inductance shared between them
 
 The amplifier is judged at five corners, and at tt with 20 mismatch seeds.
 
@@ -536,8 +539,9 @@ No row reads the mixer's low-gain NF. With PAD low the sink's open section sets 
 saturation margin at ss_hot, held in weak inversion by its bleed resistor.
 
 A running LO leaks back to RFIN through the follower and the cascode. With a 6 GHz LO of 0.5 V
-differential from 50 Ohm and 20 ps edges on the bench mixer's switching pair (``make lo_leak``,
-extracted, tt), RFIN carries -98.0 dBm at 6 GHz and -74.1 dBm at 12 GHz.
+differential from 50 Ohm and 20 ps edges, whose negative half lags by 2 ps, on the bench mixer's
+switching pair (``make lo_leak``, extracted, tt), RFIN carries -98.0 dBm at 6 GHz, a line that the
+LO's skew sets (a balanced LO cancels it), and -74.1 dBm at 12 GHz.
 
 Curves
 ------
@@ -790,9 +794,13 @@ The figures above hold with these parts outside the core:
      - each inductor pin, RFIN, RFOUT
      - 5 fF on each inductor pin, 10 fF on RFIN and on RFOUT
 
-Each inductor carries a series resistance that gives Q = 10 at 6 GHz. We note five points for the
+Each inductor carries a series resistance that gives Q = 10 at 6 GHz. We note six points for the
 integration:
 
+- Every figure holds with the grounds of RFIN and RFOUT joined to VSS at the core. An inductance
+  that VSS shares with both returns, such as a package's ground bond wires, carries the output
+  current into the input loop. It can make the amplifier potentially unstable (K below 1) and lift
+  S11 above -6 dB, so it must be kept out of the shared path.
 - The tap's capacitance costs gain. With 10 fF less on TE, each fF more on the tap takes 0.049 dB
   of least S21 at tt and 0.059 dB at ff_hot in high gain. Over the K window's four combinations
   least S21 falls to 7.14 dB, at ss_hot with 10 fF less on TE and 20 fF more on the tap (the

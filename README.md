@@ -132,7 +132,7 @@ The core measures 600.5 x 225.0 um, clean in DRC and matched in LVS
 | RFIN | input | 50 Ohm, DC blocked inside the core |
 | RFOUT | output | 50 Ohm pad or a mixer's gate, DC blocked inside the core |
 | VDD | supply | 1.08 to 1.32 V |
-| VSS | ground | substrate |
+| VSS | ground | ground and substrate, and the return of RFIN and RFOUT, joined at the core |
 | IBIAS | input | 100 uA sunk by the mirror, from a PMOS current source on VDD, released when EN is low |
 | EN | input | CMOS level, high enables |
 | GAIN | input | CMOS level, high for full gain, low for the step of about 10 dB less |
