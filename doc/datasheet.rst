@@ -799,8 +799,8 @@ integration:
 
 - Every figure holds with the grounds of RFIN and RFOUT joined to VSS at the core. An inductance
   that VSS shares with both returns, such as a package's ground bond wires, carries the output
-  current into the input loop. It can make the amplifier potentially unstable (K below 1) and lift
-  S11 above -6 dB, so it must be kept out of the shared path.
+  current into the input loop. It can take K below 1 and lift S11 above -6 dB, so it must be kept
+  out of the shared path. No bench of the project includes such an inductance.
 - The tap's capacitance costs gain. With 10 fF less on TE, each fF more on the tap takes 0.049 dB
   of least S21 at tt and 0.059 dB at ff_hot in high gain. Over the K window's four combinations
   least S21 falls to 7.14 dB, at ss_hot with 10 fF less on TE and 20 fF more on the tap (the

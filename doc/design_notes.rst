@@ -497,21 +497,23 @@ Mixer drive
 -----------
 
 On the sensor chip RFOUT drives the RF input of a mixer, not a 50 Ohm pad. PAD (high for the pad)
-is a static setting. The follower's sink is drawn as two sections with their gates on the
-decoupled nsink. M4A (30 fingers) always conducts through its own rsil of 7.6 Ohm, and M4B
-(15 fingers) conducts only with PAD high, through 10.2 Ohm and the 12-finger switch XSWM4B
-(about 5 Ohm at tt), so that each source drop copies MB's at its own finger count. With PAD low
-the switch opens M4B's source at VSS, and a 10 kOhm bleed holds that source low enough to keep
-M4B in weak inversion and in saturation. No charge moves on nsink when PAD changes, and the gates
-never follow buf. PAD drives the switch through two inverters on VDD, like GAIN. With EN low the
-sink has no gate drive, so no section draws current at either PAD level.
+is a static setting. The follower's sink is drawn as two sections with their gates on the decoupled
+nsink. M4A (30 fingers) always conducts through its own rsil of 7.6 Ohm, and M4B (15 fingers)
+conducts only with PAD high, through 10.2 Ohm and the 12-finger switch XSWM4B (5.0 Ohm at tt and
+1.4 mA, a scratch operating point of the switch alone on the schematic), so that each source drop
+copies MB's at its own finger count. With PAD low the switch opens M4B's source at VSS, and a
+10 kOhm bleed holds that source low enough to keep M4B in weak inversion and in saturation. No charge
+moves on nsink when PAD changes, and the gates never follow buf. PAD drives the switch through two
+inverters on VDD, like GAIN. With EN low the sink has no gate drive, so no section draws current at
+either PAD level.
 
 The sink keeps 30 of its 45 fingers in mixer drive. The follower still drives about 0.45 pF
 (M4's drain junction and overlap stay on buf whichever sections conduct), and its slew limit at
-6 GHz is about 58 mV per mA, so a smaller sink would clip below the signal.
+6 GHz is about 58 mV per mA (estimates of the review of the mixer-drive plan, R33), so a smaller
+sink would clip below the signal.
 
-The next stage in the testbenches is the input of a single-balanced active mixer
-(``bench_mixer``): a 64 um transconductor biased at 1.6 mA at tt from an rppd mirror that EN
+The next stage in the testbenches is the input of a single-balanced active mixer (``bench_mixer``):
+a 64 um transconductor biased at 1.61 mA (mixer bench, extracted, tt) from an rppd mirror that EN
 releases, a switching pair with its LO gates held at the mixer's supply, 230 Ohm loads and 20 fF of
 wire from RFOUT. It runs from its own DC source, so the LNA's power and power-down read the LNA
 alone. The gain into the mixer is 2 V_mixer / V_source, the reference that S21 uses.
