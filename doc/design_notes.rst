@@ -1303,11 +1303,14 @@ changes brought it down before the mixer rows were added:
      - 7.0675, 7.0675
 
 The op comparison was made with the sink already split and the off comparison with the 2 us
-power-down record. ``.ci/run`` was timed on a fresh clone of the final design (commit f0c6be7,
-with the mixer rows in), cloned into an empty temporary folder and run with another empty folder
-as HOME, on 8 cores. It ran in 691 s (11.5 minutes) and ended SIGNOFF PASS for both
-configurations. Nothing stood beside that clone, so the lock check had no ``../shared/lock`` to
-compare and was not applicable there.
+power-down record. ``.ci/run`` was timed on a fresh clone of the final design (commit 3c61b7c,
+whose circuit, benches and rows are those of the mixer drive), cloned into an empty temporary
+folder and run with another empty folder as HOME, on 8 cores. It ran in 936 s (15.6 minutes) and
+ended SIGNOFF PASS for both configurations. The parts come from a time stamp on each line of its
+output. An earlier fresh clone of the same circuit, timed only as a whole, took 626 s. The two
+runs differ by about a third with nothing changed that CI runs, and the cause was not looked
+into. Nothing stood beside either clone, so the
+lock check had no ``../shared/lock`` to compare and was not applicable there.
 
 .. list-table:: ``.ci/run`` on a fresh clone
    :header-rows: 1
@@ -1315,17 +1318,17 @@ compare and was not applicable there.
    * - Part
      - Time, s
    * - Python environment and the core's drawing
-     - 24
+     - 36
    * - ``make sim`` (every bench at tt, with the 20 mismatch seeds)
-     - 188
+     - 207
    * - ``make test`` and the rule script
-     - 85
-   * - ``signoff run signoff/cutlna.toml`` (spec 254 s, faults 117 s)
-     - 373
+     - 121
+   * - ``signoff run signoff/cutlna.toml`` (spec 396 s, faults 150 s)
+     - 547
    * - ``signoff run signoff/cutlna_core.toml``
-     - 21
+     - 25
    * - Total
-     - 691
+     - 936
 
 Design failures
 ---------------
